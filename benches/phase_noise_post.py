@@ -1,0 +1,97 @@
+"""Leeson estimate of the VCO's phase noise at 1 MHz, from the phase_noise bench."""
+import math
+import os
+import pathlib
+import sys
+
+from measure.leeson import phase_noise_dbc
+from measure.noise import flicker_corner, noise_factor, read_raw
+from measure.waveform import MeasurementError, amplitude, frequency, read_wrdata
+
+# bench timing (benches/phase_noise.sp)
+SETTLED = (15e-9, 30e-9)
+OFFSET = 1e6
+
+# the VCO inductor as instantiated in cells/lo_rf.spice
+INDUCTANCE = 4e-9
+INDUCTOR_Q = 8.0
+INDUCTOR_Q_FREQUENCY = 2.44e9
+
+TAIL = "m.xrf.xcore.xvco_tail.msky130_fd_pr__pfet_01v8"
+
+
+def read_values(path):
+    values = {}
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path}: {error}") from error
+    for line in lines:
+        key, separator, value = line.partition("=")
+        if separator:
+            values[key.strip()] = value.strip()
+    wanted = ("code", "q_loaded", "r_parallel", "f_tank", "tank_level", "temperature_c")
+    if any(key not in values for key in wanted):
+        raise MeasurementError(f"{path}: needs {', '.join(wanted)}")
+    try:
+        numbers = {key: float(values[key]) for key in wanted[1:]}
+    except ValueError as error:
+        raise MeasurementError(f"{path}: {error}") from error
+    if not all(math.isfinite(value) for value in numbers.values()):
+        raise MeasurementError(f"{path}: values that are not finite")
+    return values["code"], numbers
+
+
+def inductor_conductance(frequency_hz):
+    """Parallel conductance of the series-R inductor model at a frequency."""
+    series = 2 * math.pi * INDUCTOR_Q_FREQUENCY * INDUCTANCE / INDUCTOR_Q
+    reactance = 2 * math.pi * frequency_hz * INDUCTANCE
+    return series / (series ** 2 + reactance ** 2)
+
+
+def figures(folder):
+    code, tank = read_values(folder / "pn_tank.txt")
+
+    data = read_wrdata(folder / "pn_tran.txt")
+    differential = data["v(vco_p)"] - data["v(vco_n)"]
+    swing = amplitude(data["time"], differential, *SETTLED)
+    oscillation = frequency(data["time"], differential, start=SETTLED[0])
+
+    data = read_wrdata(folder / "pn_trough.txt")
+    window = (data["time"] >= SETTLED[0]) & (data["time"] <= SETTLED[1])
+    if window.sum() < 100:
+        raise MeasurementError("pn_trough.txt does not cover the settled window")
+    trough = float(min(data["v(vco_p)"][window].min(), data["v(vco_n)"][window].min()))
+
+    share = inductor_conductance(tank["f_tank"]) * tank["r_parallel"]
+    factor = noise_factor(read_raw(folder / "pn_noise_f0.raw"), ["xvco_ind"], ["xvco_bank"], share)
+
+    spectrum = read_raw(folder / "pn_noise_tail.raw")
+    try:
+        corner = flicker_corner(spectrum["frequency"], spectrum[f"onoise.{TAIL}.1overf"], spectrum[f"onoise.{TAIL}.id"])
+    except KeyError as error:
+        raise MeasurementError(f"pn_noise_tail.raw has no {error}") from error
+
+    estimate = phase_noise_dbc(oscillation, OFFSET, tank["q_loaded"], factor, swing, tank["r_parallel"],
+                               corner, tank["temperature_c"] + 273.15)
+    print(f"lowest-Q code {code}, oscillating at {oscillation / 1e9:.4f} GHz, tank level {tank['tank_level']:.3f} V, "
+          f"inductor share of the tank loss {share:.2f}")
+    return {"pn_1mhz_dbc": estimate, "noise_factor": factor, "q_loaded": tank["q_loaded"],
+            "amplitude_v": swing, "flicker_corner_khz": corner / 1e3, "r_parallel_ohm": tank["r_parallel"],
+            "trough_v": trough}
+
+
+def main():
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        values = figures(folder)
+    except MeasurementError as error:
+        print(f"phase_noise: {error}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

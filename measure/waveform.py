@@ -1,0 +1,131 @@
+"""Reading ngspice wrdata files, crossings, frequency and amplitude."""
+import math
+
+import numpy as np
+
+
+class MeasurementError(ValueError):
+    """A waveform that can't give the figure asked for."""
+
+
+def read_wrdata(path):
+    """Columns of a wrdata file written with wr_vecnames and wr_singlescale."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path}: {error}") from error
+    if len(lines) < 2:
+        raise MeasurementError(f"{path}: no data rows")
+    names = lines[0].split()
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(names):
+            raise MeasurementError(f"{path}:{number}: {len(fields)} fields, header has {len(names)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError as error:
+            raise MeasurementError(f"{path}:{number}: {error}") from error
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasurementError(f"{path}: values that are not finite")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def _check(t, v):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 3:
+        raise MeasurementError("time and value must be equal 1-D arrays of three points or more")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise MeasurementError("values that are not finite")
+    if np.any(np.diff(t) <= 0):
+        raise MeasurementError("time does not increase")
+    return t, v
+
+
+def crossings(t, v, level=0.0, edge="rise"):
+    """Times where v crosses level, linearly interpolated."""
+    t, v = _check(t, v)
+    if edge not in ("rise", "fall"):
+        raise MeasurementError(f"edge must be rise or fall, not {edge!r}")
+    above = v >= level
+    if edge == "rise":
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    v0, v1 = v[index], v[index + 1]
+    t0, t1 = t[index], t[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def _edges_after(t, v, start, cycles, level):
+    edges = crossings(t, v, level, "rise")
+    edges = edges[edges >= start]
+    if cycles is not None:
+        if cycles < 1:
+            raise MeasurementError("cycles must be at least 1")
+        if edges.size < cycles + 1:
+            raise MeasurementError(f"{edges.size} rising edges after {start:g} s, {cycles + 1} needed")
+        edges = edges[:cycles + 1]
+    elif edges.size < 2:
+        raise MeasurementError(f"fewer than two rising edges after {start:g} s")
+    return edges
+
+
+def frequency(t, v, start=0.0, cycles=None, level=0.0):
+    """Mean frequency over whole cycles between rising crossings after start."""
+    edges = _edges_after(t, v, start, cycles, level)
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def amplitude(t, v, start, stop):
+    """Mean half peak-to-peak over the whole cycles between start and stop."""
+    t, v = _check(t, v)
+    if stop <= start:
+        raise MeasurementError("stop must follow start")
+    middle = 0.5 * (np.max(v[(t >= start) & (t <= stop)]) + np.min(v[(t >= start) & (t <= stop)]))
+    edges = crossings(t, v, middle, "rise")
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < 2:
+        raise MeasurementError(f"fewer than two cycles between {start:g} and {stop:g} s")
+    halves = []
+    for first, last in zip(edges[:-1], edges[1:]):
+        inside = (t >= first) & (t <= last)
+        if np.count_nonzero(inside) < 4:
+            raise MeasurementError("too few points a cycle to find its peaks")
+        halves.append(0.5 * (np.max(v[inside]) - np.min(v[inside])))
+    return float(np.mean(halves))
+
+
+def growth_time(t, v, final, share=0.9):
+    """Start of the first cycle whose half peak-to-peak reaches share of the final swing."""
+    t, v = _check(t, v)
+    if not final > 0:
+        raise MeasurementError("final swing must be positive")
+    edges = crossings(t, v, 0.0, "rise")
+    for first, last in zip(edges[:-1], edges[1:]):
+        inside = (t >= first) & (t <= last)
+        if 0.5 * np.ptp(v[inside]) >= share * final:
+            return float(first)
+    raise MeasurementError("the oscillation never reaches its final swing")
+
+
+def power_dbm(peak_differential, load_ohm):
+    """Sine power of a differential peak amplitude into a load, in dBm."""
+    if not (peak_differential > 0 and load_ohm > 0 and math.isfinite(peak_differential)):
+        raise MeasurementError("amplitude and load must be positive")
+    return 10.0 * math.log10(peak_differential ** 2 / (2.0 * load_ohm) / 1e-3)
+
+
+def worst(values, sense):
+    """The worst of several figures: the largest for sense "max", the smallest for "min"."""
+    values = [float(value) for value in values]
+    if not values or not all(math.isfinite(value) for value in values):
+        raise MeasurementError("no figures, or figures that are not finite")
+    if sense == "max":
+        return max(values)
+    if sense == "min":
+        return min(values)
+    raise MeasurementError(f"sense must be max or min, not {sense!r}")

@@ -1,0 +1,215 @@
+"""VCO sizes: pair, tail, varactor, bank and fixed capacitors from the tank budget."""
+
+import math
+import subprocess
+import tempfile
+
+import numpy
+
+from sizing import gmid
+
+# tank budget at tt
+FREQUENCY = 2.44e9
+INDUCTANCE = 4e-9
+# band at tt, placed so that ss_hot still reaches 2.5035 GHz and ff_cold 2.380 GHz
+F_TOP = 2.665e9
+F_BOTTOM = 2.22e9
+
+# The amplitude is voltage limited at code 0, where R_p is largest. 2.5 mA and a narrow pair
+# (tank level about 0.65 V) keep the trough near 0.1 V at ff_cold; 3.5 mA drove it to 0.01 V.
+TAIL_CURRENT = 2.5e-3
+AMPLITUDE = 0.45
+
+# parasitic tank load, differential, with every bank switch off and the varactor excluded
+# (pair, switches off, buffer injection gates, clock and detector taps, wires). Calibrated so
+# that code 0 at vctrl low lands near F_TOP in the tuning bench at tt.
+PARASITIC = 0.125e-12
+
+# pair and tail
+PAIR_LENGTH = 0.15
+PAIR_GM_ID = 9.5
+TAIL_LENGTH = 0.5
+TAIL_GM_ID = 7
+DIODE_CURRENT = 100e-6
+FINGER = 5.0
+
+# varactor unit and its bias
+VARACTOR_WIDTH = 2.0
+VARACTOR_LENGTH = 0.25
+VARACTOR_MARGIN = 1.3
+# the tank level falls by this much once the oscillation is large (tuning transients)
+LEVEL_DROP = 0.13
+
+# bank: MIM edge grows by 0.245 um at cap-high, so the LSB is checked there
+MIM_DENSITY = {"nominal": (2.0e-15, 0.15), "high": (2.23e-15, 0.245)}
+SWITCH_LENGTH = 0.15
+SWITCH_Q = 40
+
+# bank node pulls: weak, so that they load the tank with tens of kohm at most
+PULL_WIDTH = 0.42
+PULL_LENGTH = 1.0
+
+# tail shunt, shorts the tail's noise at 2 f0
+SHUNT = 2e-12
+
+
+def mim(width, length, corner="nominal"):
+    density, grow = MIM_DENSITY[corner]
+    return density * (width + grow) * (length + grow)
+
+
+def mim_side(capacitance):
+    """Square MIM side (um, 0.01 grid) for a nominal capacitance."""
+    density, grow = MIM_DENSITY["nominal"]
+    return round(math.sqrt(capacitance / density) - grow, 2)
+
+
+def fingers(width, multiple=2):
+    """Even finger count of FINGER um for a total width."""
+    return max(multiple, multiple * round(width / FINGER / multiple))
+
+
+def junctions(count, finger=FINGER):
+    """ad as pd ps of a multi-finger device with shared inner diffusions, in um."""
+    drains = math.ceil(count / 2)
+    sources = count // 2 + 1
+    ad = drains * finger * 0.29
+    source_area = sources * finger * 0.29
+    pd = drains * 2 * 0.29 + (2 * finger if count % 2 else 0)
+    ps = (sources - 2) * 2 * 0.29 + 2 * (finger + 0.58)
+    return f"ad={ad:.4g} as={source_area:.4g} pd={pd:.4g} ps={ps:.4g}"
+
+
+def varactor_cv():
+    """Small-signal C and Q of one varactor unit against v(gate) - v(well), at tt and ss_hot."""
+    curves = {}
+    for corner in ("tt", "ss_hot"):
+        section, _, temperature = gmid.CORNERS[corner]
+        deck = f"""varactor unit C-V
+.lib {gmid.LIBRARY} {section}
+.temp {temperature}
+xvar g w 0 sky130_fd_pr__cap_var_lvt w={VARACTOR_WIDTH} l={VARACTOR_LENGTH} vm=1
+vgate g 0 0
+vwell w 0 dc 0 ac 1
+.control
+foreach voltage {" ".join(f"{value:.2f}" for value in numpy.arange(-1.2, 1.65, 0.05))}
+  alter vgate dc = $voltage
+  ac lin 1 {FREQUENCY} {FREQUENCY}
+  let c = abs(imag(i(vwell)))/(2*pi*{FREQUENCY})
+  let q = abs(imag(i(vwell))/real(i(vwell)))
+  echo "cv $voltage $&c $&q"
+  destroy
+end
+.endc
+.end
+"""
+        with tempfile.TemporaryDirectory() as folder:
+            with open(f"{folder}/.spiceinit", "w") as handle:
+                handle.write(gmid.SPICEINIT)
+            with open(f"{folder}/cv.sp", "w") as handle:
+                handle.write(deck)
+            run = subprocess.run(["ngspice", "-b", "cv.sp"], cwd=folder, capture_output=True, text=True)
+            if run.returncode:
+                raise RuntimeError(run.stdout + run.stderr)
+        rows = numpy.array([[float(value) for value in line.split()[1:4]]
+                            for line in run.stdout.splitlines() if line.startswith("cv ")])
+        if rows.shape != (57, 3):
+            raise RuntimeError(f"varactor C-V at {corner}: {len(rows)} points")
+        curves[corner] = (rows[:, 0], rows[:, 1], rows[:, 2])
+    return curves
+
+
+def effective(curve, vctrl, level, amplitude):
+    """Describing-function capacitance of the unit with its well swinging about level."""
+    voltage, capacitance, _ = curve
+    theta = numpy.linspace(0, 2 * numpy.pi, 256, endpoint=False)
+    values = numpy.interp(vctrl - level - amplitude * numpy.cos(theta), voltage, capacitance)
+    return float(2 * numpy.mean(values * numpy.sin(theta) ** 2))
+
+
+def main():
+    table = gmid.load()
+
+    # pair
+    pair_width = TAIL_CURRENT / 2 / table.id_per_width("nfet_01v8", "tt", PAIR_LENGTH, PAIR_GM_ID)
+    pair_fingers = fingers(pair_width)
+    gm = PAIR_GM_ID * TAIL_CURRENT / 2
+    print(f"pair: nfet_01v8 L={PAIR_LENGTH} nf={pair_fingers} W={pair_fingers * FINGER:g} "
+          f"({TAIL_CURRENT / 2 * 1e3:.2f} mA each at gm/ID {PAIR_GM_ID}, gm {gm * 1e3:.1f} mS) "
+          f"{junctions(pair_fingers)}")
+    rest = {corner: _level(table, corner, pair_fingers * FINGER) for corner in gmid.CORNERS}
+    print("  tank level at rest (V): " + ", ".join(f"{corner} {value:.3f}" for corner, value in rest.items()))
+
+    # tail and its diode, same finger
+    density = table.id_per_width("pfet_01v8", "tt", TAIL_LENGTH, TAIL_GM_ID)
+    diode_fingers = fingers(DIODE_CURRENT / density)
+    ratio = round(TAIL_CURRENT / DIODE_CURRENT)
+    print(f"tail: pfet_01v8 L={TAIL_LENGTH} nf={diode_fingers * ratio} W={diode_fingers * ratio * FINGER:g} "
+          f"({ratio}x the pbias_vco diode, gm/ID {TAIL_GM_ID}) {junctions(diode_fingers * ratio)}")
+    print(f"  pbias_vco diode: pfet_01v8 L={TAIL_LENGTH} nf={diode_fingers} W={diode_fingers * FINGER:g} "
+          f"at {DIODE_CURRENT * 1e6:.0f} uA {junctions(diode_fingers)}")
+
+    # tank capacitance
+    c_top = 1 / ((2 * math.pi * F_TOP) ** 2 * INDUCTANCE)
+    c_bottom = 1 / ((2 * math.pi * F_BOTTOM) ** 2 * INDUCTANCE)
+    span = c_bottom - c_top
+
+    # varactor: swing-averaged change over the vctrl range, per unit and per side
+    curves = varactor_cv()
+    changes = {}
+    for corner, vdd in (("tt", 1.8), ("ss_hot", 1.62)):
+        level = rest[corner] - LEVEL_DROP
+        changes[corner] = (effective(curves[corner], vdd - 0.2, level, AMPLITUDE)
+                           - effective(curves[corner], 0.2, level, AMPLITUDE))
+    # each side's varactor adds half its change differentially; span = 7 LSB + varactor change
+    lsb_per_unit = changes["tt"] / 2
+    # units u and LSB x: 7 x + u d_tt = span and u d_ss = margin x (cap-high LSB)
+    high_ratio = MIM_DENSITY["high"][0] / MIM_DENSITY["nominal"][0] * 1.05
+    units = span / (lsb_per_unit + 7 * changes["ss_hot"] / 2 / (VARACTOR_MARGIN * high_ratio))
+    units = math.ceil(units)
+    lsb = (span - units * lsb_per_unit) / 7
+    c_min_var = effective(curves["tt"], 0.2, rest["tt"] - LEVEL_DROP, AMPLITUDE) * units / 2
+    print(f"varactor: cap_var_lvt w={VARACTOR_WIDTH} l={VARACTOR_LENGTH} vm={units} each side "
+          f"(swing-averaged change {changes['tt'] * units * 1e15 / 2:.0f} fF differential at tt, "
+          f"{changes['ss_hot'] * units * 1e15 / 2:.0f} fF at ss_hot, {VARACTOR_MARGIN} cap-high LSBs)")
+    q_low = min(curves["tt"][2][(curves["tt"][0] > -0.5) & (curves["tt"][0] < 1.0)])
+    print(f"  lowest unit Q over the swing at tt: {q_low:.1f}")
+
+    # bank: each bit is two series MIMs, so each MIM is twice the differential step
+    print(f"bank LSB {lsb * 1e15:.1f} fF differential at tt")
+    switch_density = table.id_at_vgs("nfet_01v8", "tt", SWITCH_LENGTH, 1.8, 0.3) / 0.3
+    for bit in range(3):
+        step = lsb * 2 ** bit
+        side = mim_side(2 * step)
+        resistance = 1 / (2 * math.pi * FREQUENCY * step * SWITCH_Q)
+        switch_fingers = fingers(1 / (resistance * switch_density))
+        print(f"  bit {bit}: MIM w=l={side} each side ({mim(side, side) * 1e15:.0f} fF, "
+              f"{mim(side, side, 'high') * 1e15:.0f} fF at cap-high); switch nfet_01v8 L={SWITCH_LENGTH} "
+              f"nf={switch_fingers} W={switch_fingers * FINGER:g} (under {resistance:.1f} ohm for Q {SWITCH_Q}) "
+              f"{junctions(switch_fingers)}")
+
+    pull = table.id_at_vgs("nfet_01v8", "tt", PULL_LENGTH, 1.8, 0.3) / 0.3 * PULL_WIDTH
+    print(f"  bank node pulls: nfet_01v8 and pfet_01v8 L={PULL_LENGTH} W={PULL_WIDTH} nf=1 "
+          f"(NMOS about {1 / pull / 1e3:.0f} kohm on) {junctions(1, PULL_WIDTH)}")
+
+    side = mim_side(SHUNT)
+    print(f"tail shunt MIM: w=l={side} ({mim(side, side) * 1e12:.2f} pF, "
+          f"{1 / (2 * math.pi * 2 * FREQUENCY * mim(side, side)):.1f} ohm at 2 f0)")
+
+    # fixed MIM: what the top of the band leaves over, two in series across the tank
+    fixed = c_top - PARASITIC - c_min_var
+    side = mim_side(fixed / 2)
+    print(f"fixed MIM: w=l={side} twice, antiparallel across the tank ({fixed * 1e15:.0f} fF differential; tank {c_top * 1e15:.0f} "
+          f"to {c_bottom * 1e15:.0f} fF, parasitic {PARASITIC * 1e15:.0f} fF, varactor minimum {c_min_var * 1e15:.0f} fF)")
+    return 0
+
+
+def _level(table, corner, width):
+    """Pair VGS that carries half the tail current in the given width."""
+    density = TAIL_CURRENT / 2 / width
+    vgs, current = table.curve("nfet_01v8", corner, PAIR_LENGTH, "id", 0.9)
+    return float(numpy.interp(density, current[current > 1e-9], vgs[current > 1e-9]))
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -1,0 +1,204 @@
+"""Measurement code against signals with known answers."""
+import math
+
+import numpy as np
+import pytest
+
+from measure.leeson import phase_noise_dbc
+from measure.lock import lock_time
+from measure.waveform import (MeasurementError, amplitude, crossings, frequency, growth_time,
+                              power_dbm, read_wrdata, worst)
+
+
+def sine(frequency_hz, peak, duration, points_per_cycle=64, phase=0.0):
+    t = np.arange(0, duration, 1 / (frequency_hz * points_per_cycle))
+    return t, peak * np.sin(2 * np.pi * frequency_hz * t + phase)
+
+
+# crossings
+def test_crossings_rise_and_fall_differ():
+    t, v = sine(1e9, 1.0, 3e-9, phase=0.0)
+    rise = crossings(t, v, 0.0, "rise")
+    fall = crossings(t, v, 0.0, "fall")
+    assert rise == pytest.approx([1e-9, 2e-9], abs=1e-13)
+    assert fall == pytest.approx([0.5e-9, 1.5e-9, 2.5e-9], abs=1e-13)
+
+
+def test_crossings_level():
+    t = np.linspace(0, 1, 11)
+    assert crossings(t, t, 0.25, "rise") == pytest.approx([0.25])
+
+
+def test_crossings_bad_input():
+    with pytest.raises(MeasurementError):
+        crossings([0, 1, 2], [0, 1], 0.0)
+    with pytest.raises(MeasurementError):
+        crossings([0, 1, 2], [0, 1, 2], 0.0, "up")
+    with pytest.raises(MeasurementError):
+        crossings([0, 2, 1], [0, 1, 2], 0.0)
+    with pytest.raises(MeasurementError):
+        crossings([0, 1, 2], [0, float("nan"), 2], 0.0)
+
+
+# frequency
+def test_frequency_known():
+    t, v = sine(2.44e9, 0.5, 100e-9)
+    assert frequency(t, v, 10e-9, 200) == pytest.approx(2.44e9, rel=1e-6)
+
+
+def test_frequency_counts_cycles():
+    t, v = sine(1e9, 1.0, 10.5e-9)
+    with pytest.raises(MeasurementError):
+        frequency(t, v, 0.0, 20)
+
+
+def test_frequency_needs_edges():
+    t = np.linspace(0, 1e-9, 100)
+    with pytest.raises(MeasurementError):
+        frequency(t, np.zeros_like(t))
+
+
+# amplitude and power
+def test_amplitude_known():
+    t, v = sine(1e9, 0.45, 20e-9)
+    assert amplitude(t, v + 0.55, 2e-9, 18e-9) == pytest.approx(0.45, rel=1e-3)
+
+
+def test_amplitude_window():
+    t, v = sine(1e9, 1.0, 20e-9)
+    v = np.where(t < 10e-9, 0.2 * v, v)
+    assert amplitude(t, v, 11e-9, 19e-9) == pytest.approx(1.0, rel=1e-3)
+    assert amplitude(t, v, 1e-9, 9e-9) == pytest.approx(0.2, rel=1e-3)
+
+
+def test_amplitude_bad_window():
+    t, v = sine(1e9, 1.0, 20e-9)
+    with pytest.raises(MeasurementError):
+        amplitude(t, v, 5e-9, 4e-9)
+
+
+def test_power_dbm():
+    # 0.2 V peak into 100 ohm is 0.2 mW, -6.99 dBm
+    assert power_dbm(0.2, 100.0) == pytest.approx(10 * math.log10(0.2), abs=1e-9)
+    assert power_dbm(0.5, 100.0) == pytest.approx(0.969, abs=1e-3)
+    with pytest.raises(MeasurementError):
+        power_dbm(0.0, 100.0)
+
+
+# growth
+def test_growth_time_known():
+    # envelope 1 - exp(-t / 10 ns) reaches 0.9 at 23 ns
+    t, v = sine(1e9, 1.0, 100e-9)
+    v = v * (1 - np.exp(-t / 10e-9))
+    assert growth_time(t, v, 1.0) == pytest.approx(10e-9 * math.log(10), abs=1.1e-9)
+    assert growth_time(t, v, 0.5, share=0.9) == pytest.approx(-10e-9 * math.log(1 - 0.45), abs=1.1e-9)
+
+
+def test_growth_time_never():
+    t, v = sine(1e9, 0.2, 50e-9)
+    with pytest.raises(MeasurementError):
+        growth_time(t, v, 1.0)
+    with pytest.raises(MeasurementError):
+        growth_time(t, v, 0.0)
+
+
+# worst
+def test_worst_both_orders():
+    assert worst([3.0, 5.0], "max") == 5.0
+    assert worst([5.0, 3.0], "max") == 5.0
+    assert worst([3.0, 5.0], "min") == 3.0
+    assert worst([5.0, 3.0], "min") == 3.0
+
+
+def test_worst_bad_input():
+    with pytest.raises(MeasurementError):
+        worst([], "max")
+    with pytest.raises(MeasurementError):
+        worst([1.0, float("nan")], "max")
+    with pytest.raises(MeasurementError):
+        worst([1.0], "mean")
+
+
+# lock time
+def locking_pair(enable, tau, duration=120e-9, frequency_hz=2.4e9, start_phase=2.0):
+    t = np.arange(0, duration, 1 / (frequency_hz * 50))
+    ref = np.sin(2 * np.pi * frequency_hz * t)
+    after = np.clip(t - enable, 0, None)
+    phase = start_phase * np.exp(-after / tau)
+    envelope = np.where(t < enable, 0.0, 1.0 - np.exp(-after / (tau / 3)))
+    out = envelope * np.sin(2 * np.pi * frequency_hz * t + phase)
+    return t, ref, out
+
+
+def test_lock_time_known():
+    # phase error 2 rad decaying with 5 ns: within 0.1 rad after 5 ln 20 = 15 ns
+    t, ref, out = locking_pair(20e-9, 5e-9)
+    assert lock_time(t, ref, out, 20e-9, 0.1) == pytest.approx(5e-9 * math.log(20), abs=0.5e-9)
+
+
+def test_lock_time_scales_with_tau():
+    t, ref, out = locking_pair(20e-9, 10e-9, duration=200e-9)
+    assert lock_time(t, ref, out, 20e-9, 0.1) == pytest.approx(10e-9 * math.log(20), abs=0.5e-9)
+
+
+def test_lock_time_sign_of_phase():
+    t, ref, out = locking_pair(20e-9, 5e-9, start_phase=-2.0)
+    assert lock_time(t, ref, out, 20e-9, 0.1) == pytest.approx(5e-9 * math.log(20), abs=0.5e-9)
+
+
+def test_lock_time_unlocked_fails():
+    t = np.arange(0, 120e-9, 1 / (2.4e9 * 50))
+    ref = np.sin(2 * np.pi * 2.4e9 * t)
+    out = np.sin(2 * np.pi * 2.41e9 * t)
+    with pytest.raises(MeasurementError):
+        lock_time(t, ref, out, 20e-9, 0.1)
+
+
+def test_lock_time_no_reference():
+    t = np.arange(0, 120e-9, 1 / (2.4e9 * 50))
+    with pytest.raises(MeasurementError):
+        lock_time(t, np.zeros_like(t), np.sin(2 * np.pi * 2.4e9 * t), 20e-9, 0.1)
+
+
+# Leeson estimate
+def test_leeson_plan_example():
+    # V 0.9 V, R_p 400 ohm, F 3, Q_L 6.5, f_c 300 kHz at 2.44 GHz: -119.5 dBc/Hz at 1 MHz
+    value = phase_noise_dbc(2.44e9, 1e6, 6.5, 3.0, 0.9, 400.0, 300e3, 300.0)
+    assert value == pytest.approx(-119.5, abs=0.1)
+
+
+def test_leeson_trends():
+    base = phase_noise_dbc(2.44e9, 1e6, 6.5, 3.0, 0.9, 400.0, 0.0, 300.0)
+    assert phase_noise_dbc(2.44e9, 1e6, 13.0, 3.0, 0.9, 400.0, 0.0, 300.0) == pytest.approx(base - 6.02, abs=0.05)
+    assert phase_noise_dbc(2.44e9, 1e6, 6.5, 6.0, 0.9, 400.0, 0.0, 300.0) == pytest.approx(base + 3.01, abs=0.01)
+    assert phase_noise_dbc(2.44e9, 1e6, 6.5, 3.0, 1.8, 400.0, 0.0, 300.0) == pytest.approx(base - 6.02, abs=0.01)
+
+
+def test_leeson_bad_input():
+    with pytest.raises(MeasurementError):
+        phase_noise_dbc(2.44e9, 1e6, 6.5, 0.5, 0.9, 400.0, 0.0, 300.0)
+    with pytest.raises(MeasurementError):
+        phase_noise_dbc(2.44e9, 1e6, float("nan"), 3.0, 0.9, 400.0, 0.0, 300.0)
+    with pytest.raises(MeasurementError):
+        phase_noise_dbc(2.44e9, 1e6, 6.5, 3.0, -0.9, 400.0, 0.0, 300.0)
+
+
+# wrdata
+def test_read_wrdata(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text(" time v(a) v(b)\n 0 1 2\n 1e-9 3 4\n")
+    data = read_wrdata(path)
+    assert data["v(b)"] == pytest.approx([2, 4])
+    assert data["time"] == pytest.approx([0, 1e-9])
+
+
+def test_read_wrdata_garbled(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text(" time v(a)\n 0 1\n 1e-9\n")
+    with pytest.raises(MeasurementError):
+        read_wrdata(path)
+    path.write_text(" time v(a)\n 0 x\n")
+    with pytest.raises(MeasurementError):
+        read_wrdata(path)
+    with pytest.raises(MeasurementError):
+        read_wrdata(tmp_path / "missing.txt")
