@@ -1,0 +1,38 @@
+# bodkin-lo: builds, measurement tests and sign-off
+
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+COSIM := build/cosim/lo_fcount_cosim.vvp
+
+.PHONY: all cosim tables sim test check clean
+
+all: cosim
+
+# counter RTL for ngspice's d_cosim
+cosim: $(COSIM)
+
+$(COSIM): rtl/lo_fcount.sv rtl/lo_fcount_cosim.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -o $@ $^
+
+# gm/ID tables under build/gmid
+tables:
+	$(PYTHON) -m sizing.gmid
+
+# the whole LO at the typical corner, printing its figures
+sim: cosim
+	signoff sim signoff/bodkin_lo.toml lo_top --corner tt
+
+# measurement code tests
+test:
+	$(PYTHON) -m pytest -q tests
+
+# tests, then every sign-off configuration, then the open items
+check: cosim test
+	status=0; \
+	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "Open items (signoff/pending):"; cat signoff/pending; \
+	exit $$status
+
+clean:
+	rm -rf build

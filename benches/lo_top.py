@@ -1,0 +1,135 @@
+"""lo_top bench: start-up from a supply ramp on seeded noise, buffer lock, divider, pad and counter.
+
+Two ngspice runs in one folder. The first finds the noise current into the tank at the
+full-supply operating point with .noise. The second ramps the supply from 0 with no initial
+condition, injects a seeded PWL noise current of that density, and runs the counter RTL through
+d_cosim. They can't share one ngspice process, because Icarus's libvvp runs once a process.
+"""
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+from benches.lo_top_post import figures, report
+from measure.waveform import MeasurementError, read_wrdata
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+NOISE_STEP = 20e-12
+NOISE_SPAN = 40e-9
+STOP = 620e-9
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
+
+
+def common(header, netlist):
+    cells = "\n".join(f".include {ROOT}/cells/{name}.spice" for name in ("lo_rf", "lo_div64", "lo_top"))
+    return (f".include {header}\n.include {netlist}\n{cells}\n"
+            f".include {ROOT}/benches/lo_top_stimulus.sp\n")
+
+
+def noise_deck(header, netlist):
+    return (f"* lo_top noise at the full-supply operating point\n{common(header, netlist)}"
+            "vsup vdd 0 {vdd}\n"
+            "inoise xlo.vco_p xlo.vco_n dc 0 ac 1\n"
+            ".control\nop\nnoise v(xlo.vco_p, xlo.vco_n) inoise lin 3 2.3g 2.5g\n"
+            "setplot noise1\nlet density = mean(inoise_spectrum)\necho \"noise_density = $&density\"\n.endc\n.end\n")
+
+
+def noise_pwl(density, seed):
+    """Held gaussian samples whose low-frequency density matches density (A per root Hz)."""
+    sigma = density / np.sqrt(2 * NOISE_STEP)
+    samples = np.random.default_rng(seed).normal(0.0, sigma, int(NOISE_SPAN / NOISE_STEP))
+    times = np.arange(samples.size) * NOISE_STEP
+    points = [f"{time:.5e} {value:.5e}" for time, value in zip(times, samples)]
+    points.append(f"{NOISE_SPAN:.5e} 0")
+    return "\n+ ".join(points)
+
+
+def transient_deck(header, netlist, density, seed):
+    vvp = os.path.join(ROOT, "build", "cosim", "lo_fcount_cosim.vvp")
+    return f"""* lo_top transient from a supply ramp
+{common(header, netlist)}
+vsup vdd 0 pwl(0 0 20n {{vdd}})
+
+* seeded start-up noise into the tank
+inoise xlo.vco_p xlo.vco_n pwl(
++ {noise_pwl(density, seed)})
+
+* counter inputs with real edges through a source impedance
+vref ref_src 0 pulse(0 {{vdd}} 3n 0.5n 0.5n 9.5n 20n)
+rref ref_src ref_clk 50
+cref ref_clk 0 0.2p
+vrst rst_src 0 pwl(0 0 50n 0 50.5n {{vdd}})
+rrst rst_src rst_n 50
+crst rst_n 0 0.2p
+vstart start_src 0 pwl(0 0 310n 0 310.5n {{vdd}} 370n {{vdd}} 370.5n 0)
+rstart start_src cnt_start 50
+cstart cnt_start 0 0.2p
+rgate1 gate_sel1 0 50
+rgate0 gate_sel0 0 50
+
+* counter RTL through d_cosim, with bridge delays and edges set
+.model to_digital adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=20p fall_delay=20p
+.model to_analog dac_bridge out_low=0 out_high=1 t_rise=50p t_fall=50p input_load=1f
+.model counter d_cosim simulation="ivlng" sim_args=["{vvp}"]
+aadc [ref_clk rst_n cnt_start gate_sel1 gate_sel0 div_out]
++ [d_ref d_rst d_start d_gate1 d_gate0 d_div] to_digital
+acount [d_ref d_rst d_start d_gate1 d_gate0 d_div]
++ [q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 q_done] counter
+adac [q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 q_done]
++ [a15 a14 a13 a12 a11 a10 a9 a8 a7 a6 a5 a4 a3 a2 a1 a0 count_done] to_analog
+bcount count_value 0 v = v(a0) + 2*v(a1) + 4*v(a2) + 8*v(a3) + 16*v(a4) + 32*v(a5) + 64*v(a6)
++ + 128*v(a7) + 256*v(a8) + 512*v(a9) + 1024*v(a10) + 2048*v(a11) + 4096*v(a12) + 8192*v(a13)
++ + 16384*v(a14) + 32768*v(a15)
+
+.control
+save v(xlo.vco_p) v(xlo.vco_n) v(lo_p) v(lo_n) v(div_out) v(tpad) i(vsup) v(vdd) v(count_value) v(count_done)
+tran 10p {STOP:.4g} 0 12p
+set wr_vecnames
+set wr_singlescale
+wrdata lo_top.txt v(xlo.vco_p) v(xlo.vco_n) v(lo_p) v(lo_n) v(div_out) v(tpad) i(vsup) v(vdd) v(count_value) v(count_done)
+.endc
+.end
+"""
+
+
+def run(folder, name, text):
+    with open(os.path.join(folder, name + ".sp"), "w") as handle:
+        handle.write(text)
+    result = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=folder, capture_output=True, text=True)
+    with open(os.path.join(folder, name + ".log"), "w") as handle:
+        handle.write(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise MeasurementError(f"ngspice failed on {name}.sp, see {name}.log")
+    return result.stdout
+
+
+def main():
+    folder = os.environ["SIGNOFF_DIR"]
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    seed = int(os.environ.get("SIGNOFF_SEED") or 1)
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write(SPICEINIT)
+    try:
+        found = re.findall(r"^noise_density = (\S+)$", run(folder, "noise", noise_deck(header, netlist)), re.M)
+        if len(found) != 1:
+            raise MeasurementError("the noise run printed no density")
+        density = float(found[0])
+        if not (np.isfinite(density) and density > 0):
+            raise MeasurementError(f"noise density {density} is not positive")
+        log = run(folder, "transient", transient_deck(header, netlist, density, seed))
+        if "already run" in log or "mismatched XSPICE/co-simulator" in log:
+            raise MeasurementError("the counter RTL did not run under d_cosim")
+        result, checks, errors = figures(read_wrdata(os.path.join(folder, "lo_top.txt")))
+    except (MeasurementError, KeyError, ValueError) as error:
+        print(f"lo_top: {error}", file=sys.stderr)
+        return 1
+    print(f"noise_current_pa = {density * 1e12:.4g}")
+    report(result, checks, errors)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,93 @@
+"""Figures of the lo_top bench from its waveforms."""
+import numpy as np
+
+from measure.waveform import MeasurementError, amplitude, frequency, growth_time, power_dbm
+
+# bench timing (benches/lo_top.py and benches/lo_top_stimulus.sp)
+ENABLE = 150e-9
+BEFORE_ENABLE = (100e-9, 145e-9)
+LOCKED = (200e-9, 300e-9)
+POWER_WINDOW = (250e-9, 300e-9)
+COUNT_READ = 600e-9
+PAD_WINDOW = (420e-9, 600e-9)
+GATE = 4 * 20e-9
+LOAD_OHM = 100.0
+MATCH_CYCLES = 200
+
+
+def figures(data):
+    """Figures and the checks behind works; a figure that can't be measured is left out."""
+    t = data["time"]
+    vco = data["v(xlo.vco_p)"] - data["v(xlo.vco_n)"]
+    out = data["v(lo_p)"] - data["v(lo_n)"]
+    vdd = data["v(vdd)"]
+    supply = float(vdd[-1])
+    result, checks, errors = {}, {}, []
+
+    def attempt(step):
+        try:
+            step()
+        except MeasurementError as error:
+            errors.append(f"{step.__name__}: {error}")
+
+    def vco_swing():
+        swing_before = amplitude(t, vco, *BEFORE_ENABLE)
+        result["startup_ns"] = growth_time(t, vco, swing_before) * 1e9
+        swing = amplitude(t, vco, *LOCKED)
+        result["vco_amplitude_v"] = swing
+        checks["vco swings 0.3 V"] = swing >= 0.3
+        window = (t >= LOCKED[0]) & (t <= LOCKED[1])
+        result["trough_v"] = float(min(data["v(xlo.vco_p)"][window].min(),
+                                       data["v(xlo.vco_n)"][window].min()))
+
+    def enable_step():
+        f_before = frequency(t, vco, BEFORE_ENABLE[0], None)
+        f_vco = frequency(t, vco, LOCKED[0], None)
+        result["f_vco_ghz"] = f_vco * 1e-9
+        result["enable_step_mhz"] = (f_vco - f_before) * 1e-6
+
+    def buffer_match():
+        start = ENABLE + 50e-9
+        f_out = frequency(t, out, start, MATCH_CYCLES)
+        f_ref = frequency(t, vco, start, MATCH_CYCLES)
+        result["buffer_error_khz"] = (f_out - f_ref) * 1e-3
+        checks["buffer within 100 kHz"] = abs(f_out - f_ref) <= 100e3
+
+    def output_power():
+        result["pout_dbm"] = power_dbm(amplitude(t, out, *LOCKED), LOAD_OHM)
+        checks["pout -6 dBm"] = result["pout_dbm"] >= -6.0
+
+    def supply_power():
+        window = (t >= POWER_WINDOW[0]) & (t <= POWER_WINDOW[1])
+        power = -np.trapezoid(data["i(vsup)"][window] * vdd[window], t[window]) / np.ptp(t[window])
+        result["power_mw"] = power * 1e3
+
+    def divider_counter_pad():
+        f_div = frequency(t, data["v(div_out)"], ENABLE, None, level=supply / 2)
+        f_vco = frequency(t, vco, ENABLE, None)
+        result["f_div_mhz"] = f_div * 1e-6
+        checks["divide by 64"] = abs(f_div * 64 / f_vco - 1) <= 1e-3
+        index = np.searchsorted(t, COUNT_READ)
+        if data["v(count_done)"][index] < 0.5:
+            raise MeasurementError("the counter raised no done")
+        count = float(np.round(data["v(count_value)"][index]))
+        result["count"] = count
+        checks["count within 1"] = abs(count - f_div * GATE) <= 1
+        f_pad = frequency(t, data["v(tpad)"], PAD_WINDOW[0], None, level=supply / 2)
+        checks["pad toggles with div_out"] = abs(f_pad / f_div - 1) <= 1e-3
+
+    for step in (vco_swing, enable_step, buffer_match, output_power, supply_power, divider_counter_pad):
+        attempt(step)
+    return result, checks, errors
+
+
+def report(result, checks, errors):
+    """Prints the figures and works, which needs every check met and every step measured."""
+    for message in errors:
+        print(f"lo_top: not measured, {message}")
+    for name, passed in checks.items():
+        if not passed:
+            print(f"lo_top: not met, {name}")
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    print(f"works = {int(all(checks.values()) and not errors)}")

@@ -1,0 +1,71 @@
+Design notes
+============
+
+Each entry is a failure met while building the first cut, with its cause and the fix taken.
+
+Counter and co-simulation
+-------------------------
+
+Counter bench read nothing
+   The first bench waited for done inside a fork with ``disable fork``, and Icarus returned from the
+   reading with no time recorded, so every reading seemed to pass with a count of 0. The done edge
+   is now recorded by its own process, and each reading waits for its whole window.
+
+Unknown-output check counted known outputs
+   ``$isunknown`` on the concatenated outputs returned true in Icarus while every bit was 0 or 1.
+   The bench now tests the reduction XOR of the outputs against ``1'bx``. A copy of the counter
+   with its count reset removed gives 34 unknown outputs, so the check still catches a missing
+   reset.
+
+Counter outputs in reverse order under d_cosim
+   d_cosim gives its first port the top bit of the Verilog vector, so the first wrapper saw the
+   divided clock on the reference input. The wrapper now lists both vectors MSB first, in the
+   order of the deck's ports.
+
+VCO and tank
+------------
+
+Tank level higher than planned
+   nfet_01v8 needs about 0.8 V of VGS at the pair's current density, so the tank rests near
+   0.85 V and sits at 0.66 to 0.78 V while oscillating, not at 0.55 V. This level is taken as the
+   design level for the varactors, the injection pair and the detector.
+
+Band too high on the first try
+   The 360 fF parasitic budget put code 0 at 2.96 GHz, because the real parasitics are much
+   smaller. The parasitic term of sizing/size_vco.py was calibrated from the tuning runs, to 190 fF,
+   then 130 fF after the pair was narrowed, then 125 fF with the real tank loads.
+
+Trough on ground with a 3.5 mA tail
+   With the planned tail the tank swung 1.3 to 1.5 V differential and each trough reached 0.01 V.
+   The pair was narrowed from W 100 to 40 and the tail cut to 2.5 mA, which raised the trough to
+   0.07 to 0.12 V. The 0.1 V target is still missed at ff_cold (0.070 V at code 0). A 2.2 mA tail
+   gave 0.081 V and cost 15% of the ss_hot amplitude, so 2.5 mA was kept.
+
+Wider corner spread than planned
+   MIM is about 80% of the tank at code 0, so cap-high moves the band by about -5%, not +-3%. The
+   typical band was placed at 2.24 to 2.66 GHz so that both extreme corners keep about 28 MHz of
+   margin at their band edges.
+
+Low varactor Q
+   cap_var_lvt at l = 0.5 has a Q of about 4 in its C-V step. At l = 0.25 it is 9 or more.
+
+Varactor sweep script
+   wrdata of vectors built across ngspice plots fails with "different lengths". The sizing script
+   echoes each point and parses the output instead.
+
+Noise analysis saved nothing
+   A .save line in the deck stops .noise from keeping its output ("no data saved for Noise
+   analysis"). The saves moved into the control block, with ``delete all`` before the noise runs.
+
+Wrong noise plot read
+   A one-point .noise makes no integrated plot, so the densities of the second run are in noise2,
+   not noise3. The bench names the plot it reads.
+
+Varactor loss makes no noise
+   The kit's varactor series resistance is noiseless in .noise. The tank-loss noise is therefore
+   the inductor's noise divided by its share of the tank loss, which the AC run gives (0.89 to
+   0.94).
+
+Tuning bench too slow with the real loads
+   The clock inputs doubled the CPU time of the tuning bench. Its transients were cut from 24 to
+   20 ns, and the frequency over 10 to 20 ns agrees with 12 to 24 ns within 0.05 MHz.
