@@ -4,7 +4,67 @@
 + lo_p lo_n buf_ct
 
 * vco
+* cross-coupled pair, 1.25 mA each at gm/ID 9.5, from sizing/size_vco.py
+* Narrow on purpose: it lifts the tank level to keep the trough off ground at code 0.
+xvco_pair_p vco_p vco_n vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=40 nf=8 ad=5.8 as=7.25 pd=2.32 ps=12.9
+xvco_pair_n vco_n vco_p vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=40 nf=8 ad=5.8 as=7.25 pd=2.32 ps=12.9
+
+* tail, 2.5 mA, 25x the pbias_vco diode, from sizing/size_vco.py
+xvco_tail vco_ct pbias_vco vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=500 nf=100 ad=72.5 as=73.95 pd=29 ps=39.58
+
+* varactors, gates on vctrl and wells on the tank
+* 1.3 cap-high LSBs of swing-averaged change at ss_hot, from sizing/size_vco.py
+xvco_var_p vctrl vco_p vss sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=54
+xvco_var_n vctrl vco_n vss sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=54
+
+* bank switches, Q 40 against each bit's MIMs, from sizing/size_vco.py
+xvco_bank0 bank_p0 code0 bank_n0 vss sky130_fd_pr__nfet_01v8 l=0.15 w=30 nf=6 ad=4.35 as=5.8 pd=1.74 ps=12.32
+xvco_bank1 bank_p1 code1 bank_n1 vss sky130_fd_pr__nfet_01v8 l=0.15 w=50 nf=10 ad=7.25 as=8.7 pd=2.9 ps=13.48
+xvco_bank2 bank_p2 code2 bank_n2 vss sky130_fd_pr__nfet_01v8 l=0.15 w=100 nf=20 ad=14.5 as=15.95 pd=5.8 ps=16.38
+
+* bank node bias, weak pulls, from sizing/size_vco.py
+* An off switch has its nodes pulled to vdd, so that its junctions stay reverse biased and its
+* gate never turns on at the troughs of the coupled swing. An on switch has them pulled to vss.
+xvco_up_p0 bank_p0 code0 vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xvco_up_n0 bank_n0 code0 vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xvco_down_p0 bank_p0 code0 vss vss sky130_fd_pr__nfet_01v8 l=1 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xvco_down_n0 bank_n0 code0 vss vss sky130_fd_pr__nfet_01v8 l=1 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xvco_up_p1 bank_p1 code1 vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xvco_up_n1 bank_n1 code1 vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xvco_down_p1 bank_p1 code1 vss vss sky130_fd_pr__nfet_01v8 l=1 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xvco_down_n1 bank_n1 code1 vss vss sky130_fd_pr__nfet_01v8 l=1 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xvco_up_p2 bank_p2 code2 vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xvco_up_n2 bank_n2 code2 vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xvco_down_p2 bank_p2 code2 vss vss sky130_fd_pr__nfet_01v8 l=1 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xvco_down_n2 bank_n2 code2 vss vss sky130_fd_pr__nfet_01v8 l=1 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* estimated wire load
+cvco_wire_p vco_p vss 10f
+* estimated wire load
+cvco_wire_n vco_n vss 10f
+* estimated wire load
+cvco_wire_ct vco_ct vss 10f
 
 * buffer
+* 10 mA, 100x the pbias_buf diode, from sizing/size_buffer.py
+xbuf_tail buf_tail pbias_buf vdd vdd sky130_fd_pr__pfet_01v8 w=2000 l=0.5 nf=400 ad=290 as=291.4 pd=116 ps=126.6
+* enable switch, 0.3 V drop at ss_cold, from sizing/size_buffer.py
+xbuf_switch buf_ct buf_en_b buf_tail vdd sky130_fd_pr__pfet_01v8 w=1370 l=0.15 nf=274 ad=198.6 as=200.1 pd=79.46 ps=90.04
+* switch gate driver
+xbuf_inv_n buf_en_b buf_en vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xbuf_inv_p buf_en_b buf_en vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=0.58 ps=11.16
+
+* pair, gm R_e / 2 of 2.0 at ss_hot, from sizing/size_buffer.py
+xbuf_pair_p lo_p lo_n vss vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.45 pd=11.6 ps=22.18
+xbuf_pair_n lo_n lo_p vss vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.45 pd=11.6 ps=22.18
+
+* injection pair, 0.79 mA at the fundamental for a +-7% lock range, from sizing/size_buffer.py
+xbuf_inject_p lo_p vco_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=0.58 ps=11.16
+xbuf_inject_n lo_n vco_p vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=0.58 ps=11.16
+
+* estimated wire load
+cbuf_wire_p lo_p vss 15f
+* estimated wire load
+cbuf_wire_n lo_n vss 15f
 
 .ends lo_core

@@ -1,4 +1,4 @@
-"""Injection-locked buffer sizes: pair, injection pair, tail, enable switch and tank trim."""
+"""Injection-locked buffer sizes."""
 
 import math
 
@@ -26,7 +26,7 @@ LOCK_RANGE = 0.07
 # enable switch, sized at ss_cold for this drop
 SWITCH_LENGTH = 0.15
 SWITCH_DROP = 0.3
-# the buffer's tank level falls this much from rest once it oscillates (free-running run)
+# tank level drop once oscillating, from the free-running run
 BUFFER_LEVEL_DROP = 0.05
 
 # Parasitic tank load besides the pair and the bench load, differential: injection drains,
@@ -41,20 +41,20 @@ FINGER = size_vco.FINGER
 
 
 def density_level(table, device, corner, length, density):
-    """VGS at which a device carries the given current per um (VDS 0.9 V)."""
+    """VGS for a current per um, VDS 0.9 V"""
     vgs, current = table.curve(device, corner, length, "id", 0.9)
     keep = current > 1e-9
     return float(numpy.interp(density, current[keep], vgs[keep]))
 
 
 def pair_gm(table, corner, width, current):
-    """gm of one pair device carrying current at balance."""
+    """gm of one pair device at balance"""
     level = density_level(table, "nfet_01v8", corner, PAIR_LENGTH, current / width)
     return current * table.gm_id("nfet_01v8", corner, PAIR_LENGTH, level)
 
 
 def injection_drive(table, corner, level, amplitude):
-    """Fundamental and mean drain current per um of a device whose gate swings about level."""
+    """fundamental and mean drain current per um"""
     vgs, current = table.curve("nfet_01v8", corner, size_vco.PAIR_LENGTH, "id", 0.9)
     phase = numpy.linspace(0, 2 * numpy.pi, 256, endpoint=False)
     drain = numpy.interp(level + amplitude * numpy.cos(phase), vgs, current)
