@@ -1,0 +1,61 @@
+* peak_detector: detector reading at the test pad against the tank amplitude, skewed selects
+.include $ROOT/cells/lo_rf.spice
+
+* supplies, split so that each part's current can be read
+vrf vdd_rf 0 {vdd}
+vclock vdd_clock 0 {vdd}
+vdetector vdd_detector 0 {vdd}
+vmux vdd_mux 0 {vdd}
+
+* bias and controls through source impedances
+iib vdd_rf ibias 100u
+vctrl vctrl_src 0 {vdd/2}
+rctrl vctrl_src vctrl 10
+rcode0 code0 0 1k
+rcode1 code1 0 1k
+rcode2 code2 0 1k
+ren vdd_rf buf_en 100
+
+* start-up kick into the tank
+ikick vco_p vco_n pwl(0 0 1n 0 1.1n 1m 1.3n 1m 1.4n 0)
+
+xbias vdd_rf 0 ibias pbias_vco pbias_buf nbias lo_bias
+xrf vdd_rf 0 vctrl code0 code1 code2 buf_en pbias_vco pbias_buf vco_p vco_n vco_ct lo_p lo_n lo_rf
+
+* buffer load
+rload lo_p lo_n 100
+cload lo_p lo_n 0.3p
+
+* clock input and its dummy, each loaded by a divider stage
+xclkin vdd_clock 0 vco_p clk lo_clkin
+xclkin_dummy vdd_clock 0 vco_n clk_dummy lo_clkin
+xclock_load vdd_clock 0 clk clk_half lo_tspc2
+xdummy_load vdd_clock 0 clk_dummy dummy_half lo_tspc2
+
+* divided clock, 40 MHz CMOS through a source impedance, in place of the divider's last stage
+vdiv div_src 0 pulse(0 {vdd} 3n 0.3n 0.3n 12.2n 25n)
+rdiv div_src div_out 100
+
+xpkdet vdd_detector 0 vco_p vco_n vco_ct nbias pd_out pd_ref lo_pkdet
+xmux vdd_mux 0 tsel0 tsel1 pd_out pd_ref div_out tpad lo_testmux
+
+* pad
+cpad tpad 0 5p
+rpad tpad 0 1meg
+
+* Selects: 00, 01, then 01 to 10 through 11, then 00, 01, and 01 to 10 through 00,
+* each two-bit change with 1 ns of skew. pd_out is read over 145 to 155 ns and 280 to 290 ns,
+* pd_ref over 180 to 185 ns and 315 to 320 ns.
+vtsel0 tsel0_src 0 pwl(0 0 60n 0 60.2n {vdd} 156n {vdd} 156.2n 0 195n 0 195.2n {vdd} 290n {vdd} 290.2n 0)
+vtsel1 tsel1_src 0 pwl(0 0 155n 0 155.2n {vdd} 185n {vdd} 185.2n 0 291n 0 291.2n {vdd})
+rtsel0 tsel0_src tsel0 100
+rtsel1 tsel1_src tsel1 100
+
+.control
+save v(vco_p) v(vco_n) v(tpad) v(pd_out) v(pd_ref) i(vrf) i(vclock) i(vdetector) i(vmux)
+tran 10p 320n 0 10p
+set wr_vecnames
+set wr_singlescale
+wrdata peak_detector.txt v(vco_p) v(vco_n) v(tpad) v(pd_out) v(pd_ref) i(vrf) i(vclock) i(vdetector) i(vmux)
+.endc
+.end

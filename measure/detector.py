@@ -1,0 +1,44 @@
+"""Window averages and the peak-detector reading."""
+import math
+
+import numpy as np
+
+from measure.waveform import MeasurementError
+
+
+def window_mean(t, v, start, stop):
+    """Time average of v between start and stop (trapezoidal)."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape:
+        raise MeasurementError("time and value must be equal 1-D arrays")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise MeasurementError("values that are not finite")
+    if np.any(np.diff(t) <= 0):
+        raise MeasurementError("time does not increase")
+    if not stop > start:
+        raise MeasurementError("stop must follow start")
+    inside = (t >= start) & (t <= stop)
+    if np.count_nonzero(inside) < 10:
+        raise MeasurementError(f"fewer than 10 points between {start:g} and {stop:g} s")
+    span = t[inside][-1] - t[inside][0]
+    return float(np.trapezoid(v[inside], t[inside]) / span)
+
+
+def detector_reading(pd_out, pd_ref, gain):
+    """Differential peak amplitude read from the detector: 2 (pd_out - pd_ref) / gain."""
+    values = (pd_out, pd_ref, gain)
+    if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
+        raise MeasurementError("detector levels and gain must be finite numbers")
+    if gain <= 0:
+        raise MeasurementError("gain must be positive")
+    if pd_out <= pd_ref:
+        raise MeasurementError(f"pd_out {pd_out:g} V is not above pd_ref {pd_ref:g} V")
+    return 2 * (pd_out - pd_ref) / gain
+
+
+def error_pct(read, actual):
+    """|read - actual| / actual in percent."""
+    if not (math.isfinite(read) and math.isfinite(actual)) or actual <= 0:
+        raise MeasurementError("the actual amplitude must be positive and both finite")
+    return abs(read - actual) / actual * 100
