@@ -40,7 +40,8 @@ Findings
      - medium
      - Tail current chosen so that each trough stays at or above 0.1 V at code 0 and ff_cold. The
        oscillating level of 0.55 V is the bias point for varactors, injection pair and detector.
-     - phase_noise (V from a transient, Q at the worst code), lo_top trough_v
+     - phase_noise (V from a transient, Q at the worst code) and trough_v. The trough target is
+       missed at ff_cold (0.069 V at code 0), with a 2.5 mA tail; no row depends on it.
    * - R4
      - Enabling the buffer through its tail gate slews pbias_buf by about 1 V with 0.1 mA, which
        takes up to 115 ns at ss_cold and sets the lock time.
@@ -60,8 +61,9 @@ Findings
      - The followers conduct only near the peaks, which leaves pd_out n U_T ln k below the peak. A
        fixed G_pd can't remove an offset that moves with temperature.
      - medium
-     - A matched replica pair on the centre tap with a sink k times the detector's, so the offset
-       cancels at every temperature. LVT followers keep pd_ref at 0.25 V or more.
+     - A matched replica pair with a sink k times the detector's, so the offset cancels at every
+       temperature. In the design the follower gates are AC coupled and biased with the replica
+       gates at 0.7 vdd, because the tank level left pd_ref too low even with LVT followers.
      - peak_detector error_pct at every corner and in mismatch
    * - R7
      - A gate shorter than two divided-clock periods can be missed by the synchroniser, and with

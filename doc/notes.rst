@@ -112,3 +112,64 @@ Band-edge bench over its CPU budget
    With the whole divider on the clock input the bench took 425 s a corner. The later stages don't
    load the tank, so the clock input there is loaded by the first divider stage only, about 150 s a
    corner.
+
+Test path
+---------
+
+Replica on the tank level
+   nfet_01v8_lvt needs a VGS of 0.51 V at tt and 0.64 V at ss_cold at the detector's current
+   density. On the oscillating tank level that left pd_ref near 0.04 V at tt and below zero at
+   ss_cold, with its sink in triode. The follower gates are now AC coupled (200 fF MIM) and biased,
+   with the replica gates, at 0.7 vdd from a res_high_po divider, so pd_ref stays at 0.32 V or more.
+   The replica then reads the bias instead of the centre tap, and vco_ct is not used in lo_pkdet.
+
+Clock input with nfet_01v8 at ss_cold
+   At the trip point both devices of the input inverter sat near threshold, so the stage had no
+   gain and the divider did not count. The input inverter now has an LVT NMOS.
+
+Clock input with its wire load
+   With 10 fF of estimated wire load the first stage failed at 3.3 GHz at ss_cold. A larger driver
+   made it worse, because it loads the input inverter. The input inverter was doubled instead.
+
+Pad pass gates too small
+   At W 2 the pad lagged pd_out by 70 mV at tt. At W 8 and 16 a 0.8 V level at ss_cold sat between
+   both thresholds and lagged 20 mV. The gates are now an LVT NMOS of W 16 with a PMOS of W 32.
+
+Slow pd_out settling
+   With a 10 uA sink, pd_out settles on the hold and pad capacitance with a time constant of
+   n U_T C / I, 25 to 30 ns, and was 40 mV short at the first reading. The sink is now 20 uA, and the
+   replica is one unit in three, so that its sink is 60 uA instead of 180 uA.
+
+Bias step at start-up
+   The tank level falls from 0.80 V at rest to 0.63 V once it oscillates. Through the coupling
+   capacitors this pulled the gate bias down 30 mV, which recovered with a 52 ns time constant. A
+   stiffer divider (121 kohm), 0.5 pF of decoupling and 50 kohm gate resistors fixed it.
+
+Weak-inversion followers
+   Six units a side at 7.5 uA/um widened the corner spread of the reading (0.84 cold against 0.90
+   hot), so the detector went back to three units.
+
+Detector spread against its budget
+   The reading is 7.6% high at ss_hot and 6.4% low at ff_cold, inside the 10% row but outside the
+   5% budget. Most of it is the tank's common-mode second harmonic, which puts each node's peak
+   0.93 to 0.99 of half the differential swing above its mean, and a single-ended peak follower
+   can't see it. The rest is a temperature term that reads low at the cold corners. Detecting
+   peak and trough would cancel the first part and has not been tried.
+
+Peak-detector bench too slow
+   With the whole divider and a 5 ps step the bench took 316 s at tt. The mux's div_in is now a
+   CMOS clock through 100 ohm and the step 10 ps, which gave the same error (4.470 against 4.468
+   percent in that version of the cells).
+
+Whole-circuit bench in one ngspice process
+   The start-up noise is sized from a .noise run at the full-supply operating point, and the
+   counter runs through d_cosim. Icarus's libvvp runs once a process, so a second analysis in the
+   same ngspice run found the counter dead ("This VVP simulation has already run"). lo_top is
+   therefore a command bench that runs the .noise deck and the transient deck as two ngspice runs,
+   and it fails if the log shows the co-simulation did not start.
+
+Whole-circuit bench too slow
+   The first lo_top transient ran 1.3 us with noise held every 10 ps for 200 ns and a 5 ps step,
+   about 2 ps a point and over 20 minutes at tt. The noise now spans 40 ns at 20 ps, the step is
+   12 ps at most, and the timeline is 620 ns (enable at 150 ns, pad at 300 ns, counter from
+   310 ns), about 6.5 minutes at tt.

@@ -24,7 +24,39 @@ oscillator through one pad.
 
 ## Results
 
-RESULTS
+The table is spec/table.md of the sign-off run `signoff run signoff/bodkin_lo.toml` on this
+revision. Every figure is from the schematic, since no layout is drawn yet, and the phase noise is
+a Leeson estimate. The run ended SIGNOFF OPEN: the four rows that are not measured are on the
+pending list, with the model, the counter's flow and the layout. doc/datasheet.rst has the
+figures at each corner.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Whole circuit starts, buffer locks and drives its load, divider and counter run (typical) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| Whole circuit starts, buffer locks and drives its load, divider and counter run | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| Whole circuit works in every mismatch sample | at least 1 | 1 |  | tt sample 1 | 1 | 1 | met on the schematic |
+| VCO start-up from supply ramp, on its own noise | at most 500 | 62.987 | ns | ss_cold | 49.778 | 62.987 | met on the schematic |
+| Supply power, all blocks running | at most 38 | 22.799 | mW | tt | 22.799 | 22.799 | met on the schematic |
+| Lowest frequency reached by any code | at most 2.38 | 2.3483 | GHz | ff_cold | 2.1486 | 2.3483 | met on the schematic |
+| Highest frequency reached by any code | at least 2.5035 | 2.5257 | GHz | ss_cold | 2.5257 | 2.8043 | met on the schematic |
+| Least overlap of adjacent coarse codes | at least 0 | 22.151 | MHz | ss_cold | 22.151 | 87.667 | met on the schematic |
+| Phase noise at 1 MHz offset, Leeson estimate | at most -106 | -115.2 | dBc/Hz | ss_hot | -116.3 | -115.2 | met on the schematic |
+| Phase noise at 1 MHz offset, Leeson estimate (stretch) | at most -112 | -115.8 | dBc/Hz | tt | -115.8 | -115.8 | met on the schematic (stretch) |
+| Buffer output into 100 ohm and 0.3 pF differential, worse band edge | at least -6 | 0.64948 | dBm | ss_cold | 0.64948 | 1.4845 | met on the schematic |
+| Buffer output in every mismatch sample | at least -6 | 0.74879 | dBm | tt sample 1 | 0.74879 | 1.5851 | met on the schematic |
+| Buffer against VCO frequency over 200 cycles, worse band edge | at most 100 | 25.299 | kHz | ss_hot | 6.526 | 25.299 | met on the schematic |
+| Lock time after buffer enable, worse band edge | at most 100 | 21.897 | ns | ss_hot | 18.129 | 21.897 | met on the schematic |
+| VCO frequency shift as the load steps from 100 to 50 ohm, worse band edge | at most 1 | 0.45695 | MHz | ss_hot | 0.25642 | 0.45695 | met on the schematic |
+| Peak-detector reading at the test pad against the tank amplitude, untrimmed | at most 10 | 7.568 | % | ss_hot | 0.286 | 7.568 | met on the schematic |
+| Peak-detector error in every mismatch sample | at most 10 | 2.749 | % | tt sample 1 | 0.215 | 2.749 | met on the schematic |
+| Verilog-A model frequency against Vctrl, worst point against the transistors | at most 0.5 |  | % |  |  |  | not measured |
+| Counter self-checking bench failures (Icarus) | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Counter outputs unknown after reset (Icarus) | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Counter worst setup slack, slow and fast corners with 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Counter worst hold slack, slow and fast corners with 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Counter routing and DRC violations after the stock flow | at most 0 |  |  |  |  |  | not measured |
+
+The last whole sign-off run took 23.5 minutes on 8 cores.
 
 ## Use
 
