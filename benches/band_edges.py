@@ -14,7 +14,7 @@ from measure.waveform import MeasurementError, amplitude, crossings, frequency, 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 
-# leaf cells taken from cells/ when the sign-off netlist lacks them
+# leaf cells that the sign-off netlist must hold
 LEAF_CELLS = ("lo_core", "lo_tank", "lo_bias", "lo_clkin", "lo_pkdet", "lo_tspc2")
 
 # band edges, approached from outside
@@ -54,9 +54,9 @@ def included_cells():
     netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
     defined = set(re.findall(r"^\.subckt\s+(\S+)", netlist.read_text(), re.MULTILINE | re.IGNORECASE))
     lines = [f".include {os.environ['SIGNOFF_HEADER']}", f".include {netlist}"]
-    for cell in LEAF_CELLS:
-        if cell not in defined:
-            lines.append(f".include {ROOT / 'cells' / (cell + '.spice')}")
+    missing = [cell for cell in LEAF_CELLS if cell not in defined]
+    if missing:
+        raise SimulationError(f"the sign-off netlist lacks {', '.join(missing)}")
     lines.append(f".include {ROOT / 'cells' / 'lo_rf.spice'}")
     return "\n".join(lines)
 
