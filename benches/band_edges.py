@@ -3,16 +3,16 @@
 import os
 import pathlib
 import re
-import subprocess
 import sys
 
 import numpy
 
+from benches import ngspice
+from benches.ngspice import SimulationError
 from measure.lock import lock_time
 from measure.waveform import MeasurementError, amplitude, crossings, frequency, power_dbm, read_wrdata, worst
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 
 # leaf cells that the sign-off netlist must hold
 LEAF_CELLS = ("lo_core", "lo_tank", "lo_bias", "lo_clkin", "lo_pkdet", "lo_tspc2")
@@ -44,10 +44,6 @@ FREE_STOP = 40e-9
 FREE_START = 25e-9
 
 MAX_STEP = "4p"
-
-
-class SimulationError(RuntimeError):
-    """ngspice run without a complete waveform"""
 
 
 def included_cells():
@@ -113,18 +109,13 @@ def simulate(folder, name, body, saves, stop):
         ".end",
         "",
     ])
-    (folder / f"{name}.sp").write_text(deck)
     output = folder / f"{name}.txt"
     if output.exists():
         output.unlink()
-    run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(run.stdout + run.stderr)
-    if run.returncode or not output.exists():
-        raise SimulationError(f"{name}: ngspice failed, see {folder / (name + '.log')}")
+    ngspice.run(folder, name, deck)
+    if not output.exists():
+        raise SimulationError(f"{name}: ngspice wrote no waveforms, see {folder / (name + '.log')}")
     waves = read_wrdata(output)
-    # ngspice writes the last time point twice
-    keep = numpy.concatenate(([True], numpy.diff(waves["time"]) > 0))
-    waves = {key: values[keep] for key, values in waves.items()}
     if waves["time"][-1] < 0.999 * stop:
         raise SimulationError(f"{name}: stopped at {waves['time'][-1]:.3g} s of {stop:.3g} s")
     return waves
@@ -254,7 +245,7 @@ def free_run(folder, level):
 def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
+    ngspice.prepare(folder)
 
     # search and lock at each edge
     stairs = {0: staircase(folder, 0), 7: staircase(folder, 7)}

@@ -7,19 +7,19 @@ d_cosim. They can't share one ngspice process, because Icarus's libvvp runs once
 """
 import os
 import re
-import subprocess
 import sys
 
 import numpy as np
 
+from benches import ngspice
 from benches.lo_top_post import figures, report
+from benches.ngspice import SimulationError
 from measure.waveform import MeasurementError, read_wrdata
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 NOISE_STEP = 20e-12
 NOISE_SPAN = 40e-9
 STOP = 620e-9
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 
 
 def common(header, netlist):
@@ -94,36 +94,24 @@ wrdata lo_top.txt v(xlo.vco_p) v(xlo.vco_n) v(lo_p) v(lo_n) v(div_out) v(tpad) i
 """
 
 
-def run(folder, name, text):
-    with open(os.path.join(folder, name + ".sp"), "w") as handle:
-        handle.write(text)
-    result = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=folder, capture_output=True, text=True)
-    with open(os.path.join(folder, name + ".log"), "w") as handle:
-        handle.write(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise MeasurementError(f"ngspice failed on {name}.sp, see {name}.log")
-    return result.stdout
-
-
 def main():
     folder = os.environ["SIGNOFF_DIR"]
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     seed = int(os.environ.get("SIGNOFF_SEED") or 1)
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write(SPICEINIT)
+    ngspice.prepare(folder)
     try:
-        found = re.findall(r"^noise_density = (\S+)$", run(folder, "noise", noise_deck(header, netlist)), re.M)
+        found = re.findall(r"^noise_density = (\S+)$", ngspice.run(folder, "noise", noise_deck(header, netlist)), re.M)
         if len(found) != 1:
             raise MeasurementError("the noise run printed no density")
         density = float(found[0])
         if not (np.isfinite(density) and density > 0):
             raise MeasurementError(f"noise density {density} is not positive")
-        log = run(folder, "transient", transient_deck(header, netlist, density, seed))
+        log = ngspice.run(folder, "transient", transient_deck(header, netlist, density, seed))
         if "already run" in log or "mismatched XSPICE/co-simulator" in log:
             raise MeasurementError("the counter RTL did not run under d_cosim")
         result, checks, errors = figures(read_wrdata(os.path.join(folder, "lo_top.txt")))
-    except (MeasurementError, KeyError, ValueError) as error:
+    except (SimulationError, MeasurementError, KeyError, ValueError, OSError) as error:
         print(f"lo_top: {error}", file=sys.stderr)
         return 1
     print(f"noise_current_pa = {density * 1e12:.4g}")

@@ -28,6 +28,9 @@ def read_wrdata(path):
         except ValueError as error:
             raise MeasurementError(f"{path}:{number}: {error}") from error
     data = np.array(rows)
+    # ngspice writes the last time point twice; only a row equal to the one before is dropped
+    if len(rows) >= 2 and rows[-1] == rows[-2]:
+        data = data[:-1]
     if not np.all(np.isfinite(data)):
         raise MeasurementError(f"{path}: values that are not finite")
     return {name: data[:, index] for index, name in enumerate(names)}

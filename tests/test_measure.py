@@ -192,6 +192,18 @@ def test_read_wrdata(tmp_path):
     assert data["time"] == pytest.approx([0, 1e-9])
 
 
+def test_read_wrdata_repeated_last_row(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text(" time v(a)\n 0 1\n 1e-9 3\n 1e-9 3\n")
+    assert read_wrdata(path)["time"] == pytest.approx([0, 1e-9])
+    # a repeated time with another value is kept, and refused by the measurements
+    path.write_text(" time v(a)\n 0 1\n 1e-9 3\n 1e-9 4\n")
+    data = read_wrdata(path)
+    assert data["v(a)"] == pytest.approx([1, 3, 4])
+    with pytest.raises(MeasurementError):
+        crossings(data["time"], data["v(a)"], 2.0)
+
+
 def test_read_wrdata_garbled(tmp_path):
     path = tmp_path / "wave.txt"
     path.write_text(" time v(a)\n 0 1\n 1e-9\n")
