@@ -41,8 +41,8 @@ def figures(data):
                                        data["v(xlo.vco_n)"][window].min()))
 
     def enable_step():
-        f_before = frequency(t, vco, BEFORE_ENABLE[0], None)
-        f_vco = frequency(t, vco, LOCKED[0], None)
+        f_before = frequency(t, vco, BEFORE_ENABLE[0], stop=BEFORE_ENABLE[1])
+        f_vco = frequency(t, vco, LOCKED[0], stop=LOCKED[1])
         result["f_vco_ghz"] = f_vco * 1e-9
         result["enable_step_mhz"] = (f_vco - f_before) * 1e-6
 

@@ -173,3 +173,8 @@ Whole-circuit bench too slow
    about 2 ps a point and over 20 minutes at tt. The noise now spans 40 ns at 20 ps, the step is
    12 ps at most, and the timeline is 620 ns (enable at 150 ns, pad at 300 ns, counter from
    310 ns), about 6.5 minutes at tt.
+
+Enable step averaged over the whole run
+   The first lo_top post script took the VCO frequency before enable from every edge after 100 ns
+   to the end of the run, so the step at buffer enable came out near zero. frequency() now takes a
+   stop time, and the step compares 100 to 145 ns with 200 to 300 ns.

@@ -63,9 +63,13 @@ def crossings(t, v, level=0.0, edge="rise"):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
-def _edges_after(t, v, start, cycles, level):
+def _edges_after(t, v, start, cycles, level, stop=None):
     edges = crossings(t, v, level, "rise")
     edges = edges[edges >= start]
+    if stop is not None:
+        if stop <= start:
+            raise MeasurementError("stop must follow start")
+        edges = edges[edges <= stop]
     if cycles is not None:
         if cycles < 1:
             raise MeasurementError("cycles must be at least 1")
@@ -77,9 +81,9 @@ def _edges_after(t, v, start, cycles, level):
     return edges
 
 
-def frequency(t, v, start=0.0, cycles=None, level=0.0):
-    """Mean frequency over whole cycles between rising crossings after start."""
-    edges = _edges_after(t, v, start, cycles, level)
+def frequency(t, v, start=0.0, cycles=None, level=0.0, stop=None):
+    """Mean frequency over whole cycles between rising crossings after start (and before stop)."""
+    edges = _edges_after(t, v, start, cycles, level, stop)
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 

@@ -46,6 +46,17 @@ def test_frequency_known():
     assert frequency(t, v, 10e-9, 200) == pytest.approx(2.44e9, rel=1e-6)
 
 
+def test_frequency_window():
+    # 1 GHz, then 1.25 GHz from 20 ns on
+    t = np.arange(0, 40e-9, 1 / (1.25e9 * 64))
+    phase = np.where(t < 20e-9, 1e9 * t, 20 + 1.25e9 * (t - 20e-9))
+    v = np.sin(2 * np.pi * phase)
+    assert frequency(t, v, 2e-9, stop=19e-9) == pytest.approx(1e9, rel=1e-5)
+    assert frequency(t, v, 21e-9, stop=39e-9) == pytest.approx(1.25e9, rel=1e-5)
+    with pytest.raises(MeasurementError):
+        frequency(t, v, 21e-9, stop=20e-9)
+
+
 def test_frequency_counts_cycles():
     t, v = sine(1e9, 1.0, 10.5e-9)
     with pytest.raises(MeasurementError):
