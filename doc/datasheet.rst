@@ -200,10 +200,10 @@ phase-noise estimate is made.
      - 2.457
      - 2.411
    * - VCO step at buffer enable (lo_top, code 4), MHz
+     - -0.034
      - -0.001
-     - -0.019
-     - -0.090
-     - -0.096
+     - -0.773
+     - -1.014
    * - Supply power (lo_top), mW
      - 22.8
      - 18.9

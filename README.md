@@ -56,7 +56,8 @@ figures at each corner.
 | Counter worst hold slack, slow and fast corners with 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Counter routing and DRC violations after the stock flow | at most 0 |  |  |  |  |  | not measured |
 
-The last whole sign-off run took 23.5 minutes on 8 cores.
+The last whole CI run (`.ci/run` on a clean clone) took 27 minutes on 8 cores, 25 of them in
+`signoff run`.
 
 ## Use
 
