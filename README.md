@@ -56,7 +56,7 @@ figures at each corner.
 | Counter worst hold slack, slow and fast corners with 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Counter routing and DRC violations after the stock flow | at most 0 |  |  |  |  |  | not measured |
 
-The last whole CI run (`.ci/run` on a clean clone) took 27 minutes on 8 cores, 25 of them in
+The last whole CI run (`.ci/run` on a clean clone) took 18 minutes on 8 cores, 17 of them in
 `signoff run`.
 
 ## Use
