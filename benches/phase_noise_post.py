@@ -6,7 +6,7 @@ import sys
 
 from measure.leeson import phase_noise_dbc
 from measure.noise import flicker_corner, noise_factor, read_raw
-from measure.waveform import MeasurementError, amplitude, frequency, read_wrdata
+from measure.waveform import MeasurementError, amplitude, frequency, read_lines, read_wrdata
 
 # bench timing (benches/phase_noise.sp)
 SETTLED = (15e-9, 30e-9)
@@ -22,11 +22,7 @@ TAIL = "m.xrf.xcore.xvco_tail.msky130_fd_pr__pfet_01v8"
 
 def read_values(path):
     values = {}
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise MeasurementError(f"cannot read {path}: {error}") from error
-    for line in lines:
+    for line in read_lines(path):
         key, separator, value = line.partition("=")
         if separator:
             values[key.strip()] = value.strip()

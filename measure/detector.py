@@ -3,19 +3,12 @@ import math
 
 import numpy as np
 
-from measure.waveform import MeasurementError
+from measure.waveform import MeasurementError, _check
 
 
 def window_mean(t, v, start, stop):
     """Time average of v between start and stop (trapezoidal)."""
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.ndim != 1 or t.shape != v.shape:
-        raise MeasurementError("time and value must be equal 1-D arrays")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
-        raise MeasurementError("values that are not finite")
-    if np.any(np.diff(t) <= 0):
-        raise MeasurementError("time does not increase")
+    t, v = _check(t, v)
     if not stop > start:
         raise MeasurementError("stop must follow start")
     inside = (t >= start) & (t <= stop)

@@ -3,16 +3,12 @@ import math
 
 import numpy as np
 
-from measure.waveform import MeasurementError
+from measure.waveform import MeasurementError, read_lines
 
 
 def read_raw(path):
     """Vectors of the first plot of an ASCII raw file (real values; complex ones keep their real part)."""
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise MeasurementError(f"cannot read {path}: {error}") from error
+    lines = read_lines(path)
     header = {}
     index = 0
     while index < len(lines) and not lines[index].startswith("Variables:"):

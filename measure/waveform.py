@@ -8,13 +8,18 @@ class MeasurementError(ValueError):
     """A waveform that can't give the figure asked for."""
 
 
-def read_wrdata(path):
-    """Columns of a wrdata file written with wr_vecnames and wr_singlescale."""
+def read_lines(path):
+    """Lines of a simulator output file; a file that can't be read is a measurement error."""
     try:
         with open(path) as handle:
-            lines = handle.read().splitlines()
+            return handle.read().splitlines()
     except OSError as error:
         raise MeasurementError(f"cannot read {path}: {error}") from error
+
+
+def read_wrdata(path):
+    """Columns of a wrdata file written with wr_vecnames and wr_singlescale."""
+    lines = read_lines(path)
     if len(lines) < 2:
         raise MeasurementError(f"{path}: no data rows")
     names = lines[0].split()
