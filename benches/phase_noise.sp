@@ -133,7 +133,7 @@ reset
 noise v(vco_p, vco_n) iprobe lin 1 $f_tank $f_tank 1
 setplot noise1
 write pn_noise_f0.raw
-noise v(vco_ct) iprobe dec 10 1k 100meg 1
+noise v(vco_ct) iprobe dec 10 100 100meg 1
 setplot noise2
 write pn_noise_tail.raw
 destroy all

@@ -5,7 +5,7 @@ import pathlib
 import sys
 
 from measure.leeson import phase_noise_dbc
-from measure.noise import flicker_corner, noise_factor, read_raw
+from measure.noise import flicker_and_white, flicker_corner, noise_factor, read_raw
 from measure.waveform import MeasurementError, amplitude, frequency, read_lines, read_wrdata
 
 # bench timing (benches/phase_noise.sp)
@@ -17,7 +17,9 @@ INDUCTANCE = 4e-9
 INDUCTOR_Q = 8.0
 INDUCTOR_Q_FREQUENCY = 2.44e9
 
-TAIL = "m.xrf.xcore.xvco_tail.msky130_fd_pr__pfet_01v8"
+# The tail and the bias chain that feeds its gate set the tail's current. The pair's own flicker
+# noise also shows at the centre tap, but it does not flow in the tail's current and is left out.
+TAIL_SOURCES = ("xbias.", "xvco_tail")
 
 
 def read_values(path):
@@ -62,11 +64,11 @@ def figures(folder):
     share = inductor_conductance(tank["f_tank"]) * tank["r_parallel"]
     factor = noise_factor(read_raw(folder / "pn_noise_f0.raw"), ["xvco_ind"], ["xvco_bank"], share)
 
+    # flicker corner of the tail's current, every device that sets it included
     spectrum = read_raw(folder / "pn_noise_tail.raw")
-    try:
-        corner = flicker_corner(spectrum["frequency"], spectrum[f"onoise.{TAIL}.1overf"], spectrum[f"onoise.{TAIL}.id"])
-    except KeyError as error:
-        raise MeasurementError(f"pn_noise_tail.raw has no {error}") from error
+    if "frequency" not in spectrum:
+        raise MeasurementError("pn_noise_tail.raw has no frequency")
+    corner = flicker_corner(spectrum["frequency"], *flicker_and_white(spectrum, TAIL_SOURCES))
 
     estimate = phase_noise_dbc(oscillation, OFFSET, tank["q_loaded"], factor, swing, tank["r_parallel"],
                                corner, tank["temperature_c"] + 273.15)

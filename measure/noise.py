@@ -80,6 +80,39 @@ def noise_factor(vectors, reference, covered, reference_share):
     return float(np.max((added + full_loss) / full_loss))
 
 
+def flicker_and_white(vectors, sources):
+    """Flicker and white output densities of the devices whose names hold one of sources.
+
+    Every device of the run must have its total, and the totals must make up the output density,
+    so that a summary cut short can't drop a device. A transistor's or kit resistor's 1/f part is
+    its flicker; a plain resistor has a thermal part only.
+    """
+    if "onoise_spectrum" not in vectors:
+        raise MeasurementError("no onoise_spectrum in the run")
+    powers = device_powers(vectors)
+    total = np.asarray(vectors["onoise_spectrum"], dtype=float) ** 2
+    if not np.allclose(sum(powers.values()), total, rtol=1e-3, atol=0.0):
+        raise MeasurementError("the device totals do not make up the output density")
+    chosen = [name for name in powers if any(source in name for source in sources)]
+    if not chosen:
+        raise MeasurementError(f"no device of {', '.join(sources)} in the run")
+    flicker = np.zeros_like(total)
+    white = np.zeros_like(total)
+    for name in chosen:
+        parts = [key for key in (f"onoise.{name}.1overf", f"onoise_{name}_1overf") if key in vectors]
+        if parts:
+            part = np.asarray(vectors[parts[0]], dtype=float) ** 2
+        elif f"onoise_{name}_thermal" in vectors:
+            part = np.zeros_like(total)
+        else:
+            raise MeasurementError(f"{name} has no flicker or thermal part")
+        flicker += part
+        white += powers[name] - part
+    if np.any(white <= 0):
+        raise MeasurementError("flicker parts exceed the devices' output density")
+    return np.sqrt(flicker), np.sqrt(white)
+
+
 def flicker_corner(frequency, flicker, thermal):
     """Frequency where a device's 1/f noise density equals its white density (log-log interpolation)."""
     frequency, flicker, thermal = (np.asarray(array, dtype=float) for array in (frequency, flicker, thermal))

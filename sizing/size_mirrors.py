@@ -14,8 +14,15 @@ SMALL_LENGTH = 1.0
 SMALL_GM_ID = 10
 BUFFER_CURRENT = 10e-3
 
-# pbias_vco filter against the diode's 1/gm
-FILTER = 1.8e-12
+# pbias_vco filter, a decade below the 1 MHz offset
+FILTER_POLE = 100e3
+FILTER_FARAD = 2e-12
+HIGH_PO_OHM_PER_UM = 1.0e3  # res_high_po at w=0.35, heads excepted
+
+# power-up bypass: the start node holds the switch on for about a microsecond
+START_FARAD = 2e-12
+START_SECONDS = 1e-6
+BYPASS_FINGERS = 2
 
 
 def main():
@@ -35,10 +42,20 @@ def main():
     for name, current in (("VCO tail", TAIL_CURRENT), ("buffer tail", BUFFER_CURRENT)):
         print(f"  {name}: {round(current / DIODE_CURRENT)}x, nf={count * round(current / DIODE_CURRENT)}")
 
-    gm = TAIL_GM_ID * DIODE_CURRENT
-    side = mim_side(FILTER)
-    print(f"  pbias_vco filter MIM to vdd: w=l={side} ({mim(side, side) * 1e12:.2f} pF, pole at "
-          f"{gm / (2 * math.pi * mim(side, side)) / 1e6:.0f} MHz with the diode's {gm * 1e3:.2f} mS)")
+    side = mim_side(FILTER_FARAD)
+    resistance = 1 / (2 * math.pi * FILTER_POLE * mim(side, side))
+    print(f"  pbias_vco filter: res_high_po w=0.35 l={resistance / HIGH_PO_OHM_PER_UM - 1:.0f} "
+          f"({resistance / 1e3:.0f} kohm), MIM to vdd w=l={side} ({mim(side, side) * 1e12:.2f} pF), "
+          f"pole at {FILTER_POLE / 1e3:.0f} kHz")
+
+    # The bypass discharges the filter MIM with the diode's sink current at most.
+    slew = DIODE_CURRENT / mim(side, side)
+    side = mim_side(START_FARAD)
+    resistance = START_SECONDS / mim(side, side)
+    print(f"  power-up bypass: nfet_01v8_lvt L=0.15 nf={BYPASS_FINGERS} W={BYPASS_FINGERS * FINGER:g} "
+          f"{junctions(BYPASS_FINGERS)}, filter slews {slew / 1e6:.0f} mV/ns through it")
+    print(f"  start node: MIM to vdd w=l={side}, res_high_po w=0.35 l={resistance / HIGH_PO_OHM_PER_UM - 1:.0f} "
+          f"to vss ({resistance / 1e3:.0f} kohm, {START_SECONDS * 1e9:.0f} ns)")
 
     # small branch for nbias: one finger of 1 um, a twentieth of the input diode's density
     width = round(SMALL_CURRENT / table.id_per_width("nfet_01v8", "tt", SMALL_LENGTH, SMALL_GM_ID), 2)

@@ -2,7 +2,7 @@
 import numpy as np
 import pytest
 
-from measure.noise import device_powers, flicker_corner, noise_factor, read_raw
+from measure.noise import device_powers, flicker_and_white, flicker_corner, noise_factor, read_raw
 from measure.waveform import MeasurementError
 
 RAW = """Title: test
@@ -108,3 +108,69 @@ def test_flicker_corner_out_of_range_raises():
         flicker_corner(frequency, 1e-9 * np.sqrt(3e5 / frequency), np.full_like(frequency, 1e-9))
     with pytest.raises(MeasurementError):
         flicker_corner(frequency[:1], frequency[:1], frequency[:1])
+
+
+def three_device_spectrum():
+    # a transistor with flicker and white parts, a kit resistor with white noise alone, and a
+    # second transistor that stands outside the chosen sources
+    frequency = np.logspace(3, 8, 51)
+    transistor_flicker = 2e-9 * np.sqrt(1e6 / frequency)
+    transistor_white = np.full_like(frequency, 2e-9)
+    resistor = np.full_like(frequency, 2e-9)
+    outsider_flicker = 8e-9 * np.sqrt(1e6 / frequency)
+    transistor = np.hypot(transistor_flicker, transistor_white)
+    return {
+        "frequency": frequency,
+        "onoise_spectrum": np.sqrt(transistor ** 2 + resistor ** 2 + outsider_flicker ** 2),
+        "onoise.m.xbias.xn.mn": transistor,
+        "onoise.m.xbias.xn.mn.1overf": transistor_flicker,
+        "onoise.m.xbias.xn.mn.id": transistor_white,
+        "onoise_r.xbias.xr.rbody": resistor,
+        "onoise_r.xbias.xr.rbody_1overf": np.zeros_like(frequency),
+        "onoise_r.xbias.xr.rbody_thermal": resistor,
+        "onoise.m.xpair.mn": outsider_flicker,
+        "onoise.m.xpair.mn.1overf": outsider_flicker,
+    }
+
+
+def test_flicker_corner_counts_every_source_device():
+    # the transistor alone has its corner at 1 MHz; the resistor's white noise halves it
+    vectors = three_device_spectrum()
+    flicker, white = flicker_and_white(vectors, ["xbias."])
+    assert flicker_corner(vectors["frequency"], flicker, white) == pytest.approx(5e5, rel=1e-3)
+    alone = flicker_corner(vectors["frequency"], vectors["onoise.m.xbias.xn.mn.1overf"],
+                           vectors["onoise.m.xbias.xn.mn.id"])
+    assert alone == pytest.approx(1e6, rel=1e-3)
+
+
+def test_flicker_and_white_leaves_other_devices_out():
+    vectors = three_device_spectrum()
+    flicker, white = flicker_and_white(vectors, ["xbias."])
+    assert flicker[0] ** 2 == pytest.approx(4e-18 * 1e3)
+    assert white[-1] ** 2 == pytest.approx(8e-18)
+
+
+def test_flicker_and_white_without_parts_raises():
+    vectors = three_device_spectrum()
+    del vectors["onoise.m.xbias.xn.mn.1overf"]
+    del vectors["onoise.m.xbias.xn.mn.id"]
+    with pytest.raises(MeasurementError):
+        flicker_and_white(vectors, ["xbias."])
+    vectors = three_device_spectrum()
+    del vectors["onoise_r.xbias.xr.rbody_1overf"]
+    del vectors["onoise_r.xbias.xr.rbody_thermal"]
+    with pytest.raises(MeasurementError):
+        flicker_and_white(vectors, ["xbias."])
+
+
+def test_flicker_and_white_with_missing_device_raises():
+    vectors = three_device_spectrum()
+    del vectors["onoise_r.xbias.xr.rbody"]
+    with pytest.raises(MeasurementError):
+        flicker_and_white(vectors, ["xbias."])
+    vectors = three_device_spectrum()
+    del vectors["onoise_spectrum"]
+    with pytest.raises(MeasurementError):
+        flicker_and_white(vectors, ["xbias."])
+    with pytest.raises(MeasurementError):
+        flicker_and_white(three_device_spectrum(), ["xnothing"])
