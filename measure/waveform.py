@@ -1,4 +1,4 @@
-"""Reading ngspice wrdata files, crossings, frequency and amplitude."""
+"""Reading ngspice wrdata files, crossings, frequency, amplitude and harmonics."""
 import math
 
 import numpy as np
@@ -111,6 +111,72 @@ def amplitude(t, v, start, stop):
     return float(np.mean(halves))
 
 
+def whole_cycles(t, reference, start, cycles, level=0.0):
+    """First and last of cycles + 1 rising crossings of reference after start, and its frequency."""
+    edges = _edges_after(t, reference, start, cycles, level)
+    return float(edges[0]), float(edges[-1]), (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def harmonics(t, v, start, stop, frequency_hz, orders=(1, 2, 3)):
+    """Peak amplitudes of v at the given multiples of frequency_hz, from start to stop.
+
+    The window must span whole cycles of frequency_hz. The samples are joined by straight lines
+    and each segment's product with the complex exponential is integrated exactly, so the
+    simulator's uneven time points need no resampling.
+    """
+    t, v = _check(t, v)
+    if not (math.isfinite(frequency_hz) and frequency_hz > 0):
+        raise MeasurementError("frequency must be positive")
+    if not t[0] <= start < stop <= t[-1]:
+        raise MeasurementError(f"window {start:g} to {stop:g} s lies outside the waveform")
+    inside = (t > start) & (t < stop)
+    if np.count_nonzero(inside) < 8 * max(orders) * (stop - start) * frequency_hz:
+        raise MeasurementError("fewer than eight points a cycle of the highest harmonic")
+    times = np.concatenate(([start], t[inside], [stop]))
+    values = np.concatenate(([np.interp(start, t, v)], v[inside], [np.interp(stop, t, v)]))
+    step = np.diff(times)
+    slope = np.diff(values) / step
+    amplitudes = []
+    for order in orders:
+        if order < 1:
+            raise MeasurementError("harmonic orders start at 1")
+        omega = 2 * np.pi * order * frequency_hz
+        turn = np.exp(-1j * omega * step)
+        # integral over each segment of (v0 + slope u) exp(-j omega (t0 + u)), u from 0 to step
+        flat = (1 - turn) / (1j * omega)
+        ramp = -step * turn / (1j * omega) + (1 - turn) / (1j * omega) ** 2
+        total = np.sum(np.exp(-1j * omega * times[:-1]) * (values[:-1] * flat + slope * ramp))
+        amplitudes.append(float(2 * abs(total) / (stop - start)))
+    return amplitudes
+
+
+def line_power(t, v, reference, start, cycles, load_ohm):
+    """Power of v at the reference's frequency into a load, with v's H2 and H3.
+
+    The window is cycles whole cycles of reference from its first rising crossing after start, so
+    an output that runs at another frequency reads low. Returns (dBm, H2 dBc, H3 dBc).
+    """
+    first, last, reference_hz = whole_cycles(t, reference, start, cycles)
+    fundamental, second, third = harmonics(t, v, first, last, reference_hz)
+    if not (second > 0 and third > 0):
+        raise MeasurementError("a harmonic with no amplitude at all")
+    return (power_dbm(fundamental, load_ohm), 20 * math.log10(second / fundamental),
+            20 * math.log10(third / fundamental))
+
+
+def uniform_steps(t, start, stop, step, tolerance=0.01):
+    """Checks that every time step from start to stop equals step within tolerance (relative)."""
+    t = np.asarray(t, dtype=float)
+    inside = t[(t >= start) & (t <= stop)]
+    if inside.size < 3 or inside[-1] - inside[0] < 0.5 * (stop - start):
+        raise MeasurementError(f"too few time points between {start:g} and {stop:g} s")
+    steps = np.diff(inside)
+    off = np.abs(steps / step - 1) > tolerance
+    if np.any(off):
+        raise MeasurementError(f"{np.count_nonzero(off)} of {steps.size} time steps between {start:g} and "
+                               f"{stop:g} s differ from {step:g} s (from {steps.min():.3g} to {steps.max():.3g} s)")
+
+
 def growth_time(t, v, final, share=0.9):
     """Start of the first cycle whose half peak-to-peak reaches share of the final swing."""
     t, v = _check(t, v)
@@ -132,7 +198,8 @@ def power_dbm(peak_differential, load_ohm):
 
 
 def worst(values, sense):
-    """The worst of several figures: the largest for sense "max", the smallest for "min"."""
+    """The worst of several figures: the largest for sense "max", the smallest for "min", and
+    the one furthest from zero, with its sign, for "abs"."""
     values = [float(value) for value in values]
     if not values or not all(math.isfinite(value) for value in values):
         raise MeasurementError("no figures, or figures that are not finite")
@@ -140,4 +207,6 @@ def worst(values, sense):
         return max(values)
     if sense == "min":
         return min(values)
-    raise MeasurementError(f"sense must be max or min, not {sense!r}")
+    if sense == "abs":
+        return max(values, key=abs)
+    raise MeasurementError(f"sense must be max, min or abs, not {sense!r}")

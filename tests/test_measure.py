@@ -6,8 +6,8 @@ import pytest
 
 from measure.leeson import phase_noise_dbc
 from measure.lock import lock_time
-from measure.waveform import (MeasurementError, amplitude, crossings, frequency, growth_time,
-                              power_dbm, read_wrdata, worst)
+from measure.waveform import (MeasurementError, amplitude, crossings, frequency, growth_time, harmonics,
+                              line_power, power_dbm, read_wrdata, uniform_steps, whole_cycles, worst)
 
 
 def sine(frequency_hz, peak, duration, points_per_cycle=64, phase=0.0):
@@ -96,6 +96,108 @@ def test_power_dbm():
         power_dbm(0.0, 100.0)
 
 
+# harmonics and line power
+def uneven_times(duration, seed=3):
+    """Time points 1 to 7 ps apart, as a simulator with its own step control writes them."""
+    steps = np.random.default_rng(seed).uniform(1e-12, 7e-12, int(duration / 2e-12))
+    t = np.concatenate(([0.0], np.cumsum(steps)))
+    return t[t <= duration]
+
+
+def buffer_output(t, f0, peak, second, third, offset=0.0):
+    w = 2 * np.pi * f0 * t
+    return offset + peak * np.sin(w + 0.4) + second * np.sin(2 * w + 1.1) + third * np.sin(3 * w - 0.7)
+
+
+def test_harmonics_known_on_uneven_points():
+    t = uneven_times(40e-9)
+    v = buffer_output(t, 2.4e9, 0.5, 0.02, 0.1, offset=0.3)
+    first, second, third = harmonics(t, v, 5e-9, 5e-9 + 60 / 2.4e9, 2.4e9)
+    assert first == pytest.approx(0.5, rel=2e-3)
+    assert second == pytest.approx(0.02, rel=2e-2)
+    assert third == pytest.approx(0.1, rel=5e-3)
+
+
+def test_harmonics_bad_input():
+    t = uneven_times(20e-9)
+    v = np.sin(2 * np.pi * 2.4e9 * t)
+    with pytest.raises(MeasurementError):
+        harmonics(t, v, 5e-9, 30e-9, 2.4e9)
+    with pytest.raises(MeasurementError):
+        harmonics(t, v, 5e-9, 4e-9, 2.4e9)
+    with pytest.raises(MeasurementError):
+        harmonics(t, v, 5e-9, 15e-9, 0.0)
+    with pytest.raises(MeasurementError):
+        harmonics(t, v, 5e-9, 15e-9, 2.4e9, orders=(0, 1))
+    coarse = np.arange(0, 20e-9, 50e-12)
+    with pytest.raises(MeasurementError):
+        harmonics(coarse, np.sin(2 * np.pi * 2.4e9 * coarse), 5e-9, 15e-9, 2.4e9)
+
+
+def test_whole_cycles_known():
+    t, v = sine(2.4e9, 0.3, 100e-9)
+    first, last, hz = whole_cycles(t, v, 10.1e-9, 200)
+    assert hz == pytest.approx(2.4e9, rel=1e-6)
+    assert last - first == pytest.approx(200 / 2.4e9, rel=1e-6)
+    assert first == pytest.approx(25 / 2.4e9, abs=1e-13)
+    with pytest.raises(MeasurementError):
+        whole_cycles(t, v, 50e-9, 200)
+
+
+def test_line_power_locked():
+    # 0.5 V peak into 100 ohm is 0.969 dBm; H2 0.02 V is -27.96 dBc, H3 0.1 V is -13.98 dBc
+    t = uneven_times(120e-9)
+    reference = 0.4 * np.sin(2 * np.pi * 2.4e9 * t - 2.0)
+    output = buffer_output(t, 2.4e9, 0.5, 0.02, 0.1)
+    pout, h2, h3 = line_power(t, output, reference, 20e-9, 200, 100.0)
+    assert pout == pytest.approx(0.969, abs=0.02)
+    assert h2 == pytest.approx(-27.96, abs=0.2)
+    assert h3 == pytest.approx(-13.98, abs=0.05)
+    # into half the load, twice the power
+    assert line_power(t, output, reference, 20e-9, 200, 50.0)[0] == pytest.approx(pout + 3.01, abs=0.01)
+
+
+def test_line_power_free_running_reads_low():
+    # the buffer at 2.362 GHz and the VCO at 2.149 GHz: the peak reads 0 dBm, the line far less
+    t = uneven_times(120e-9)
+    reference = np.sin(2 * np.pi * 2.149e9 * t)
+    free = buffer_output(t, 2.362e9, 0.45, 0.01, 0.05)
+    assert power_dbm(amplitude(t, free, 20e-9, 110e-9), 100.0) > 0
+    assert line_power(t, free, reference, 20e-9, 200, 100.0)[0] < -25
+    # with a 0.15 V component pulled to the VCO's frequency, that component alone is read
+    pulled = free + 0.15 * np.sin(2 * np.pi * 2.149e9 * t)
+    assert line_power(t, pulled, reference, 20e-9, 200, 100.0)[0] == pytest.approx(power_dbm(0.15, 100.0),
+                                                                                    abs=0.3)
+
+
+def test_line_power_bad_input():
+    t = uneven_times(120e-9)
+    reference = np.sin(2 * np.pi * 2.4e9 * t)
+    with pytest.raises(MeasurementError):
+        line_power(t, np.zeros_like(t), reference, 20e-9, 200, 100.0)
+    with pytest.raises(MeasurementError):
+        line_power(t, reference, np.zeros_like(t), 20e-9, 200, 100.0)
+    with pytest.raises(MeasurementError):
+        line_power(t, reference, reference, 20e-9, 400, 100.0)
+    with pytest.raises(MeasurementError):
+        line_power(t, reference[:-1], reference, 20e-9, 200, 100.0)
+    with pytest.raises(MeasurementError):
+        line_power(t, reference, reference, 20e-9, 200, 0.0)
+
+
+# time steps
+def test_uniform_steps():
+    t = np.concatenate((np.arange(0, 10e-9, 4e-12), 10e-9 + np.arange(0, 10e-9, 1e-12)))
+    uniform_steps(t, 1e-9, 9e-9, 4e-12)
+    uniform_steps(t, 11e-9, 19e-9, 1e-12)
+    with pytest.raises(MeasurementError):
+        uniform_steps(t, 1e-9, 19e-9, 4e-12)
+    with pytest.raises(MeasurementError):
+        uniform_steps(t, 11e-9, 19e-9, 2e-12)
+    with pytest.raises(MeasurementError):
+        uniform_steps(t, 30e-9, 40e-9, 1e-12)
+
+
 # growth
 def test_growth_time_known():
     # envelope 1 - exp(-t / 10 ns) reaches 0.9 at 23 ns
@@ -119,6 +221,9 @@ def test_worst_both_orders():
     assert worst([5.0, 3.0], "max") == 5.0
     assert worst([3.0, 5.0], "min") == 3.0
     assert worst([5.0, 3.0], "min") == 3.0
+    assert worst([0.8, -1.2], "abs") == -1.2
+    assert worst([-1.2, 0.8], "abs") == -1.2
+    assert worst([1.2, -0.8], "abs") == 1.2
 
 
 def test_worst_bad_input():
