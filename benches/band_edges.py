@@ -1,4 +1,4 @@
-"""Buffer at both band edges: free-running frequency, lock, power and pulling."""
+"""Buffer at both band edges and both ends of the tuned range: lock, power, pulling, enable step."""
 
 import os
 import pathlib
@@ -10,7 +10,8 @@ import numpy
 from benches import ngspice
 from benches.ngspice import SimulationError
 from measure.lock import lock_time
-from measure.waveform import MeasurementError, amplitude, crossings, frequency, power_dbm, read_wrdata, worst
+from measure.waveform import (MeasurementError, crossings, frequency, line_power, read_wrdata, uniform_steps,
+                              whole_cycles, worst)
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
@@ -29,21 +30,32 @@ DWELL = 3.5e-9
 WINDOW = 2.5e-9
 
 # lock runs
-ENABLE = 10e-9
+ENABLE = 20e-9
 SETTLE = 40e-9
 CYCLES = 200
-STEP = 136e-9
+STEP = 146e-9
 STEP_SETTLE = 5e-9
 PULL_CYCLES = 80
-STOP = 176e-9
+STOP = 186e-9
 TOLERANCE = 0.1
 LOAD = 100.0
+LOAD_STEPPED = 50.0
+
+# VCO before enable, settled from its kick at 0.1 ns
+BEFORE_ENABLE = (12e-9, 19.9e-9)
+
+# ends of the tuned range, enabled from the start
+RANGE_SETTLE = 20e-9
+RANGE_CYCLES = 100
+RANGE_LOCK_HZ = 100e3
 
 # free-running run
 FREE_STOP = 40e-9
 FREE_START = 25e-9
 
-MAX_STEP = "4p"
+# The band-edge circuit takes every step at this maximum away from source corners, so the VCO's
+# step error (about 0.03% slow) is the same before and after enable and cancels in the step.
+MAX_STEP = 4e-12
 
 
 def included_cells():
@@ -103,7 +115,7 @@ def simulate(folder, name, body, saves, stop):
         "set wr_vecnames",
         "set wr_singlescale",
         "save " + " ".join(saves),
-        f"tran {MAX_STEP} {stop:g} 0 {MAX_STEP}",
+        f"tran {MAX_STEP:.3g} {stop:g} 0 {MAX_STEP:.3g}",
         f"wrdata {name}.txt " + " ".join(saves),
         ".endc",
         ".end",
@@ -190,38 +202,78 @@ def lock_run(folder, name, code, vctrl):
     body = circuit(code, f"{vctrl:.4f}", enable, step)
     saves = ["v(vco_p)", "v(vco_n)", "v(lo_p)", "v(lo_n)", "v(buf_en)"]
     waves = simulate(folder, name, body, saves, STOP)
+    try:
+        return lock_figures(waves, float(os.environ["SIGNOFF_VDD"]))
+    except MeasurementError as error:
+        raise MeasurementError(f"{name}: {error}") from error
+
+
+def lock_figures(waves, vdd):
+    """Lock, output power, enable step and pulling of one lock run."""
     time = waves["time"]
     tank = waves["v(vco_p)"] - waves["v(vco_n)"]
     output = waves["v(lo_p)"] - waves["v(lo_n)"]
-    threshold = float(os.environ["SIGNOFF_VDD"]) / 2
-    enabled = crossings(time, waves["v(buf_en)"], threshold, "rise")
+    enabled = crossings(time, waves["v(buf_en)"], vdd / 2, "rise")
     if enabled.size != 1:
-        raise MeasurementError(f"{name}: buf_en rises {enabled.size} times")
+        raise MeasurementError(f"buf_en rises {enabled.size} times")
     # lock
     before = time < STEP
     locked = lock_time(time[before], tank[before], output[before], enabled[0], TOLERANCE)
 
     # 200 cycles and output power
     start = enabled[0] + SETTLE
-    vco = frequency(time, tank, start, CYCLES)
+    first, last, vco = whole_cycles(time, tank, start, CYCLES)
     buffer = frequency(time, output, start, CYCLES)
-    edges = crossings(time, output, 0.0, "rise")
-    stop = edges[edges >= start][CYCLES]
-    swing = amplitude(time, output, start, stop)
+    pout, h2, h3 = line_power(time, output, tank, start, CYCLES, LOAD)
+
+    # enable step, over time points that are all one step
+    uniform_steps(time, *BEFORE_ENABLE, MAX_STEP)
+    uniform_steps(time, first, last, MAX_STEP)
+    idle = frequency(time, tank, BEFORE_ENABLE[0], stop=BEFORE_ENABLE[1])
 
     # load step
     pull_start = STEP - PULL_CYCLES / vco - 1e-9
     unloaded = frequency(time, tank, pull_start, PULL_CYCLES)
     loaded = frequency(time, tank, STEP + STEP_SETTLE, PULL_CYCLES)
-    inside = (time >= start) & (time <= stop)
+    pout_stepped = line_power(time, output, tank, STEP + STEP_SETTLE, PULL_CYCLES, LOAD_STEPPED)[0]
+    inside = (time >= first) & (time <= last)
     level = float(numpy.mean(waves["v(vco_p)"][inside] + waves["v(vco_n)"][inside]) / 2)
     return {
         "vco_ghz": vco / 1e9,
         "lock_time_ns": locked * 1e9,
         "freq_error_khz": abs(buffer - vco) / 1e3,
-        "pout_dbm": power_dbm(swing, LOAD),
+        "pout_dbm": pout,
+        "h2_dbc": h2,
+        "h3_dbc": h3,
+        "pout_50_dbm": pout_stepped,
+        "enable_step_mhz": (vco - idle) / 1e6,
         "shift_mhz": (loaded - unloaded) / 1e6,
         "tank_level": level,
+    }
+
+
+def range_run(folder, name, code, vctrl, expected_hz):
+    stop = RANGE_SETTLE + 1.02 * RANGE_CYCLES / expected_hz + 2e-9
+    body = circuit(code, f"{vctrl:.4f}", "{vdd}", "0")
+    waves = simulate(folder, name, body, ["v(vco_p)", "v(vco_n)", "v(lo_p)", "v(lo_n)"], stop)
+    try:
+        return range_figures(waves)
+    except MeasurementError as error:
+        raise MeasurementError(f"{name}: {error}") from error
+
+
+def range_figures(waves):
+    """Whether the buffer locks: within RANGE_LOCK_HZ of the VCO over RANGE_CYCLES VCO cycles."""
+    time = waves["time"]
+    tank = waves["v(vco_p)"] - waves["v(vco_n)"]
+    output = waves["v(lo_p)"] - waves["v(lo_n)"]
+    first, last, vco = whole_cycles(time, tank, RANGE_SETTLE, RANGE_CYCLES)
+    buffer = frequency(time, output, first, stop=last)
+    return {
+        "vco_ghz": vco / 1e9,
+        "buffer_ghz": buffer / 1e9,
+        "locked": int(abs(buffer - vco) <= RANGE_LOCK_HZ),
+        "pout_dbm": line_power(time, output, tank, RANGE_SETTLE, RANGE_CYCLES, LOAD)[0],
     }
 
 
@@ -258,8 +310,19 @@ def main():
         inside = BAND_LOW < edges[name]["vco_ghz"] * 1e9 < BAND_HIGH
         if inside:
             raise MeasurementError(f"{name} edge: the VCO runs at {edges[name]['vco_ghz']:.5f} GHz, inside the band")
-        for key in ("vco_ghz", "lock_time_ns", "freq_error_khz", "pout_dbm", "shift_mhz"):
+        for key in ("vco_ghz", "lock_time_ns", "freq_error_khz", "pout_dbm", "h2_dbc", "h3_dbc", "pout_50_dbm",
+                    "enable_step_mhz", "shift_mhz"):
             print(f"edge_{name}_{key} = {edges[name][key]:.6g}")
+
+    # ends of the whole tuned range: code 7 at the top of vctrl, code 0 at its bottom
+    ends = {"low": (7, -1), "high": (0, 0)}
+    for name, (code, index) in ends.items():
+        levels, frequencies = stairs[code]
+        end = range_run(folder, f"range_{name}", code, levels[index], frequencies[index])
+        print(f"range_{name}_vco_ghz = {end['vco_ghz']:.5f}")
+        print(f"range_{name}_buffer_ghz = {end['buffer_ghz']:.5f}")
+        print(f"locked_range_{name} = {end['locked']}")
+        print(f"pout_range_{name}_dbm = {end['pout_dbm']:.6g}")
 
     # free-running buffer and the worse edge
     level = numpy.mean([edge["tank_level"] for edge in edges.values()])
@@ -267,6 +330,7 @@ def main():
     for edge in edges.values():
         edge["pull_mhz"] = abs(edge["shift_mhz"])
     for key, sense in (("lock_time_ns", "max"), ("freq_error_khz", "max"), ("pout_dbm", "min"),
+                       ("h2_dbc", "max"), ("h3_dbc", "max"), ("pout_50_dbm", "min"), ("enable_step_mhz", "abs"),
                        ("pull_mhz", "max")):
         print(f"{key} = {worse_edge(edges, key, sense):.6g}")
     return 0
