@@ -21,6 +21,11 @@ NOISE_STEP = 20e-12
 NOISE_SPAN = 40e-9
 STOP = 620e-9
 
+# At this step the VCO reads about 0.2% slow (halved to 6 ps, f_vco_ghz rose 3.9 MHz at tt). No row
+# rests on f_vco_ghz or f_div_mhz, and every check compares frequencies from this one run. The
+# enable step is measured in band_edges, whose time points are all one step.
+MAX_STEP = "12p"
+
 
 def common(header, netlist):
     cells = "\n".join(f".include {ROOT}/cells/{name}.spice" for name in ("lo_rf", "lo_div64", "lo_top"))
@@ -85,7 +90,7 @@ bcount count_value 0 v = v(a0) + 2*v(a1) + 4*v(a2) + 8*v(a3) + 16*v(a4) + 32*v(a
 
 .control
 save v(xlo.vco_p) v(xlo.vco_n) v(lo_p) v(lo_n) v(div_out) v(tpad) i(vsup) v(vdd) v(count_value) v(count_done)
-tran 10p {STOP:.4g} 0 12p
+tran 10p {STOP:.4g} 0 {MAX_STEP}
 set wr_vecnames
 set wr_singlescale
 wrdata lo_top.txt v(xlo.vco_p) v(xlo.vco_n) v(lo_p) v(lo_n) v(div_out) v(tpad) i(vsup) v(vdd) v(count_value) v(count_done)

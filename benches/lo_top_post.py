@@ -1,7 +1,7 @@
 """Figures of the lo_top bench from its waveforms."""
 import numpy as np
 
-from measure.waveform import MeasurementError, amplitude, frequency, growth_time, power_dbm
+from measure.waveform import MeasurementError, amplitude, frequency, growth_time, line_power
 
 # bench timing (benches/lo_top.py and benches/lo_top_stimulus.sp)
 ENABLE = 150e-9
@@ -40,11 +40,8 @@ def figures(data):
         result["trough_v"] = float(min(data["v(xlo.vco_p)"][window].min(),
                                        data["v(xlo.vco_n)"][window].min()))
 
-    def enable_step():
-        f_before = frequency(t, vco, BEFORE_ENABLE[0], stop=BEFORE_ENABLE[1])
-        f_vco = frequency(t, vco, LOCKED[0], stop=LOCKED[1])
-        result["f_vco_ghz"] = f_vco * 1e-9
-        result["enable_step_mhz"] = (f_vco - f_before) * 1e-6
+    def vco_frequency():
+        result["f_vco_ghz"] = frequency(t, vco, LOCKED[0], stop=LOCKED[1]) * 1e-9
 
     def buffer_match():
         start = ENABLE + 50e-9
@@ -54,8 +51,9 @@ def figures(data):
         checks["buffer within 100 kHz"] = abs(f_out - f_ref) <= 100e3
 
     def output_power():
-        result["pout_dbm"] = power_dbm(amplitude(t, out, *LOCKED), LOAD_OHM)
-        checks["pout -6 dBm"] = result["pout_dbm"] >= -6.0
+        pout, h2, h3 = line_power(t, out, vco, LOCKED[0], MATCH_CYCLES, LOAD_OHM)
+        result.update(pout_dbm=pout, h2_dbc=h2, h3_dbc=h3)
+        checks["pout -6 dBm"] = pout >= -6.0
 
     def supply_power():
         window = (t >= POWER_WINDOW[0]) & (t <= POWER_WINDOW[1])
@@ -76,7 +74,7 @@ def figures(data):
         f_pad = frequency(t, data["v(tpad)"], PAD_WINDOW[0], None, level=supply / 2)
         checks["pad toggles with div_out"] = abs(f_pad / f_div - 1) <= 1e-3
 
-    for step in (vco_swing, enable_step, buffer_match, output_power, supply_power, divider_counter_pad):
+    for step in (vco_swing, vco_frequency, buffer_match, output_power, supply_power, divider_counter_pad):
         attempt(step)
     return result, checks, errors
 
