@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a failure met while building the first cut, with its cause and the fix taken.
+Each entry is a failure met while building the design, with its cause and the fix taken.
 
 Counter and co-simulation
 -------------------------
@@ -69,6 +69,39 @@ Varactor loss makes no noise
 Tuning bench too slow with the real loads
    The clock inputs doubled the CPU time of the tuning bench. Its transients were cut from 24 to
    20 ns, and the frequency over 10 to 20 ns agrees with 12 to 24 ns within 0.05 MHz.
+
+Bias filter
+-----------
+
+Mirror flicker noise reached the tail
+   pbias_vco had only a 1.8 pF MIM against the diode's 1/gm, a pole near 60 MHz, so the flicker
+   noise of the ibias mirror reached the VCO tail multiplied 625 times in power. pbias_vco is now
+   filtered by 800 kohm of res_high_po and a 2 pF MIM, a pole at 100 kHz. In the phase_noise run
+   at tt the flicker noise of the tail's current at 1 MHz fell from 16 to 1.1 nV/rtHz at the centre
+   tap, and the flicker corner of those devices from 4.1 MHz to 21 kHz.
+
+Filter held the tail off after the supply ramp
+   With its MIM on vdd, the filtered node starts at vdd and would settle with the filter's 1.6 us
+   time constant, far beyond the 500 ns start-up row. An NMOS switch across the resistor is held
+   on by a start node that its MIM couples to vdd, and turns off as a 500 kohm resistor discharges
+   the node over about a microsecond. The switch can discharge the filter only with the diode's
+   100 uA, so the MIM was kept at 2 pF (about 25 ns) rather than a larger one with less resistor
+   noise. lo_top at tt starts in 59.5 ns.
+
+Bypass switch upset the operating point
+   With an nfet_01v8 switch, the operating point of some runs printed "out of range for cosh" from
+   the kit varactor's behavioural source and fell back on gmin stepping, which voids a deck run.
+   Which run did so changed with the switch's orientation (the phase_noise deck at ss_hot one way,
+   the lo_top transient at tt the other). An LVT switch keeps its drive with its source at the
+   diode's 0.5 V level, and with it the lo_top run at tt and the phase_noise deck at the four
+   corners solve their operating points directly.
+
+Flicker corner over every device at the centre tap
+   Once the mirror was filtered, the pair's own flicker noise at the centre tap stayed above the
+   whole white noise there up to 100 MHz, so a corner taken over every device read above 100 MHz.
+   The pair's noise shows at the centre tap but does not flow in the tail's current, which is
+   what the estimate's flicker term stands for. The corner is therefore taken over the tail and
+   the bias chain that sets its current, from the same .noise run.
 
 Injection-locked buffer
 -----------------------
@@ -178,3 +211,37 @@ Enable step averaged over the whole run
    The first lo_top post script took the VCO frequency before enable from every edge after 100 ns
    to the end of the run, so the step at buffer enable came out near zero. frequency() now takes a
    stop time, and the step compares 100 to 145 ns with 200 to 300 ns.
+
+Measurements
+------------
+
+Peak-based output power
+   pout was half the peak-to-peak output swing, which a buffer running free at another frequency
+   shows too. pout is now the fundamental at the VCO's frequency over 200 whole VCO cycles,
+   integrated exactly over the straight lines between ngspice's points, so uneven time points
+   need no resampling. When locked it reads 0.13 dB below the old figure at tt.
+
+Time step slows the VCO
+   The trapezoidal rule runs an LC oscillator slow by about (omega h)^2 / 12, 0.27% at 12 ps and
+   0.03% at 4 ps. Halving the 4 ps step of tuning and band_edges at tt moved the band edges by 0.5
+   and 0.8 MHz, the overlap by 0.03 MHz, the lock error by under 0.7 kHz and pulling by under
+   1.3 kHz, each under a tenth of its margin. lo_top stays at 12 ps. Halving it raised f_vco_ghz by
+   3.9 MHz and moved the buffer error by 5.5 kHz, and no row rests on its absolute frequency.
+
+Enable step from uneven time steps
+   lo_top's enable step (-0.03 MHz) compared a window where ngspice averaged a 9.4 ps step with
+   one where it averaged 10.5 ps. band_edges now measures the step from 12 to 19.9 ns against the
+   200 locked cycles, where every step is 4 ps, and fails if any step in either window differs.
+   At tt it reads +1.05 MHz (low edge) and +0.68 MHz (high edge); halving the step moved it by
+   2 kHz or less.
+
+VCO still settling before enable
+   With enable at 10 ns the VCO had run only a few nanoseconds since its kick. Enable is now at
+   20 ns and the lock runs last 186 ns. At ss_hot the frequency still rises about 0.07 MHz across
+   the window before enable, so the step there is uncertain by about that much.
+
+Buffer free-running below the band
+   At code 7 with vctrl at vdd - 0.2 V the buffer does not lock at tt, ss_cold or ss_hot. It runs
+   at 2.354, 2.371 and 2.430 GHz against a VCO at 2.241, 2.149 and 2.150 GHz, and its output at the
+   VCO frequency is -5.4, -10.8 and -12.4 dBm. At code 0 with vctrl at 0.2 V it locks at every
+   corner. buf_en stays low while a coarse search runs outside the band.
