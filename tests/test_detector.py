@@ -2,8 +2,9 @@
 import numpy as np
 import pytest
 
-from measure.detector import detector_reading, error_pct, window_mean
-from measure.waveform import MeasurementError
+from measure.detector import (detector_reading, error_pct, interpolated_amplitude, settle_points,
+                              signed_error_pct, window_mean)
+from measure.waveform import MeasurementError, amplitude
 
 
 def test_window_mean_of_a_ramp():
@@ -53,3 +54,59 @@ def test_error_both_sides():
     assert error_pct(1.0, 0.5) == pytest.approx(100.0)
     with pytest.raises(MeasurementError):
         error_pct(1.0, 0.0)
+
+
+def tank_wave(step, amplitude=0.45, frequency=2.4e9, offset=0.3e-12):
+    t = np.arange(0, 20e-9, step) + offset
+    return t, amplitude * np.sin(2 * np.pi * frequency * t) + 0.6
+
+
+def test_interpolated_amplitude_on_a_coarse_step():
+    for step in (10e-12, 20e-12):
+        t, v = tank_wave(step)
+        assert interpolated_amplitude(t, v, 2e-9, 18e-9) == pytest.approx(0.45, rel=1e-3)
+
+
+def test_interpolated_amplitude_beats_the_samples():
+    # every peak falls midway between two samples
+    t, v = tank_wave(20e-12, frequency=2.5e9, offset=10e-12)
+    assert amplitude(t, v, 2e-9, 18e-9) < 0.45 * 0.99
+    assert interpolated_amplitude(t, v, 2e-9, 18e-9) == pytest.approx(0.45, rel=1e-3)
+
+
+def test_interpolated_amplitude_half_not_full_swing():
+    t, v = tank_wave(10e-12, amplitude=0.2)
+    assert interpolated_amplitude(t, v, 2e-9, 18e-9) == pytest.approx(0.2, rel=1e-3)
+
+
+def test_interpolated_amplitude_bad_input():
+    t, v = tank_wave(10e-12)
+    with pytest.raises(MeasurementError):
+        interpolated_amplitude(t, v, 18e-9, 2e-9)
+    with pytest.raises(MeasurementError):
+        interpolated_amplitude(t, np.full_like(t, 0.6), 2e-9, 18e-9)
+    with pytest.raises(MeasurementError):
+        interpolated_amplitude(t, v, 30e-9, 40e-9)
+    with pytest.raises(MeasurementError):
+        interpolated_amplitude(t[:-1], v, 2e-9, 18e-9)
+    garbled = v.copy()
+    garbled[500] = np.nan
+    with pytest.raises(MeasurementError):
+        interpolated_amplitude(t, garbled, 2e-9, 18e-9)
+
+
+def test_signed_error_keeps_the_sign():
+    assert signed_error_pct(1.05, 1.0) == pytest.approx(5.0)
+    assert signed_error_pct(0.95, 1.0) == pytest.approx(-5.0)
+    with pytest.raises(MeasurementError):
+        signed_error_pct(1.0, -1.0)
+
+
+def test_settle_points_both_orders_and_signs():
+    assert settle_points(0.3, 0.5) == pytest.approx(0.2)
+    assert settle_points(0.5, 0.3) == pytest.approx(0.2)
+    assert settle_points(-0.05, 0.05) == pytest.approx(0.1)
+    with pytest.raises(MeasurementError):
+        settle_points(float("nan"), 0.1)
+    with pytest.raises(MeasurementError):
+        settle_points("0.1", 0.1)
