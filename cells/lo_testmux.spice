@@ -23,11 +23,12 @@ XMND3 pull enable11 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.1
 XMPULL tpad pull vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * detector gates
-* LVT NMOS and a wide PMOS, since at ss_cold a 0.8 V level sits between both thresholds.
+* LVT on both sides. At ss_cold a 0.8 V level sits between both thresholds, and through a
+* pfet_01v8 gate the pad lagged pd_out, at 1.0 to 1.1 V, by 60 mV.
 XMGON tpad enable01 pd_out vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMGOP tpad enable01_b pd_out vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMGOP tpad enable01_b pd_out vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XMGRN tpad enable10 pd_ref vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMGRP tpad enable10_b pd_ref vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMGRP tpad enable10_b pd_ref vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * divided clock, gated so that the driver idles unless selected
 XMDA1 gated div_in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
