@@ -1,4 +1,4 @@
-* peak_detector: detector reading at the test pad against the tank amplitude, skewed selects
+* peak_detector: detector reading at the test pad against the tank amplitude at codes 0 and 7
 .include $ROOT/cells/lo_rf.spice
 
 * supplies, split so that each part's current can be read
@@ -11,9 +11,11 @@ vmux vdd_mux 0 {vdd}
 iib vdd_rf ibias 100u
 vctrl vctrl_src 0 {vdd/2}
 rctrl vctrl_src vctrl 10
-rcode0 code0 0 1k
-rcode1 code1 0 1k
-rcode2 code2 0 1k
+* code 0, then code 7 from 433 ns
+vcode code_src 0 pwl(0 0 433n 0 433.2n {vdd})
+rcode0 code_src code0 1k
+rcode1 code_src code1 1k
+rcode2 code_src code2 1k
 ren vdd_rf buf_en 100
 
 * start-up kick into the tank
@@ -43,17 +45,22 @@ xmux vdd_mux 0 tsel0 tsel1 pd_out pd_ref div_out tpad lo_testmux
 cpad tpad 0 5p
 rpad tpad 0 1meg
 
-* Selects: 00, 01, then 01 to 10 through 11, then 00, 01, and 01 to 10 through 00,
-* each two-bit change with 1 ns of skew. pd_out is read over 145 to 155 ns and 280 to 290 ns,
-* pd_ref over 180 to 185 ns and 315 to 320 ns.
-vtsel0 tsel0_src 0 pwl(0 0 60n 0 60.2n {vdd} 156n {vdd} 156.2n 0 195n 0 195.2n {vdd} 290n {vdd} 290.2n 0)
-vtsel1 tsel1_src 0 pwl(0 0 155n 0 155.2n {vdd} 185n {vdd} 185.2n 0 291n 0 291.2n {vdd})
+* Selects at code 0: 00, 01, then 01 to 10 through 11, then 00, 01, and 01 to 10 through 00,
+* each two-bit change with 1 ns of skew. Each level is read 80 to 90 ns after its select,
+* where it is within 0.5 mV of its final value: pd_out over 140 to 150 ns and 331 to 341 ns,
+* pd_ref over 236 to 241 ns and 427 to 432 ns.
+* At code 7 from 433 ns: 01 at 450 ns, 00 and 10 at 555 and 556 ns. pd_out is read over
+* 545 to 555 ns in two halves, pd_ref over 641 to 646 ns.
+vtsel0 tsel0_src 0 pwl(0 0 60n 0 60.2n {vdd} 151n {vdd} 151.2n 0 251n 0 251.2n {vdd} 341n {vdd} 341.2n 0
++ 450n 0 450.2n {vdd} 555n {vdd} 555.2n 0)
+vtsel1 tsel1_src 0 pwl(0 0 150n 0 150.2n {vdd} 241n {vdd} 241.2n 0 342n 0 342.2n {vdd} 432n {vdd} 432.2n 0
++ 556n 0 556.2n {vdd})
 rtsel0 tsel0_src tsel0 100
 rtsel1 tsel1_src tsel1 100
 
 .control
 save v(vco_p) v(vco_n) v(tpad) v(pd_out) v(pd_ref) i(vrf) i(vclock) i(vdetector) i(vmux)
-tran 10p 320n 0 10p
+tran 20p 646n 0 20p
 set wr_vecnames
 set wr_singlescale
 wrdata peak_detector.txt v(vco_p) v(vco_n) v(tpad) v(pd_out) v(pd_ref) i(vrf) i(vclock) i(vdetector) i(vmux)
