@@ -22,21 +22,38 @@ xvco_bank0 bank_p0 code0 bank_n0 vss sky130_fd_pr__nfet_01v8 l=0.15 w=30 nf=6 ad
 xvco_bank1 bank_p1 code1 bank_n1 vss sky130_fd_pr__nfet_01v8 l=0.15 w=50 nf=10 ad=7.25 as=8.7 pd=2.9 ps=13.48
 xvco_bank2 bank_p2 code2 bank_n2 vss sky130_fd_pr__nfet_01v8 l=0.15 w=100 nf=20 ad=14.5 as=15.95 pd=5.8 ps=16.38
 
-* bank node bias, weak pulls, from sizing/size_vco.py
-* An off switch has its nodes pulled to vdd, so that its junctions stay reverse biased and its
-* gate never turns on at the troughs of the coupled swing. An on switch has them pulled to vss.
-xvco_up_p0 bank_p0 code0 vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xvco_up_n0 bank_n0 code0 vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xvco_down_p0 bank_p0 code0 vss vss sky130_fd_pr__nfet_01v8 l=1 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xvco_down_n0 bank_n0 code0 vss vss sky130_fd_pr__nfet_01v8 l=1 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xvco_up_p1 bank_p1 code1 vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xvco_up_n1 bank_n1 code1 vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xvco_down_p1 bank_p1 code1 vss vss sky130_fd_pr__nfet_01v8 l=1 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xvco_down_n1 bank_n1 code1 vss vss sky130_fd_pr__nfet_01v8 l=1 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xvco_up_p2 bank_p2 code2 vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xvco_up_n2 bank_n2 code2 vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xvco_down_p2 bank_p2 code2 vss vss sky130_fd_pr__nfet_01v8 l=1 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xvco_down_n2 bank_n2 code2 vss vss sky130_fd_pr__nfet_01v8 l=1 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* bank node bias, from sizing/size_vco.py
+* Each bank node has its own unfiltered divider of two 48 kohm poly resistors, so an off switch's
+* nodes sit at vdd/2 through 24 kohm and the tank swing on them stays within 1.98 V of every
+* other terminal. An on switch's pull-downs short the lower resistor, 37 uA a node.
+* We first tried one shared divider behind PMOS gates, but at ss_cold those gates passed only a few
+* uA, and a bit that turned off stayed clamped on its junctions for over 190 ns.
+* bank_p0: divider, pull-down under 0.5 kohm
+xvco_up_p0 vdd bank_p0 vss sky130_fd_pr__res_high_po w=0.35 l=57
+xvco_bias_p0 bank_p0 vss vss sky130_fd_pr__res_high_po w=0.35 l=57
+xvco_down_p0 bank_p0 code0 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2.2 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
+* bank_n0: divider, pull-down under 0.5 kohm
+xvco_up_n0 vdd bank_n0 vss sky130_fd_pr__res_high_po w=0.35 l=57
+xvco_bias_n0 bank_n0 vss vss sky130_fd_pr__res_high_po w=0.35 l=57
+xvco_down_n0 bank_n0 code0 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2.2 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
+
+* bank_p1: divider, pull-down under 0.5 kohm
+xvco_up_p1 vdd bank_p1 vss sky130_fd_pr__res_high_po w=0.35 l=57
+xvco_bias_p1 bank_p1 vss vss sky130_fd_pr__res_high_po w=0.35 l=57
+xvco_down_p1 bank_p1 code1 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2.2 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
+* bank_n1: divider, pull-down under 0.5 kohm
+xvco_up_n1 vdd bank_n1 vss sky130_fd_pr__res_high_po w=0.35 l=57
+xvco_bias_n1 bank_n1 vss vss sky130_fd_pr__res_high_po w=0.35 l=57
+xvco_down_n1 bank_n1 code1 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2.2 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
+
+* bank_p2: divider, pull-down under 0.5 kohm
+xvco_up_p2 vdd bank_p2 vss sky130_fd_pr__res_high_po w=0.35 l=57
+xvco_bias_p2 bank_p2 vss vss sky130_fd_pr__res_high_po w=0.35 l=57
+xvco_down_p2 bank_p2 code2 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2.2 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
+* bank_n2: divider, pull-down under 0.5 kohm
+xvco_up_n2 vdd bank_n2 vss sky130_fd_pr__res_high_po w=0.35 l=57
+xvco_bias_n2 bank_n2 vss vss sky130_fd_pr__res_high_po w=0.35 l=57
+xvco_down_n2 bank_n2 code2 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2.2 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
 
 * estimated wire load
 cvco_wire_p vco_p vss 10f

@@ -45,9 +45,17 @@ MIM_DENSITY = {"nominal": (2.0e-15, 0.15), "high": (2.23e-15, 0.245)}
 SWITCH_LENGTH = 0.15
 SWITCH_Q = 40
 
-# bank node pulls: weak, so that they load the tank with tens of kohm at most
-PULL_WIDTH = 0.42
-PULL_LENGTH = 1.0
+# bank node pull-downs, on with the bit, hold the node within 20 mV of vss against its divider
+PULL_LENGTH = 0.15
+PULL_DROP = 0.02
+
+# off bank nodes at vdd/2, each from its own unfiltered poly divider
+# An off node carries about 0.9 of its side's swing, so the six dividers at code 0 cost the
+# tank 6 (0.45)^2 R_p / R of its Q, about 1.2 R_p / R: 24 kohm keeps that under 2%.
+BANK_SWING_SHARE = 0.9
+BANK_Q_LOSS = 0.02
+TANK_RESISTANCE = 400.0
+POLY_WIDTH = 0.35
 
 # tail shunt, shorts the tail's noise at 2 f0
 SHUNT = 2e-12
@@ -188,9 +196,20 @@ def main():
               f"nf={switch_fingers} W={switch_fingers * FINGER:g} (under {resistance:.1f} ohm for Q {SWITCH_Q}) "
               f"{junctions(switch_fingers)}")
 
-    pull = table.id_at_vgs("nfet_01v8", "tt", PULL_LENGTH, 1.8, 0.3) / 0.3 * PULL_WIDTH
-    print(f"  bank node pulls: nfet_01v8 and pfet_01v8 L={PULL_LENGTH} W={PULL_WIDTH} nf=1 "
-          f"(NMOS about {1 / pull / 1e3:.0f} kohm on) {junctions(1, PULL_WIDTH)}")
+    # bank bias: divider resistors at their lowest corner (res low, either temperature end)
+    per_um = poly_per_um()
+    loss = 6 * (BANK_SWING_SHARE / 2) ** 2 * TANK_RESISTANCE
+    thevenin = loss / BANK_Q_LOSS
+    bias_length = math.ceil(2 * thevenin / per_um)
+    print(f"  bank bias: res_high_po w={POLY_WIDTH} l={bias_length} from vdd and to vss at each bank node "
+          f"({bias_length * per_um / 2e3:.1f} kohm Thevenin at res-low, {thevenin / 1e3:.1f} kohm for "
+          f"{BANK_Q_LOSS * 100:.0f}% of Q at R_p {TANK_RESISTANCE:.0f} ohm)")
+    # pull-down against the upper resistor at ss_cold, where it is weakest
+    current = 1.98 / (bias_length * per_um)
+    conductance = table.id_at_vgs("nfet_01v8", "ss_cold", PULL_LENGTH, 1.62, 0.3) / 0.3
+    pull_width = max(0.42, math.ceil(current / PULL_DROP / conductance * 10) / 10)
+    print(f"  bank node pull-downs: nfet_01v8 L={PULL_LENGTH} W={pull_width:g} nf=1 "
+          f"({1 / (conductance * pull_width):.0f} ohm on at ss_cold) {junctions(1, pull_width)}")
 
     side = mim_side(SHUNT)
     print(f"tail shunt MIM: w=l={side} ({mim(side, side) * 1e12:.2f} pF, "
@@ -202,6 +221,37 @@ def main():
     print(f"fixed MIM: w=l={side} twice, antiparallel across the tank ({fixed * 1e15:.0f} fF differential; tank {c_top * 1e15:.0f} "
           f"to {c_bottom * 1e15:.0f} fF, parasitic {PARASITIC * 1e15:.0f} fF, varactor minimum {c_min_var * 1e15:.0f} fF)")
     return 0
+
+
+def poly_per_um(section="ll", temperatures=(-40, 85)):
+    """Lowest resistance a um of res_high_po at POLY_WIDTH over the temperatures, in ohm."""
+    sweep = " ".join(str(temperature) for temperature in temperatures)
+    deck = f"""res_high_po per um
+.lib {gmid.LIBRARY} {section}
+xr a 0 0 sky130_fd_pr__res_high_po w={POLY_WIDTH} l=20
+va a 0 0.9
+.control
+foreach temperature {sweep}
+  set temp = $temperature
+  op
+  let r = 0.9/(-i(va))/20
+  echo "r $&r"
+end
+.endc
+.end
+"""
+    with tempfile.TemporaryDirectory() as folder:
+        with open(f"{folder}/.spiceinit", "w") as handle:
+            handle.write(gmid.SPICEINIT)
+        with open(f"{folder}/r.sp", "w") as handle:
+            handle.write(deck)
+        run = subprocess.run(["ngspice", "-b", "r.sp"], cwd=folder, capture_output=True, text=True)
+        if run.returncode:
+            raise RuntimeError(run.stdout + run.stderr)
+    values = [float(line.split()[1]) for line in run.stdout.splitlines() if line.startswith("r ")]
+    if len(values) != len(temperatures):
+        raise RuntimeError(f"res_high_po: {len(values)} of {len(temperatures)} points")
+    return min(values)
 
 
 def _level(table, corner, width):
