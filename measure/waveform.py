@@ -33,9 +33,12 @@ def read_wrdata(path):
         except ValueError as error:
             raise MeasurementError(f"{path}:{number}: {error}") from error
     data = np.array(rows)
-    # ngspice writes the last time point twice; only a row equal to the one before is dropped
-    if len(rows) >= 2 and rows[-1] == rows[-2]:
-        data = data[:-1]
+    # ngspice writes the last time point twice, at times with a last-digit difference, so a
+    # last row at the same time whose values agree to 1e-7 of the signal range is dropped
+    if len(rows) >= 2 and rows[-1][0] == rows[-2][0]:
+        scale = np.max(np.abs(data), axis=0) + 1e-12
+        if np.all(np.abs(data[-1] - data[-2]) <= 1e-7 * scale):
+            data = data[:-1]
     if not np.all(np.isfinite(data)):
         raise MeasurementError(f"{path}: values that are not finite")
     return {name: data[:, index] for index, name in enumerate(names)}

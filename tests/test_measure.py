@@ -207,6 +207,9 @@ def test_read_wrdata_repeated_last_row(tmp_path):
     path = tmp_path / "wave.txt"
     path.write_text(" time v(a)\n 0 1\n 1e-9 3\n 1e-9 3\n")
     assert read_wrdata(path)["time"] == pytest.approx([0, 1e-9])
+    # the repeat may differ in its last printed digit
+    path.write_text(" time v(a)\n 0 1\n 1e-9 7.40475891e-01\n 1e-9 7.40475892e-01\n")
+    assert read_wrdata(path)["v(a)"] == pytest.approx([1, 0.740475891], abs=1e-12)
     # a repeated time with another value is kept, and refused by the measurements
     path.write_text(" time v(a)\n 0 1\n 1e-9 3\n 1e-9 4\n")
     data = read_wrdata(path)
