@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM := build/cosim/lo_fcount_cosim.vvp
 
-.PHONY: all cosim tables sim test check clean
+.PHONY: all cosim tables sim test check corners-crossed clean
 
 all: cosim
 
@@ -33,6 +33,10 @@ check: cosim test
 	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; \
 	exit $$status
+
+# short benches of every block at the four crossed corners, outside CI; figures in build/crossed
+corners-crossed: cosim
+	$(PYTHON) -m benches.crossed_corners -j 3
 
 clean:
 	rm -rf build
