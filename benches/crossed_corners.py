@@ -1,8 +1,4 @@
-"""Short benches of every block at the four crossed corners, with the rows of the specification.
-
-Writes build/crossed/crossed.toml, runs each bench at each corner through signoff sim, and
-collects the figures and row verdicts in build/crossed/figures.csv and summary.txt.
-"""
+"""Short benches of every block at the four crossed corners, figures under build/crossed."""
 
 import argparse
 import concurrent.futures
