@@ -128,7 +128,11 @@ def static_runs(folder, netlist, source, vdd):
         gates = [(name, [nodes[1], nodes[3]], "gate_bulk") for name, nodes, model in terminals
                  if "fet" in model]
         gate_bulk = largest_voltage(gates, waves, STATIC_START, STATIC_STOP)[0]
-        results.append((value, end, vctrl, device, nodes[first], nodes[second], gate_bulk))
+        # every transistor with a terminal on a bank node, printed beside the row's figure
+        bank = [entry for entry in terminals if "fet" in entry[2]
+                and any(node.split(".")[-1] in BANK_NODES for node in entry[1])]
+        bank_value = largest_voltage(bank, waves, STATIC_START, STATIC_STOP)[0]
+        results.append((value, end, vctrl, device, nodes[first], nodes[second], gate_bulk, bank_value))
     return results
 
 
@@ -158,14 +162,15 @@ def main():
         print(f"bank_bias: {error}", file=sys.stderr)
         return 1
 
-    for value, end, vctrl, device, first, second, _ in static:
+    for value, end, vctrl, device, first, second, _, _ in static:
         print(f"code 0, vctrl {vctrl:.2f} V: {value:.4f} V across {device}, between {first} and {second}")
     print(f"step from code 7 to 0 at vctrl 0.2 V: {settled / 1e9:.4f} GHz after "
           f"{settle * 1e9:.1f} ns (budget {BUDGET * 1e9:.0f} ns)")
     print(f"max_device_v = {max(row[0] for row in static):.4f}")
-    for value, end, _, _, _, _, _ in static:
+    for value, end, *_ in static:
         print(f"device_v_vctrl_{end} = {value:.4f}")
     print(f"gate_bulk_v = {max(row[6] for row in static):.4f}")
+    print(f"bank_device_v = {max(row[7] for row in static):.4f}")
     print(f"step_settle_ns = {settle * 1e9:.2f}")
     for node, value in minima.items():
         print(f"{node}_min_v = {value:.4f}")
