@@ -42,7 +42,7 @@ that apply at every corner. Rows stated at the typical corner and mismatch rows 
 ``make corners-crossed`` writes the configuration to build/crossed/crossed.toml, runs each bench
 at each corner through ``signoff sim`` on three cores, and leaves the figures in
 build/crossed/figures.csv, the verdicts in build/crossed/summary.txt and the tables below in
-build/crossed/results.rst. lo_top takes about 6 of the 12 CPU-minutes at each corner.
+build/crossed/results.rst. lo_top takes about 6 of the 9 CPU-minutes at each corner.
 
 Two of the crossings are also rows of their own configuration, signoff/bodkin_lo_crossed.toml,
 which CI runs: the tuning bench at ss_1v62_cold_low and ff_1v98_cold_high, held to the
@@ -138,9 +138,9 @@ Failures
 
 band_low at ss_1v62_cold_low is 2.4016 GHz against at most 2.380 GHz. Code 7 at vctrl 1.42 V
 reaches only that far, so band_edges finds no code for its 2.377 GHz point and stops. The band is
-re-placed together with the drawn core, and the row stands in the pending list until then. Its
-top edge at ff_1v98_cold_high keeps 7 MHz (2.5105 GHz), down from 15 MHz before the off bank
-nodes were moved to vdd/2, since their junctions then add capacitance.
+re-placed together with the drawn core, and the row stands in the pending list until then. The
+top edge at ff_1v98_cold_high keeps 7 MHz of margin (2.5105 GHz), down from 15 MHz before the off
+bank nodes were moved to vdd/2, where their junctions add capacitance.
 
 max_device_v at the two 1.98 V crossings (1.9820 and 1.9832 V) comes from the buffer-enable
 inverter, as at ff_cold: its output rings about 2 mV below vss at twice the oscillation frequency
@@ -149,11 +149,12 @@ The transistors on the bank nodes see at most 1.47 V at ff_cold (bank_device_v).
 
 lo_top at ff_1v98_cold_high finds no operating point for its noise run. Newton, both gmin
 steppings and source stepping fail in the divider chain, and the transient operating point stops
-when the tank reaches -92 V and the varactor model overflows. The first-cut core reached this
-operating point only by true gmin stepping, and a 100 kohm resistor across the supply, which
-leaves every node voltage unchanged, is enough to lose it, so the run is at the mercy of the
-matrix ordering. A copy of its noise deck fails the same way at ff_cold with the new bank bias. Note also that the noise
-run's operating point has no bias current, because the ibias ramp starts at 0.
+when the tank reaches -92 V and the varactor model overflows. A copy of the same noise deck fails
+in the same way at ff_cold with the new bank bias. With the first-cut core it converged at
+ff_cold only through true gmin stepping, and there a 100 kohm resistor across the supply, which
+changes no node voltage, was enough to lose it, so the run depends on the matrix ordering rather
+than on the circuit. Note also that the noise run's operating point has no bias current, because
+the ibias ramp starts at 0.
 
 lo_top at ff_1v98_hot_high runs code 4 at vctrl vdd/2, which lands at 2.2549 GHz, 125 MHz below
 the band. The buffer free-runs at 2.480 GHz there, 9% away and outside its lock range, so the
