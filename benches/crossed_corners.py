@@ -65,8 +65,6 @@ def configuration(benches):
         library["bench"] = benches[0]
     cells = [dict(cell, bench=cell["bench"] if cell["bench"] in benches else benches[0])
              for cell in project.get("cell", [])]
-    if "spice" in project:
-        lines += ["[spice]"] + [f"{key} = {value(item)}" for key, item in project["spice"].items()] + [""]
     lines += ["[library]"] + [f"{key} = {value(item)}" for key, item in library.items()] + [""]
     lines += table("cell", cells)
     lines += table("bench", [bench for bench in project["bench"] if bench["name"] in benches])
