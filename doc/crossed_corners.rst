@@ -51,11 +51,12 @@ specification's band_low, band_high and code_overlap limits.
 Results
 -------
 
-The tables come from ``make corners-crossed`` at revision c8198a7 (2026-12-20, 12.9 minutes on
-three cores, 36 CPU-minutes), all on the schematic. A bench that failed gave no figure for any of
-its rows. Beside the rows, bank_bias printed a code-step settling of 20.1, 20.2, 27.4 and 30.1 ns
-at the four crossings in the order of the first table, and band_edges a buffer free-running
-frequency of 2.5004, 2.4028 and 2.480 GHz at the three crossings where it ran.
+The tables come from ``make corners-crossed`` at revision 8a1fd57 (2026-12-20, 12.1 minutes on
+three cores, 35 CPU-minutes), all on the schematic; only this page was edited at the time. A
+bench that failed gave no figure for any of its rows. Beside the rows, bank_bias printed a
+code-step settling of 20.1, 20.2, 27.4 and 30.1 ns at the four crossings in the order of the
+first table, and band_edges a buffer free-running frequency of 2.5004, 2.4028 and 2.480 GHz at
+the three crossings where it ran.
 
 ss_1v62_cold_low
 ~~~~~~~~~~~~~~~~
@@ -149,12 +150,17 @@ The transistors on the bank nodes see at most 1.47 V at ff_cold (bank_device_v).
 
 lo_top at ff_1v98_cold_high finds no operating point for its noise run. Newton, both gmin
 steppings and source stepping fail in the divider chain, and the transient operating point stops
-when the tank reaches -92 V and the varactor model overflows. A copy of the same noise deck fails
-in the same way at ff_cold with the new bank bias. With the first-cut core it converged at
-ff_cold only through true gmin stepping, and there a 100 kohm resistor across the supply, which
-changes no node voltage, was enough to lose it, so the run depends on the matrix ordering rather
-than on the circuit. Note also that the noise run's operating point has no bias current, because
-the ibias ramp starts at 0.
+when the tank reaches -92 V and the varactor model overflows. The same bench fails in the same
+way at the locked corner ff_cold with the new bank bias, which is still open. With the first-cut
+core it converged at ff_cold only through true gmin stepping, and there a 100 kohm resistor
+across the supply, which changes no node voltage, was enough to lose it, so the run depends on
+the matrix ordering rather than on the circuit. Larger gmin, more gmin and source steps, more
+iterations, noopiter and a transient operating point did not help. A 10 Gohm rshunt on every
+node made it converge everywhere but moved band_low at ss_1v62_cold_low from 2.4016 to 2.4938 GHz,
+because the varactor model has internal nodes that it loads, so it was withdrawn. The bench's own
+operating point is the place to mend it, for example by taking the noise density from the tuning
+circuit without the divider chain, whose operating point converges at every corner here. Note
+also that the noise run's operating point has no bias current, because the ibias ramp starts at 0.
 
 lo_top at ff_1v98_hot_high runs code 4 at vctrl vdd/2, which lands at 2.2549 GHz, 125 MHz below
 the band. The buffer free-runs at 2.480 GHz there, 9% away and outside its lock range, so the
