@@ -3,9 +3,9 @@
 
 * vco fixed capacitance
 * Two MIMs antiparallel across the tank, so that each side sees one top and one bottom plate.
-* 717 fF differential in all, from sizing/size_vco.py
-xvco_fixed_a vco_p vco_n sky130_fd_pr__cap_mim_m3_1 w=13.24 l=13.24
-xvco_fixed_b vco_n vco_p sky130_fd_pr__cap_mim_m3_1 w=13.24 l=13.24
+* 708 fF differential in all, from sizing/size_vco.py
+xvco_fixed_a vco_p vco_n sky130_fd_pr__cap_mim_m3_1 w=13.16 l=13.16
+xvco_fixed_b vco_n vco_p sky130_fd_pr__cap_mim_m3_1 w=13.16 l=13.16
 
 * vco bank, bottom plates on the switch nodes
 * binary steps of 43.1 fF differential, from sizing/size_vco.py

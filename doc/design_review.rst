@@ -3,9 +3,12 @@ Design review
 
 The plan was reviewed before any circuit was designed, by readers who had no part in it and worked
 from the requirements and the plan alone. They worked concrete cases by hand, with no simulation.
-A second reading of the plan later added one case on the counter. The table keeps each finding, the
-change made and the run that covers it. Where the covering run is not met yet, the row says so and
-the figure stays on the pending list.
+A second reading of the plan later added one case on the counter. The first cut was then reviewed
+by a reading of its netlists and benches, by an independent reading of its waveforms, and by
+single-bench runs at corners that the locked set does not hold (R10 to R20, R25 to R27), and the
+revised plan was read once more (R21 to R24). The tables keep each finding, the change made and the
+run that covers it. Where the covering run is not met yet, the row says so and the figure stays on
+the pending list.
 
 Findings
 --------
@@ -94,3 +97,153 @@ Findings
        opened, and otherwise times out with 0.
      - counter_rtl, repeated short gates without reset and a divided clock stopped between
        readings
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R10
+     - The band keeps no margin for the core's own parasitics. band_high was 0.9% above its limit
+       at ss_cold, and 35 fF more on each tank node missed it. The varactor n-wells on the tank
+       add well-to-substrate capacitance that no schematic model holds.
+     - high
+     - Open. The band is placed on the extracted core, with 15 MHz beyond each edge, once lo_core
+       is drawn. On the schematic band_high at ss_cold is now 2.5189 GHz.
+     - tuning and band_edges on the extracted core (pending with the layout)
+   * - R11
+     - Slow transistors with low passives at 1.62 V and -40 C put code 7 at 2.4001 GHz, above the
+       2.380 GHz low edge, and fast transistors with high passives at 1.98 V leave the high edge
+       15 MHz of margin. The locked corners pair both shifts the same way and hide the case.
+     - high
+     - Both crossings are rows of signoff/bodkin_lo_crossed.toml, and ``make corners-crossed``
+       runs every short bench at four crossings (doc/crossed_corners.rst). band_low at the slow
+       crossing stays missed until the band is re-placed on the drawn core.
+     - bodkin_lo_crossed band_low (pending), band_high, code_overlap
+   * - R12
+     - An off bank switch had its nodes pulled to vdd, so at ff_cold they swung 1.38 to 2.40 V and
+       the switch and its pull-downs saw 2.40 V.
+     - high
+     - Off bank nodes are biased at vdd/2 by their own 48 kohm res_high_po dividers, with NMOS
+       pull-downs for the on state. The bank transistors now see at most 1.47 V.
+     - bank_bias max_device_v at every corner, bank_device_v
+   * - R13
+     - A peak-based output power can't tell a locked buffer from one that runs free at another
+       frequency, and nothing showed where the buffer stops locking.
+     - medium
+     - pout is the fundamental at the VCO frequency over 200 whole VCO cycles. band_edges prints
+       whether the buffer locks at both ends of the whole tuned range. It does not lock at code 7
+       with vctrl at vdd - 0.2 V at tt and the slow corners, so buf_en stays low during a coarse
+       search outside the band.
+     - lo_top and band_edges pout_dbm, locked_range_low, locked_range_high
+   * - R14
+     - The detector read +7.6% at ss_hot and -6.4% at ff_cold, at one amplitude, with mismatch
+       judged at tt only, so a 2-sigma sample at ss_hot would cross 10%.
+     - medium
+     - The detector holds peak and trough and reads their difference, so the tank's common-mode
+       second harmonic cancels; G_pd is 1.56. Mismatch runs at ss_hot and ff_cold.
+     - peak_detector error_pct; pd_error_mismatch
+   * - R15
+     - A tank model biased at one level errs by 0.2 to 0.95%, because with the wells on the tank
+       its level moves the frequency as vctrl does.
+     - medium
+     - Open with the model, which takes the oscillating level per code from block transients.
+     - vco_model (pending)
+   * - R16
+     - A bank bit switched off while running forward-biased its node junctions and settled in
+       about 150 ns.
+     - low
+     - The new bias settles a step from code 7 to 0 in 17 to 32 ns at the four corners, against a
+       100 ns budget. The first troughs still reach -0.6 V, which no bias network prevents.
+     - bank_bias step_settle_ns and the bank node minima
+   * - R17
+     - The buffer tank's Q near 1 passes the third harmonic at -19 to -22 dBc. No row bounds it.
+     - low
+     - Printed beside pout.
+     - lo_top and band_edges h2_dbc, h3_dbc
+   * - R18
+     - After the load step to 50 ohm the buffer stays locked but its swing falls 2.2 to 3 times.
+     - low
+     - Printed beside the pulling figure.
+     - band_edges pout_50_dbm
+   * - R19
+     - The second pd_out window read 1.2 to 3.2 mV above the first, so the reading was still
+       settling.
+     - low
+     - Each level is read 80 to 90 ns after its select, and the bench prints the agreement of the
+       two code-0 readings.
+     - peak_detector settle_pts
+   * - R20
+     - The whole-circuit count is a function check only: one count of a 4-cycle gate is 800 MHz
+       at the VCO.
+     - low
+     - Stated in the bench. The counter's accuracy rests on its RTL bench at every gate length.
+     - counter_rtl
+   * - R25
+     - An impulse-sensitivity computation put the phase noise at -113.5 dBc/Hz at tt against the
+       estimate's -115.8, most of the gap being the ibias mirror's flicker noise, which reached the
+       tail through a filter whose pole was at 62 MHz.
+     - medium
+     - pbias_vco is filtered at 100 kHz (800 kohm and 2 pF), with a switch that bypasses the
+       resistor for about a microsecond after power-up. The flicker corner is taken over every
+       device that sets the tail's current.
+     - phase_noise flicker_corner_khz and pn_1mhz_dbc
+   * - R26
+     - At a 12 ps step the VCO ran 0.27% slow, and the enable step came from different steps
+       before and after enable.
+     - medium
+     - Each frequency figure was checked at half its step at tt (doc/notes.rst). The enable step
+       is measured in band_edges, where every time point in both windows is 4 ps apart.
+     - band_edges enable_step_mhz
+   * - R27
+     - Switching the pad to pd_out pulls the VCO by 0.6 MHz for about 30 ns, and the
+       self-biased clock inputs draw 0.25 mA with ibias absent.
+     - low
+     - Stated in the datasheet: the tester reads after the pad has settled, and the macro has no
+       power-down.
+     - none needed
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R21
+     - Extracted with every finger its own device, lo_core made a tuning transient 49 times slower,
+       which would put CI at hours.
+     - high
+     - Open with the layout. The project's own extraction merges parallel fingers back.
+     - CI wall time with the extracted core (pending)
+   * - R22
+     - A varactor sized at ss_hot leaves code 6 and 7 without overlap at ss_cold once the band is
+       widened, since the tank level is highest there.
+     - high
+     - Open with the layout. The varactor is sized at ss_cold, code 7, on the extracted core.
+     - tuning at ss_cold and the crossed corners (pending)
+   * - R23
+     - No bias network stops a bit that turns off from forward-biasing its node, and a 2% Q loss
+       needs 24 kohm or more.
+     - medium
+     - Each off node sees 24 kohm at vdd/2. The code step is printed with each node's minimum.
+     - bank_bias step_settle_ns and the bank node minima
+   * - R24
+     - Codes 0 and 7 at the ends of vctrl lie outside the band, where the replica's cancellation
+       leaves about 2.5% at 85 C.
+     - medium
+     - The detector is read at codes 0 and 7 with vctrl at vdd/2, in one deck, and the worse
+       reading is the figure.
+     - peak_detector error_pct

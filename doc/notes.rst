@@ -46,6 +46,20 @@ Wider corner spread than planned
    typical band was placed at 2.24 to 2.66 GHz so that both extreme corners keep about 28 MHz of
    margin at their band edges.
 
+Bank bias gates starved by body effect
+   The first vdd/2 bias fed each off bank node from one shared divider through a PMOS gate and
+   24 kohm, with the gates' n-well on vdd. With 0.9 V of source-to-well bias the gates were nearly
+   off, and a step from code 7 to 0 took 140 ns at tt. With the well on the divider it took 95 ns
+   at tt and 124 ns at ss_hot, and at ss_cold the nodes stayed clamped on their junctions for over
+   190 ns. Each bank node now has its own 48/48 kohm divider, and the step settles in 17 to 32 ns
+   at the locked corners.
+
+Top edge after the bank and detector changes
+   The dividers' larger off-junction capacitance and the detector's trough followers lowered the
+   top of the band at ss_cold from 2.5257 to 2.5093 GHz, and at the fast crossing with high
+   passives to 2.5042 GHz, 0.7 MHz from its limit. The parasitic term of sizing/size_vco.py was
+   raised from 125 to 134 fF, which narrows the fixed MIM from 717 to 708 fF.
+
 Low varactor Q
    cap_var_lvt at l = 0.5 has a Q of about 4 in its C-V step. At l = 0.25 it is 9 or more.
 
@@ -136,6 +150,16 @@ Slow settling after enable
    which left a 50 to 80 kHz frequency error in a window that started at enable. The 200-cycle
    window now starts 40 ns after enable. A stiffer pbias_buf diode would remove the dip.
 
+Enable inverter at the top supply
+   The device-voltage check reads 1.9819 V at ff_cold across the buf_en inverter, whose output
+   rings 2 mV below vss at 2 f0 through the 1370 um enable switch's gate, against a 1.98 V limit
+   equal to the top supply. A 5 kohm resistor and a 1 pF MIM between the inverter and the switch's
+   gate brought it to 1.9800 V, once the filtered gate had settled (40 to 50 ns after the VCO's
+   start), but the slower enable left the buffer 112 kHz off the VCO over its 200-cycle window at
+   the high band edge at ss_hot, against the 100 kHz row. A 10 kohm version was slower still. The
+   filter was withdrawn and the row stays open with 1.9819 V. No device driven from the rails can
+   meet a limit equal to the supply once any ripple reaches its output.
+
 Uneven search staircase
    The frequency against vctrl is flat and slightly non-monotonic at low vctrl, where the varactor
    runs out, and the first band-edge search rejected it. The search now interpolates only within
@@ -194,6 +218,45 @@ Peak-detector bench too slow
    CMOS clock through 100 ohm and the step 10 ps, which gave the same error (4.470 against 4.468
    percent in that version of the cells).
 
+Common-mode second harmonic in the peak follower
+   A single-ended follower holds the higher tank node's peak, which sits 0.93 to 0.99 of half the
+   differential swing above its mean, because the common mode dips at each peak. The reading
+   spanned +7.6% at ss_hot to -6.4% at ff_cold. lo_pkdet now also holds the trough through PMOS
+   followers and reads peak minus trough, where that term cancels. G_pd is 1.56.
+
+Replica exact at one swing only
+   With each replica at its followers' peak density, the reading's gain was 1.94 at code 0 and
+   2.05 at code 7 at tt, because a follower's offset grows with the log of the swing. Both replicas
+   now run at about a third of the computed peak density, where the reading is proportional to the
+   swing to first order. Over both codes and the four corners the gain spans 1.549 to 1.576.
+
+Drain voltage moving the follower offset
+   At l=0.15 a PMOS follower's VGS moved by 0.12 V/V with its drain voltage and an NMOS follower's
+   by 63 mV/V, so the detector's small-signal gain fell to 0.73 against 0.97. The trough followers
+   are now l=0.18 with their drains on pd_ref, one VGS below their sources, and the NMOS followers
+   and replica are l=0.25.
+
+Slow recovery of the gate bias, and pd_ref headroom
+   Fed through 12 kohm with 1 pF of decoupling, the peak gate bias recovered from the start-up
+   step of the tank level with a 30 ns time constant, and the reading drifted 0.2% between windows.
+   The peak gates are now biased at vdd through their 50 kohm resistors. This also raised pd_ref at
+   ss_cold, where its sink had left saturation and code 0 read -6.7%.
+
+Levels slow on the pad
+   A follower pulls the discharged pad up quickly but approaches its level with a time constant of
+   about 14 ns. Read 25 ns after its select, pd_ref was 40 mV low. The bench now reads every level
+   80 to 90 ns after its select, and the two code-0 readings agree within 0.03 point.
+
+Detector gates at ss_cold
+   pd_out sits at 1.0 to 1.1 V at ss_cold, where a pfet_01v8 pass gate barely conducts from 1.62 V.
+   The pad lagged pd_out by 60 mV, and code 7 read -11%. The detector gates in lo_testmux are now
+   pfet_01v8_lvt at l=0.35 beside the LVT NMOS.
+
+Detector time step and amplitude reading
+   A 20 ps step moved the error by 0.13 and 0.09 points against 10 ps at tt, within a tenth of the
+   margin, so the bench runs at 20 ps (150 CPU-s at tt). Plain 20 ps samples read the tank
+   amplitude 1% low, so each cycle's extremes are now placed by a parabola.
+
 Whole-circuit bench in one ngspice process
    The start-up noise is sized from a .noise run at the full-supply operating point, and the
    counter runs through d_cosim. Icarus's libvvp runs once a process, so a second analysis in the
@@ -245,3 +308,28 @@ Buffer free-running below the band
    at 2.354, 2.371 and 2.430 GHz against a VCO at 2.241, 2.149 and 2.150 GHz, and its output at the
    VCO frequency is -5.4, -10.8 and -12.4 dBm. At code 0 with vctrl at 0.2 V it locks at every
    corner. buf_en stays low while a coarse search runs outside the band.
+
+Settling read against a drifting final value
+   With the starved bank gates at ss_cold the frequency still drifted 0.6 MHz in the last 20 ns,
+   and the settling measurement reported 136 ns against that moving value. It now fails when the
+   8-cycle frequencies in its final span differ by more than a fifth of the tolerance.
+
+Repeated last row differing in its last digit
+   ngspice wrote its final time point twice with values that differed in the ninth digit, and
+   band_edges stopped with "time does not increase" at a crossed corner. The reader now drops a
+   repeated last time point whose values agree to 1e-7 of the signal range.
+
+Whole-circuit operating point in the noise run
+   lo_top's noise run solved the whole circuit's operating point at full supply, and it diverged
+   in the TSPC chain, whose dynamic nodes have no DC path. At ff_cold it converged only through
+   true gmin stepping, and after the bank-bias change not at all. A 10 Gohm shunt on every node
+   fixed it but loaded the varactor model's internal nodes and moved band_low at the slow
+   crossing by 92 MHz, so it was withdrawn. The noise run now holds the oscillator with its bias
+   and tank loads but not the divider chain. It had also taken its operating point with ibias at
+   0, since the stimulus ramps ibias from 0, and now feeds ibias as DC.
+
+lo_top outside the band at a crossed corner
+   lo_top runs code 4 with vctrl at vdd/2, which at ff with high passives, 1.98 V and 85 C lands at
+   2.2549 GHz, 125 MHz below the band. The buffer runs free at 2.480 GHz there and does not lock,
+   while band_edges locks at both band edges at that corner. The bench's fixed operating point
+   misses, not the buffer.

@@ -22,8 +22,9 @@ AMPLITUDE = 0.45
 
 # parasitic tank load, differential, with every bank switch off and the varactor excluded
 # (pair, switches off, buffer injection gates, clock and detector taps, wires). Calibrated so
-# that code 0 at vctrl low lands near F_TOP in the tuning bench at tt.
-PARASITIC = 0.125e-12
+# that code 0 at vctrl low lands near F_TOP in the tuning bench at tt, and raised by 9 fF for
+# the bank dividers and the detector's trough followers.
+PARASITIC = 0.134e-12
 
 # pair and tail
 PAIR_LENGTH = 0.15

@@ -22,6 +22,21 @@ oscillator through one pad.
                                           └─► count[15:0], cnt_done
 ```
 
+## Status
+
+| Block | Schematic | Drawn | DRC | LVS | Extracted |
+|---|---|---|---|---|---|
+| lo_core | yes | no | not run | not run | no |
+| lo_tank | yes | no | | | |
+| lo_bias | yes | no | | | |
+| lo_clkin | yes | no | | | |
+| lo_tspc2, lo_div64 | yes | no | | | |
+| lo_pkdet | yes | no | | | |
+| lo_testmux | yes | no | | | |
+| lo_fcount (RTL) | Icarus bench and reset test | no flow run | | | |
+
+lo_core is the one block to be drawn and extracted. The other blocks are judged on their schematics, with estimated wire loads.
+
 ## Results
 
 The table is spec/table.md of the sign-off run `signoff run signoff/bodkin_lo.toml` on this
@@ -65,6 +80,7 @@ The last whole CI run (`.ci/run` on a clean clone) took 18 minutes on 8 cores, 1
 |---|---|
 | `make sim` | the whole LO at the typical corner, printing its figures |
 | `make check` | the measurement tests, then `signoff run` on every configuration in signoff/, then the open items of signoff/pending |
+| `make corners-crossed` | the short bench of every block at four crossed corners, outside CI; doc/crossed_corners.rst has the last results |
 
 `make tables` writes the gm/ID tables that the sizing scripts in sizing/ read.
 
