@@ -2,7 +2,6 @@
 
 import os
 import pathlib
-import re
 import sys
 
 import numpy
@@ -10,10 +9,9 @@ import numpy
 from benches import ngspice
 from benches.ngspice import SimulationError
 from measure.lock import lock_time
-from measure.waveform import (MeasurementError, crossings, frequency, line_power, read_wrdata, uniform_steps,
+from measure.waveform import (MeasurementError, crossings, frequency, line_power, uniform_steps,
                               whole_cycles, worst)
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 # leaf cells that the sign-off netlist must hold
 LEAF_CELLS = ("lo_core", "lo_tank", "lo_bias", "lo_clkin", "lo_pkdet", "lo_tspc2")
@@ -58,17 +56,6 @@ FREE_START = 25e-9
 MAX_STEP = 4e-12
 
 
-def included_cells():
-    netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
-    defined = set(re.findall(r"^\.subckt\s+(\S+)", netlist.read_text(), re.MULTILINE | re.IGNORECASE))
-    lines = [f".include {os.environ['SIGNOFF_HEADER']}", f".include {netlist}"]
-    missing = [cell for cell in LEAF_CELLS if cell not in defined]
-    if missing:
-        raise SimulationError(f"the sign-off netlist lacks {', '.join(missing)}")
-    lines.append(f".include {ROOT / 'cells' / 'lo_rf.spice'}")
-    return "\n".join(lines)
-
-
 def circuit(code, vctrl, enable, load_step, vco_short=None):
     bits = [(code >> bit) & 1 for bit in range(3)]
     lines = [
@@ -107,30 +94,8 @@ def circuit(code, vctrl, enable, load_step, vco_short=None):
 
 
 def simulate(folder, name, body, saves, stop):
-    deck = "\n".join([
-        f"* band_edges: {name}",
-        included_cells(),
-        body,
-        ".control",
-        "set wr_vecnames",
-        "set wr_singlescale",
-        "save " + " ".join(saves),
-        f"tran {MAX_STEP:.3g} {stop:g} 0 {MAX_STEP:.3g}",
-        f"wrdata {name}.txt " + " ".join(saves),
-        ".endc",
-        ".end",
-        "",
-    ])
-    output = folder / f"{name}.txt"
-    if output.exists():
-        output.unlink()
-    ngspice.run(folder, name, deck)
-    if not output.exists():
-        raise SimulationError(f"{name}: ngspice wrote no waveforms, see {folder / (name + '.log')}")
-    waves = read_wrdata(output)
-    if waves["time"][-1] < 0.999 * stop:
-        raise SimulationError(f"{name}: stopped at {waves['time'][-1]:.3g} s of {stop:.3g} s")
-    return waves
+    netlist, _ = ngspice.signoff_netlist(LEAF_CELLS)
+    return ngspice.transient(folder, "band_edges", name, netlist, body, saves, stop, f"{MAX_STEP:.3g}")
 
 
 def staircase(folder, code):

@@ -2,7 +2,6 @@
 
 import os
 import pathlib
-import re
 import sys
 
 import numpy
@@ -11,7 +10,7 @@ from benches import ngspice
 from benches.ngspice import SimulationError
 from measure.settling import settling_time
 from measure.stress import devices, flat_names, largest_voltage, parse
-from measure.waveform import MeasurementError, read_wrdata
+from measure.waveform import MeasurementError
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
@@ -32,16 +31,6 @@ TOLERANCE = 1e6
 BUDGET = 100e-9
 
 MAX_STEP = "4p"
-
-
-def netlist_text():
-    netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
-    text = netlist.read_text()
-    defined = set(re.findall(r"^\.subckt\s+(\S+)", text, re.MULTILINE | re.IGNORECASE))
-    missing = [cell for cell in LEAF_CELLS if cell not in defined]
-    if missing:
-        raise SimulationError(f"the sign-off netlist lacks {', '.join(missing)}")
-    return netlist, text
 
 
 def circuit(vctrl, code):
@@ -86,32 +75,7 @@ def core_terminals(netlist, netlist_source, body):
 
 
 def simulate(folder, name, body, saves, stop, netlist):
-    deck = "\n".join([
-        f"* bank_bias: {name}",
-        f".include {os.environ['SIGNOFF_HEADER']}",
-        f".include {netlist}",
-        f".include {ROOT / 'cells' / 'lo_rf.spice'}",
-        body,
-        ".control",
-        "set wr_vecnames",
-        "set wr_singlescale",
-        "save " + " ".join(saves),
-        f"tran {MAX_STEP} {stop:g} 0 {MAX_STEP}",
-        f"wrdata {name}.txt " + " ".join(saves),
-        ".endc",
-        ".end",
-        "",
-    ])
-    output = folder / f"{name}.txt"
-    if output.exists():
-        output.unlink()
-    ngspice.run(folder, name, deck)
-    if not output.exists():
-        raise SimulationError(f"{name}: ngspice wrote no waveforms, see {folder / (name + '.log')}")
-    waves = read_wrdata(output)
-    if waves["time"][-1] < 0.999 * stop:
-        raise SimulationError(f"{name}: stopped at {waves['time'][-1]:.3g} s of {stop:.3g} s")
-    return waves
+    return ngspice.transient(folder, "bank_bias", name, netlist, body, saves, stop, MAX_STEP)
 
 
 def static_runs(folder, netlist, source, vdd):
@@ -155,7 +119,7 @@ def main():
     ngspice.prepare(folder)
     vdd = float(os.environ["SIGNOFF_VDD"])
     try:
-        netlist, source = netlist_text()
+        netlist, source = ngspice.signoff_netlist(LEAF_CELLS)
         static = static_runs(folder, netlist, source, vdd)
         settle, settled, minima = step_run(folder, netlist)
     except (MeasurementError, SimulationError) as error:

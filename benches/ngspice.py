@@ -1,6 +1,12 @@
 """ngspice runs of the command benches, one folder a bench run."""
+import os
 import pathlib
+import re
 import subprocess
+
+from measure.waveform import read_wrdata
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 # as signoff's own start-up file has them
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
@@ -23,3 +29,44 @@ def run(folder, name, deck):
     if result.returncode != 0:
         raise SimulationError(f"{name}: ngspice failed, see {folder / (name + '.log')}")
     return result.stdout
+
+
+def signoff_netlist(leaf_cells):
+    """Path and text of the sign-off netlist, which must define every one of leaf_cells."""
+    netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
+    text = netlist.read_text()
+    defined = set(re.findall(r"^\.subckt\s+(\S+)", text, re.MULTILINE | re.IGNORECASE))
+    missing = [cell for cell in leaf_cells if cell not in defined]
+    if missing:
+        raise SimulationError(f"the sign-off netlist lacks {', '.join(missing)}")
+    return netlist, text
+
+
+def transient(folder, bench, name, netlist, body, saves, stop, max_step):
+    """Runs body with the sign-off header, netlist and lo_rf over stop s and returns the saved waves."""
+    deck = "\n".join([
+        f"* {bench}: {name}",
+        f".include {os.environ['SIGNOFF_HEADER']}",
+        f".include {netlist}",
+        f".include {ROOT / 'cells' / 'lo_rf.spice'}",
+        body,
+        ".control",
+        "set wr_vecnames",
+        "set wr_singlescale",
+        "save " + " ".join(saves),
+        f"tran {max_step} {stop:g} 0 {max_step}",
+        f"wrdata {name}.txt " + " ".join(saves),
+        ".endc",
+        ".end",
+        "",
+    ])
+    output = pathlib.Path(folder) / f"{name}.txt"
+    if output.exists():
+        output.unlink()
+    run(folder, name, deck)
+    if not output.exists():
+        raise SimulationError(f"{name}: ngspice wrote no waveforms, see {pathlib.Path(folder) / (name + '.log')}")
+    waves = read_wrdata(output)
+    if waves["time"][-1] < 0.999 * stop:
+        raise SimulationError(f"{name}: stopped at {waves['time'][-1]:.3g} s of {stop:.3g} s")
+    return waves

@@ -3,9 +3,9 @@ import os
 import pathlib
 import sys
 
-from measure.detector import (detector_reading, error_pct, interpolated_amplitude, settle_points,
+from measure.detector import (detector_reading, error_pct, settle_points,
                               signed_error_pct, window_mean)
-from measure.waveform import MeasurementError, read_wrdata, worst
+from measure.waveform import MeasurementError, amplitude, read_wrdata, worst
 
 # detector gain, fixed at design and written in lo_pkdet's header
 G_PD = 1.56
@@ -26,7 +26,7 @@ def read_pair(time, pad, tank, pair):
     pd_out = window_mean(time, pad, out_start, out_stop)
     pd_ref = window_mean(time, pad, ref_start, ref_stop)
     a_read = detector_reading(pd_out, pd_ref, G_PD)
-    a_tank = interpolated_amplitude(time, tank, out_start, ref_stop)
+    a_tank = amplitude(time, tank, out_start, ref_stop, interpolate=True)
     return signed_error_pct(a_read, a_tank), a_read, a_tank, pd_out, pd_ref
 
 

@@ -95,22 +95,49 @@ def frequency(t, v, start=0.0, cycles=None, level=0.0, stop=None):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
-def amplitude(t, v, start, stop):
-    """Mean half peak-to-peak over the whole cycles between start and stop."""
+def _vertex(t, v, index):
+    """Extreme of the parabola through a sample and its two neighbours, or the sample itself."""
+    if index == 0 or index == len(v) - 1:
+        return float(v[index])
+    x = t[index - 1:index + 2] - t[index]
+    y = v[index - 1:index + 2]
+    a, b, c = np.polyfit(x / x[-1], y, 2)
+    if a == 0:
+        return float(v[index])
+    vertex = -b / (2 * a)
+    # a vertex beyond the neighbours means a kink, not a smooth extreme
+    if not x[0] / x[-1] <= vertex <= 1:
+        return float(v[index])
+    return float(c - b * b / (4 * a))
+
+
+def amplitude(t, v, start, stop, interpolate=False):
+    """Mean half peak-to-peak over the whole cycles between start and stop.
+
+    With interpolate, each cycle's maximum and minimum are placed by a parabola through the
+    extreme sample and its neighbours, so that a 20 ps time step reads a 2.4 GHz swing within 0.1%.
+    """
     t, v = _check(t, v)
     if stop <= start:
         raise MeasurementError("stop must follow start")
-    middle = 0.5 * (np.max(v[(t >= start) & (t <= stop)]) + np.min(v[(t >= start) & (t <= stop)]))
+    inside = (t >= start) & (t <= stop)
+    if np.count_nonzero(inside) < 10:
+        raise MeasurementError(f"fewer than 10 points between {start:g} and {stop:g} s")
+    middle = 0.5 * (np.max(v[inside]) + np.min(v[inside]))
     edges = crossings(t, v, middle, "rise")
     edges = edges[(edges >= start) & (edges <= stop)]
     if edges.size < 2:
         raise MeasurementError(f"fewer than two cycles between {start:g} and {stop:g} s")
     halves = []
     for first, last in zip(edges[:-1], edges[1:]):
-        inside = (t >= first) & (t <= last)
-        if np.count_nonzero(inside) < 4:
+        cycle = np.nonzero((t >= first) & (t <= last))[0]
+        if cycle.size < 4:
             raise MeasurementError("too few points a cycle to find its peaks")
-        halves.append(0.5 * (np.max(v[inside]) - np.min(v[inside])))
+        high, low = cycle[np.argmax(v[cycle])], cycle[np.argmin(v[cycle])]
+        if interpolate:
+            halves.append(0.5 * (_vertex(t, v, high) - _vertex(t, v, low)))
+        else:
+            halves.append(0.5 * (v[high] - v[low]))
     return float(np.mean(halves))
 
 

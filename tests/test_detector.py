@@ -2,7 +2,7 @@
 import numpy as np
 import pytest
 
-from measure.detector import (detector_reading, error_pct, interpolated_amplitude, settle_points,
+from measure.detector import (detector_reading, error_pct, settle_points,
                               signed_error_pct, window_mean)
 from measure.waveform import MeasurementError, amplitude
 
@@ -64,35 +64,35 @@ def tank_wave(step, amplitude=0.45, frequency=2.4e9, offset=0.3e-12):
 def test_interpolated_amplitude_on_a_coarse_step():
     for step in (10e-12, 20e-12):
         t, v = tank_wave(step)
-        assert interpolated_amplitude(t, v, 2e-9, 18e-9) == pytest.approx(0.45, rel=1e-3)
+        assert amplitude(t, v, 2e-9, 18e-9, interpolate=True) == pytest.approx(0.45, rel=1e-3)
 
 
 def test_interpolated_amplitude_beats_the_samples():
     # every peak falls midway between two samples
     t, v = tank_wave(20e-12, frequency=2.5e9, offset=10e-12)
     assert amplitude(t, v, 2e-9, 18e-9) < 0.45 * 0.99
-    assert interpolated_amplitude(t, v, 2e-9, 18e-9) == pytest.approx(0.45, rel=1e-3)
+    assert amplitude(t, v, 2e-9, 18e-9, interpolate=True) == pytest.approx(0.45, rel=1e-3)
 
 
 def test_interpolated_amplitude_half_not_full_swing():
     t, v = tank_wave(10e-12, amplitude=0.2)
-    assert interpolated_amplitude(t, v, 2e-9, 18e-9) == pytest.approx(0.2, rel=1e-3)
+    assert amplitude(t, v, 2e-9, 18e-9, interpolate=True) == pytest.approx(0.2, rel=1e-3)
 
 
 def test_interpolated_amplitude_bad_input():
     t, v = tank_wave(10e-12)
     with pytest.raises(MeasurementError):
-        interpolated_amplitude(t, v, 18e-9, 2e-9)
+        amplitude(t, v, 18e-9, 2e-9, interpolate=True)
     with pytest.raises(MeasurementError):
-        interpolated_amplitude(t, np.full_like(t, 0.6), 2e-9, 18e-9)
+        amplitude(t, np.full_like(t, 0.6), 2e-9, 18e-9, interpolate=True)
     with pytest.raises(MeasurementError):
-        interpolated_amplitude(t, v, 30e-9, 40e-9)
+        amplitude(t, v, 30e-9, 40e-9, interpolate=True)
     with pytest.raises(MeasurementError):
-        interpolated_amplitude(t[:-1], v, 2e-9, 18e-9)
+        amplitude(t[:-1], v, 2e-9, 18e-9, interpolate=True)
     garbled = v.copy()
     garbled[500] = np.nan
     with pytest.raises(MeasurementError):
-        interpolated_amplitude(t, garbled, 2e-9, 18e-9)
+        amplitude(t, garbled, 2e-9, 18e-9, interpolate=True)
 
 
 def test_signed_error_keeps_the_sign():
