@@ -116,7 +116,7 @@ Review of the first cut
        add well-to-substrate capacitance that no schematic model holds.
      - high
      - Open. The band is placed on the extracted core, with 15 MHz beyond each edge, once lo_core
-       is drawn. On the schematic band_high at ss_cold is now 2.5189 GHz.
+       is drawn. On the schematic band_high at ss_cold is now 2.5217 GHz.
      - tuning and band_edges on the extracted core (pending with the layout)
    * - R11
      - Slow transistors with low passives at 1.62 V and -40 C put code 7 at 2.4001 GHz, above the

@@ -153,12 +153,14 @@ Slow settling after enable
 Enable inverter at the top supply
    The device-voltage check reads 1.9819 V at ff_cold across the buf_en inverter, whose output
    rings 2 mV below vss at 2 f0 through the 1370 um enable switch's gate, against a 1.98 V limit
-   equal to the top supply. A 5 kohm resistor and a 1 pF MIM between the inverter and the switch's
-   gate brought it to 1.9800 V, once the filtered gate had settled (40 to 50 ns after the VCO's
-   start), but the slower enable left the buffer 112 kHz off the VCO over its 200-cycle window at
-   the high band edge at ss_hot, against the 100 kHz row. A 10 kohm version was slower still. The
-   filter was withdrawn and the row stays open with 1.9819 V. No device driven from the rails can
-   meet a limit equal to the supply once any ripple reaches its output.
+   equal to the top supply. Three attempts were run with bank_bias at ff_cold. A 5 kohm resistor
+   and a 1 pF MIM between the inverter and the switch's gate read 1.9800 V once the filtered gate
+   had settled (40 to 50 ns after the VCO's start), but the slower enable left the buffer 112 kHz
+   off the VCO over its 200-cycle window at the high band edge at ss_hot, against the 100 kHz row.
+   A 10 kohm filter read 1.9801 V and was slower still. An inverter NMOS ten times wider with a
+   2 pF MIM on the gate, which keeps the enable fast, read 1.9804 V. None was kept, and the row
+   stays open with 1.9819 V. No device driven from the rails can meet a limit equal to the supply
+   once any ripple reaches its output.
 
 Uneven search staircase
    The frequency against vctrl is flat and slightly non-monotonic at low vctrl, where the varactor

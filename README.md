@@ -39,40 +39,44 @@ lo_core is the one block to be drawn and extracted. The other blocks are judged 
 
 ## Results
 
-The table is spec/table.md of the sign-off run `signoff run signoff/bodkin_lo.toml` on this
-revision. Every figure is from the schematic, since no layout is drawn yet, and the phase noise is
-a Leeson estimate. The run ended SIGNOFF OPEN: the four rows that are not measured are on the
-pending list, with the model, the counter's flow and the layout. doc/datasheet.rst has the
-figures at each corner.
+The table is spec/table.md of the sign-off run `signoff run signoff/bodkin_lo.toml` that `.ci/run`
+made on a clean clone of this revision. Every figure is from the schematic, since no layout is
+drawn yet, and the phase noise is a Leeson estimate. The run ended SIGNOFF OPEN: the rows that are
+not measured or missed are on the pending list, with the model, the counter's flow and the layout.
+The device-voltage row is the project's own and is missed by 1.9 mV at ff_cold (see the
+datasheet). signoff/bodkin_lo_crossed.toml holds the band rows at two crossed corners, where
+band_low is missed at the slow crossing (2.405 GHz) and band_high and the code overlap are met.
+doc/datasheet.rst has the figures at each corner.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Whole circuit starts, buffer locks and drives its load, divider and counter run (typical) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Whole circuit starts, buffer locks and drives its load, divider and counter run | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Whole circuit works in every mismatch sample | at least 1 | 1 |  | tt sample 1 | 1 | 1 | met on the schematic |
-| VCO start-up from supply ramp, on its own noise | at most 500 | 62.987 | ns | ss_cold | 49.778 | 62.987 | met on the schematic |
-| Supply power, all blocks running | at most 38 | 22.799 | mW | tt | 22.799 | 22.799 | met on the schematic |
-| Lowest frequency reached by any code | at most 2.38 | 2.3483 | GHz | ff_cold | 2.1486 | 2.3483 | met on the schematic |
-| Highest frequency reached by any code | at least 2.5035 | 2.5257 | GHz | ss_cold | 2.5257 | 2.8043 | met on the schematic |
-| Least overlap of adjacent coarse codes | at least 0 | 22.151 | MHz | ss_cold | 22.151 | 87.667 | met on the schematic |
-| Phase noise at 1 MHz offset, Leeson estimate | at most -106 | -115.2 | dBc/Hz | ss_hot | -116.3 | -115.2 | met on the schematic |
-| Phase noise at 1 MHz offset, Leeson estimate (stretch) | at most -112 | -115.8 | dBc/Hz | tt | -115.8 | -115.8 | met on the schematic (stretch) |
-| Buffer output into 100 ohm and 0.3 pF differential, worse band edge | at least -6 | 0.64948 | dBm | ss_cold | 0.64948 | 1.4845 | met on the schematic |
-| Buffer output in every mismatch sample | at least -6 | 0.74879 | dBm | tt sample 1 | 0.74879 | 1.5851 | met on the schematic |
-| Buffer against VCO frequency over 200 cycles, worse band edge | at most 100 | 25.299 | kHz | ss_hot | 6.526 | 25.299 | met on the schematic |
-| Lock time after buffer enable, worse band edge | at most 100 | 21.897 | ns | ss_hot | 18.129 | 21.897 | met on the schematic |
-| VCO frequency shift as the load steps from 100 to 50 ohm, worse band edge | at most 1 | 0.45695 | MHz | ss_hot | 0.25642 | 0.45695 | met on the schematic |
-| Peak-detector reading at the test pad against the tank amplitude, untrimmed | at most 10 | 7.568 | % | ss_hot | 0.286 | 7.568 | met on the schematic |
-| Peak-detector error in every mismatch sample | at most 10 | 2.749 | % | tt sample 1 | 0.215 | 2.749 | met on the schematic |
+| VCO start-up from supply ramp, on its own noise | at most 500 | 69.269 | ns | ss_cold | 53.786 | 69.269 | met on the schematic |
+| Supply power, all blocks running | at most 38 | 23.068 | mW | tt | 23.068 | 23.068 | met on the schematic |
+| Lowest frequency reached by any code | at most 2.38 | 2.3529 | GHz | ff_cold | 2.1533 | 2.3529 | met on the schematic |
+| Highest frequency reached by any code | at least 2.5035 | 2.5217 | GHz | ss_cold | 2.5217 | 2.8017 | met on the schematic |
+| Least overlap of adjacent coarse codes | at least 0 | 22.78 | MHz | ss_cold | 22.78 | 89.033 | met on the schematic |
+| Phase noise at 1 MHz offset, Leeson estimate | at most -106 | -116.8 | dBc/Hz | ss_hot | -118.6 | -116.8 | met on the schematic |
+| Phase noise at 1 MHz offset, Leeson estimate (stretch) | at most -112 | -117.9 | dBc/Hz | tt | -117.9 | -117.9 | met on the schematic (stretch) |
+| Buffer output into 100 ohm and 0.3 pF differential, worse band edge | at least -6 | 0.55683 | dBm | ss_cold | 0.55683 | 1.3925 | met on the schematic |
+| Buffer output in every mismatch sample | at least -6 | 0.79263 | dBm | tt sample 6 | 0.79263 | 1.3737 | met on the schematic |
+| Buffer against VCO frequency over 200 cycles, worse band edge | at most 100 | 25.729 | kHz | ss_hot | 8.5561 | 25.729 | met on the schematic |
+| Lock time after buffer enable, worse band edge | at most 100 | 21.875 | ns | ss_hot | 18.192 | 21.875 | met on the schematic |
+| VCO frequency shift as the load steps from 100 to 50 ohm, worse band edge | at most 1 | 0.4656 | MHz | ss_hot | 0.23332 | 0.4656 | met on the schematic |
+| Peak-detector reading at the test pad against the tank amplitude, untrimmed | at most 10 | 0.948 | % | ss_cold | 0.122 | 0.948 | met on the schematic |
+| Peak-detector error in every mismatch sample, at the corners where the reading sits nearest its limit | at most 10 | 3.944 | % | ss_hot sample 4 | 0.809 | 3.944 | met on the schematic |
 | Verilog-A model frequency against Vctrl, worst point against the transistors | at most 0.5 |  | % |  |  |  | not measured |
 | Counter self-checking bench failures (Icarus) | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Counter outputs unknown after reset (Icarus) | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Counter worst setup slack, slow and fast corners with 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Counter worst hold slack, slow and fast corners with 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Counter routing and DRC violations after the stock flow | at most 0 |  |  |  |  |  | not measured |
+| Largest voltage across any two terminals of a core device | at most 1.98 | 1.9819 | V | ff_cold | 1.6224 | 1.9819 | missed on the schematic |
 
-The last whole CI run (`.ci/run` on a clean clone) took 18 minutes on 8 cores, 17 of them in
-`signoff run`.
+The last whole CI run (`.ci/run` on a clean clone, with an empty HOME) took 32 minutes (1914 s) on
+8 cores, 31 of them in the two `signoff run`s, against an aim of 30 minutes.
 
 ## Use
 
@@ -87,8 +91,9 @@ The last whole CI run (`.ci/run` on a clean clone) took 18 minutes on 8 cores, 1
 ## Tools
 
 The project needs `signoff` (the sign-off command), ngspice 45 with d_cosim and Icarus Verilog's
-libvvp, Icarus Verilog 13, and Python 3 with numpy and pytest. `.ci/run` installs the Python
-packages and calls `make check`.
+libvvp, Icarus Verilog 13, and Python 3 with numpy and pytest; doc/plots.py also needs matplotlib.
+`.ci/run` installs ngspice, Icarus Verilog and make from Debian's packages where they are missing,
+installs the Python packages, and calls `make check`.
 
 Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on
 the pending list in signoff/pending, which CI prints.
@@ -102,6 +107,6 @@ the pending list in signoff/pending, which CI prints.
 | rtl/ | the frequency counter and its d_cosim wrapper |
 | sizing/ | gm/ID tables and the sizing scripts whose printed sizes are in the netlists |
 | benches/ | ngspice decks and command benches, with their post scripts |
-| measure/ | measurement code (crossings, frequency, amplitude, lock time, Leeson estimate) |
+| measure/ | measurement code (crossings, frequency, amplitude, harmonics, lock time, settling, device voltages, noise, Leeson estimate) |
 | tests/ | tests of the measurement code, the counter bench, planted faults |
-| doc/ | datasheet, design review, design notes |
+| doc/ | datasheet, design review, design notes, crossed-corner results |
