@@ -40,9 +40,10 @@ The benches are tuning, bank_bias, phase_noise, band_edges, peak_detector and lo
 configured in the sign-off configuration, with the rows of the specification and the project
 that apply at every corner. Rows stated at the typical corner and mismatch rows are left out.
 ``make corners-crossed`` writes the configuration to build/crossed/crossed.toml, runs each bench
-at each corner through ``signoff sim`` on three cores (``-j N`` of benches.crossed_corners sets another count), and leaves the figures in
-build/crossed/figures.csv, the verdicts in build/crossed/summary.txt and the tables below in
-build/crossed/results.rst. lo_top takes about 6 of the 9 CPU-minutes at each corner.
+at each corner through ``signoff sim`` on three cores (``python3 -m benches.crossed_corners -j N``
+takes another count), and leaves the figures in build/crossed/figures.csv, the verdicts in
+build/crossed/summary.txt and the tables below in build/crossed/results.rst. lo_top takes about 6
+of the 9 CPU-minutes at each corner.
 
 Two of the crossings are also rows of their own configuration, signoff/bodkin_lo_crossed.toml,
 which CI runs: the tuning bench at ss_1v62_cold_low and ff_1v98_cold_high, held to the
