@@ -62,6 +62,19 @@ POLY_WIDTH = 0.35
 SHUNT = 2e-12
 
 
+def run_deck(deck):
+    """Runs an ngspice deck in a temporary folder and returns what it printed."""
+    with tempfile.TemporaryDirectory() as folder:
+        with open(f"{folder}/.spiceinit", "w") as handle:
+            handle.write(gmid.SPICEINIT)
+        with open(f"{folder}/run.sp", "w") as handle:
+            handle.write(deck)
+        run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+    if run.returncode:
+        raise RuntimeError(run.stdout + run.stderr)
+    return run.stdout
+
+
 def mim(width, length, corner="nominal"):
     density, grow = MIM_DENSITY[corner]
     return density * (width + grow) * (length + grow)
@@ -112,16 +125,9 @@ end
 .endc
 .end
 """
-        with tempfile.TemporaryDirectory() as folder:
-            with open(f"{folder}/.spiceinit", "w") as handle:
-                handle.write(gmid.SPICEINIT)
-            with open(f"{folder}/cv.sp", "w") as handle:
-                handle.write(deck)
-            run = subprocess.run(["ngspice", "-b", "cv.sp"], cwd=folder, capture_output=True, text=True)
-            if run.returncode:
-                raise RuntimeError(run.stdout + run.stderr)
+        output = run_deck(deck)
         rows = numpy.array([[float(value) for value in line.split()[1:4]]
-                            for line in run.stdout.splitlines() if line.startswith("cv ")])
+                            for line in output.splitlines() if line.startswith("cv ")])
         if rows.shape != (57, 3):
             raise RuntimeError(f"varactor C-V at {corner}: {len(rows)} points")
         curves[corner] = (rows[:, 0], rows[:, 1], rows[:, 2])
@@ -241,15 +247,7 @@ end
 .endc
 .end
 """
-    with tempfile.TemporaryDirectory() as folder:
-        with open(f"{folder}/.spiceinit", "w") as handle:
-            handle.write(gmid.SPICEINIT)
-        with open(f"{folder}/r.sp", "w") as handle:
-            handle.write(deck)
-        run = subprocess.run(["ngspice", "-b", "r.sp"], cwd=folder, capture_output=True, text=True)
-        if run.returncode:
-            raise RuntimeError(run.stdout + run.stderr)
-    values = [float(line.split()[1]) for line in run.stdout.splitlines() if line.startswith("r ")]
+    values = [float(line.split()[1]) for line in run_deck(deck).splitlines() if line.startswith("r ")]
     if len(values) != len(temperatures):
         raise RuntimeError(f"res_high_po: {len(values)} of {len(temperatures)} points")
     return min(values)
