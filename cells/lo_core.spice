@@ -26,8 +26,6 @@ xvco_bank2 bank_p2 code2 bank_n2 vss sky130_fd_pr__nfet_01v8 l=0.15 w=100 nf=20 
 * Each bank node has its own unfiltered divider of two 48 kohm poly resistors, so an off switch's
 * nodes sit at vdd/2 through 24 kohm and the tank swing on them stays within 1.98 V of every
 * other terminal. An on switch's pull-downs short the lower resistor, 37 uA a node.
-* We first tried one shared divider behind PMOS gates, but at ss_cold those gates passed only a few
-* uA, and a bit that turned off stayed clamped on its junctions for over 190 ns.
 * bank_p0: divider, pull-down under 0.5 kohm
 xvco_up_p0 vdd bank_p0 vss sky130_fd_pr__res_high_po w=0.35 l=57
 xvco_bias_p0 bank_p0 vss vss sky130_fd_pr__res_high_po w=0.35 l=57
