@@ -7,6 +7,7 @@ import sys
 import numpy
 
 from benches import ngspice
+from benches.oscillator import circuit
 from benches.ngspice import SimulationError
 from measure.settling import settling_time
 from measure.stress import devices, flat_names, largest_voltage, parse
@@ -33,37 +34,6 @@ BUDGET = 100e-9
 MAX_STEP = "4p"
 
 
-def circuit(vctrl, code):
-    lines = [
-        "vsup vdd 0 {vdd}",
-        "iib vdd ibias 100u",
-        "rib ibias 0 1meg",
-        f"vctrl vctrl_src 0 {vctrl}",
-        "rctrl vctrl_src vctrl 10",
-    ]
-    for bit in range(3):
-        lines += [f"vcode{bit} code{bit}_src 0 {code[bit]}", f"rcode{bit} code{bit}_src code{bit} 1k"]
-    lines += [
-        "ven en_src 0 {vdd}",
-        "ren en_src buf_en 100",
-        "xbias vdd 0 ibias pbias_vco pbias_buf nbias lo_bias",
-        "xrf vdd 0 vctrl code0 code1 code2 buf_en pbias_vco pbias_buf vco_p vco_n vco_ct lo_p lo_n lo_rf",
-        "",
-        "* tank loads",
-        "xclkin vdd 0 vco_p clk lo_clkin",
-        "xclkin_dummy vdd 0 vco_n clk_dummy lo_clkin",
-        "xpkdet vdd 0 vco_p vco_n vco_ct nbias pd_out pd_ref lo_pkdet",
-        "",
-        "* mixer input",
-        "rload lo_p lo_n 100",
-        "cload lo_p lo_n 0.3p",
-        "",
-        "* start kick, 0.2 mA for 0.3 ns",
-        "ikick vco_p vco_n pulse(0 200u 0.1n 50p 50p 0.3n 1)",
-    ]
-    return "\n".join(lines)
-
-
 def core_terminals(netlist, netlist_source, body):
     """lo_core's devices with every terminal in simulator names, from the simulated netlist."""
     rf = (ROOT / "cells" / "lo_rf.spice").read_text()
@@ -82,7 +52,7 @@ def static_runs(folder, netlist, source, vdd):
     """Largest device voltage at code 0, at each end of the vctrl range."""
     results = []
     for end, vctrl in (("low", 0.2), ("high", vdd - 0.2)):
-        body = circuit(f"{vctrl:.4f}", ["0", "0", "0"])
+        body = circuit(f"{vctrl:.4f}", ["0", "0", "0"], "{vdd}")
         terminals = core_terminals(netlist, source, body)
         nodes = sorted({node for _, nodes, _ in terminals for node in nodes if node != "0"})
         waves = simulate(folder, f"code0_{end}", body, [f"v({node})" for node in nodes], STATIC_STOP, netlist)
@@ -103,7 +73,7 @@ def static_runs(folder, netlist, source, vdd):
 def step_run(folder, netlist):
     """Code 7 to 0 while running: settling time and each bank node's minimum after the step."""
     off = f"pwl(0 {{vdd}} {STEP:g} {{vdd}} {STEP + EDGE:g} 0)"
-    body = circuit("0.2", [off, off, off])
+    body = circuit("0.2", [off, off, off], "{vdd}")
     saves = ["v(vco_p)", "v(vco_n)"] + [f"v(xrf.{node})" for node in BANK_NODES]
     waves = simulate(folder, "step", body, saves, STEP_STOP, netlist)
     time = waves["time"]

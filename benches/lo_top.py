@@ -17,6 +17,7 @@ import numpy as np
 
 from benches import ngspice
 from benches.lo_top_post import figures, report
+from benches.oscillator import circuit
 from benches.ngspice import SimulationError
 from measure.waveform import MeasurementError, read_wrdata
 
@@ -38,24 +39,10 @@ def common(header, netlist):
 
 
 def noise_deck(header, netlist):
-    cells = f".include {ROOT}/cells/lo_rf.spice\n"
-    return (f"* lo_top noise at the full-supply operating point\n.include {header}\n.include {netlist}\n{cells}"
-            "vsup vdd 0 {vdd}\n"
-            "iib vdd ibias 100u\n"
-            "rib ibias 0 1meg\n"
-            "vctrl vctrl_src 0 {vdd/2}\n"
-            "rctrl vctrl_src vctrl 10\n"
-            "rcode0 code0 0 1k\n"
-            "rcode1 code1 0 1k\n"
-            "rcode2 code2 vdd 1k\n"
-            "ren buf_en 0 100\n"
-            "xbias vdd 0 ibias pbias_vco pbias_buf nbias lo_bias\n"
-            "xrf vdd 0 vctrl code0 code1 code2 buf_en pbias_vco pbias_buf vco_p vco_n vco_ct lo_p lo_n lo_rf\n"
-            "xclkin vdd 0 vco_p clk lo_clkin\n"
-            "xclkin_dummy vdd 0 vco_n clk_dummy lo_clkin\n"
-            "xpkdet vdd 0 vco_p vco_n vco_ct nbias pd_out pd_ref lo_pkdet\n"
-            "rload lo_p lo_n 100\n"
-            "cload lo_p lo_n 0.3p\n"
+    # code 4 and the buffer off, as the transient has them while the VCO starts
+    body = circuit("{vdd/2}", ["0", "0", "{vdd}"], "0", kick=False)
+    return (f"* lo_top noise at the full-supply operating point\n.include {header}\n.include {netlist}\n"
+            f".include {ROOT}/cells/lo_rf.spice\n{body}\n"
             "inoise vco_p vco_n dc 0 ac 1\n"
             ".control\nop\nnoise v(vco_p, vco_n) inoise lin 3 2.3g 2.5g\n"
             "setplot noise1\nlet density = mean(inoise_spectrum)\necho \"noise_density = $&density\"\n.endc\n.end\n")
