@@ -75,7 +75,7 @@ doc/datasheet.rst has the figures at each corner.
 | Counter routing and DRC violations after the stock flow | at most 0 |  |  |  |  |  | not measured |
 | Largest voltage across any two terminals of a core device | at most 1.98 | 1.9819 | V | ff_cold | 1.6224 | 1.9819 | missed on the schematic |
 
-The last whole CI run (`.ci/run` on a clean clone, with an empty HOME) took 31 minutes (1879 s) on
+The last whole CI run (`.ci/run` on a clean clone, with an empty HOME) took 30 minutes (1791 s) on
 8 cores, nearly all of it in the two `signoff run`s, against an aim of 30 minutes.
 
 ## Use
