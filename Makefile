@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM := build/cosim/lo_fcount_cosim.vvp
 
-.PHONY: all cosim tables sim test check corners-crossed clean
+.PHONY: all cosim tables sim test check corners-crossed clean layout
 
 all: cosim
 
@@ -14,6 +14,12 @@ cosim: $(COSIM)
 $(COSIM): rtl/lo_fcount.sv rtl/lo_fcount_cosim.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@ $^
+
+# lo_core's layout, drawn from the schematic's sizes
+layout: build/gds/lo_core.gds
+
+build/gds/lo_core.gds: layout/lo_core.py cells/lo_core.spice
+	$(PYTHON) -m layout.lo_core
 
 # gm/ID tables under build/gmid
 tables:

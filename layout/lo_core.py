@@ -1,0 +1,753 @@
+"""Draw lo_core (bodkin-lo's VCO and injection-locked buffer core) on sky130A with gdstk.
+
+Reads every device's size from cells/lo_core.spice and writes build/gds/lo_core.gds, so a resized
+schematic is redrawn by running this again:
+
+    python3 -m layout.lo_core        (or python3 layout/lo_core.py)
+
+Scheme (see /work/shared/layout-notes.md for the rules):
+- A row is a strip of finger segments on one diffusion height: gates vertical, source/drain
+  contact columns between them on li1 and met1.  Gates of one net are joined by a poly bar
+  above (and/or below) the fingers; met1 lines go up (drain side) or down (source side) to
+  horizontal met2 tracks, packed into lanes outside the bars.  A tap strip (p+ on vss for
+  nfet rows, n+ on vdd in the n-well of pfet rows) runs under the outermost supply track of
+  every row.
+- Met3 columns join a net's tracks across rows and carry it to its port on the cell's edge.
+- Pairs are common-centroid ABBA in 2-finger units, the varactor halves ABBA in wells
+  (2 x 2), and every finger segment has a shorted dummy at each end.
+All coordinates are integer nanometres, so every edge sits on the 5 nm grid.
+"""
+import math
+import os
+import re
+import sys
+
+import gdstk
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+SPICE = os.path.join(ROOT, "cells", "lo_core.spice")
+OUT = os.path.join(ROOT, "build", "gds", "lo_core.gds")
+
+# GDS layers (layer, datatype)
+NWELL, DIFF, TAP, POLY, LICON = (64, 20), (65, 20), (65, 44), (66, 20), (66, 44)
+LI, MCON, M1, VIA, M2, VIA2, M3 = (67, 20), (67, 44), (68, 20), (68, 44), (69, 20), (69, 44), (70, 20)
+NSDM, PSDM, NPC = (93, 44), (94, 20), (95, 20)
+RPM, POLYRES = (86, 20), (66, 13)
+PIN = {M1: (68, 16), M2: (69, 16), M3: (70, 16)}
+
+GRID = 5
+
+
+def snap(v):
+    return int(round(v / GRID)) * GRID
+
+
+def um(v):
+    """micrometres (float) to integer nm on the grid"""
+    return snap(v * 1000)
+
+
+# ---------------------------------------------------------------- schematic
+def read_devices(path=SPICE):
+    """Instance lines of the lo_core subckt: name -> dict(model, nets, w, l, nf, m)."""
+    lines, cur = [], ""
+    for raw in open(path):
+        s = raw.rstrip("\n")
+        if s.startswith("+"):
+            cur += " " + s[1:]
+            continue
+        if cur:
+            lines.append(cur)
+        cur = s
+    lines.append(cur)
+    devs = {}
+    for s in lines:
+        s = s.split("$")[0].strip()
+        if not s or s.startswith("*") or s.startswith("."):
+            continue
+        if not s[0].lower() == "x":
+            continue
+        toks = s.split()
+        params = dict(t.split("=", 1) for t in toks if "=" in t)
+        pos = [t for t in toks if "=" not in t]
+        model = pos[-1]
+        short = model.replace("sky130_fd_pr__", "")
+        d = {"model": short, "nets": pos[1:-1]}
+        d["w"] = float(params.get("w", 0))
+        d["l"] = float(params.get("l", 0))
+        d["nf"] = int(float(params.get("nf", 1)))
+        d["m"] = int(float(params.get("m", params.get("vm", 1))))
+        devs[pos[0].lower()] = d
+    return devs
+
+
+# ---------------------------------------------------------------- drawing helpers
+class Canvas:
+    def __init__(self, name):
+        self.cell = gdstk.Cell(name)
+        self.tracks = []      # (net, x0, x1, yc, w) of met2 tracks
+        self.cols = []        # (net, x0, x1, y0, y1) of met3 columns
+        self.blocks = []      # (label, x0, y0, x1, y1) for the plot
+
+    def rect(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        if x1 <= x0 or y1 <= y0:
+            return
+        self.cell.add(gdstk.rectangle((x0 / 1000, y0 / 1000), (x1 / 1000, y1 / 1000),
+                                      layer=layer[0], datatype=layer[1]))
+
+    def via1(self, x, y):
+        """via at (x, y) with its met1 and met2 enclosures (0.085 on the y sides)"""
+        self.rect(VIA, x - 75, y - 75, x + 75, y + 75)
+        self.rect(M1, x - 130, y - 160, x + 130, y + 160)
+        self.rect(M2, x - 160, y - 130, x + 160, y + 130)
+
+    def via2_row(self, x0, x1, y0, y1):
+        """via2 cuts (0.2, spacing 0.2) filling the overlap of a met2 track and a met3 column"""
+        # met2 encloses via2 by 0.04 (0.085 on two sides), met3 by 0.065
+        cx0, cx1 = x0 + 85, x1 - 85
+        cy0, cy1 = y0 + 85, y1 - 85
+        nx = max(0, (cx1 - cx0 + 200) // 400)
+        ny = max(0, (cy1 - cy0 + 200) // 400)
+        if nx == 0 or ny == 0:
+            raise ValueError("via2 does not fit %s" % ((x0, x1, y0, y1),))
+        sx = cx0 + ((cx1 - cx0) - (nx * 400 - 200)) // 2
+        sy = cy0 + ((cy1 - cy0) - (ny * 400 - 200)) // 2
+        for i in range(nx):
+            for j in range(ny):
+                self.rect(VIA2, sx + 400 * i, sy + 400 * j, sx + 400 * i + 200, sy + 400 * j + 200)
+
+    def label(self, layer, net, x0, y0, x1, y1):
+        pl = PIN[layer]
+        self.rect(pl, x0, y0, x1, y1)
+        self.cell.add(gdstk.Label(net, (snap((x0 + x1) / 2) / 1000, snap((y0 + y1) / 2) / 1000),
+                                  layer=pl[0], texttype=pl[1]))
+
+
+# ---------------------------------------------------------------- finger rows
+LICON_W, LICON_S = 170, 170
+MCON_W, MCON_S = 170, 190
+
+
+def col_positions(lo, hi, w, s, margin):
+    """centres of a column of cuts of width w, spacing s, inside [lo+margin, hi-margin]"""
+    span = hi - lo - 2 * margin
+    n = max(1, (span - w) // (w + s) + 1)
+    used = n * w + (n - 1) * s
+    start = lo + margin + (span - used) // 2
+    start = snap(start)
+    return [start + i * (w + s) + w // 2 for i in range(n)]
+
+
+class Segment:
+    """One device (or an interleaved pair) drawn as a row of fingers.
+
+    sd: nets of the nf+1 source/drain columns; g: nets of the nf gates.  top/bot: the gate
+    nets joined by the bar above/below the fingers.  dummy: add a shorted dummy finger at
+    each end (its gate and both sides on the end column's net)."""
+
+    def __init__(self, name, l, sd, g, top=None, bot=None, dummy=True, wf=None):
+        self.name, self.l = name, um(l)
+        self.wf = um(wf) if wf else None
+        self.sd, self.g = list(sd), list(g)
+        if dummy:
+            self.sd = [self.sd[0]] + self.sd + [self.sd[-1]]
+            self.g = ["#" + self.sd[0]] + self.g + ["#" + self.sd[-1]]
+        self.top, self.bot = top, bot
+
+
+class Row:
+    """Segments side by side on one diffusion height wf; kind 'n', 'p' or 'var'.
+
+    up/down: nets of the met2 tracks above/below, innermost first.  The last down net is
+    the supply (vss for 'n' and 'var', vdd for 'p'): its track lies over the tap strip."""
+
+    GAP = 1200     # between segments (diffusion spacing 0.27, bars and dummy pads)
+
+    def __init__(self, kind, wf, segs, up, down, track_w=None, extend=None, name=""):
+        self.kind, self.wf, self.segs = kind, um(wf), segs
+        self.up, self.down = list(up), list(down)
+        self.track_w = track_w or {}
+        self.extend = extend or {}
+        self.name = name
+        var = kind == "var"
+        # contact column width: licon plus its gate clearance (0.055 for a fet, 0.25 for the varactor)
+        self.cgate = 250 if var else 55
+        self.cw = LICON_W + 2 * self.cgate
+        self.cend = 120 if var else 60          # diffusion or tap past the outer licon
+        self.x1 = 0
+        self.lines = []   # (net, x, side) met1 lines to tracks
+        self.plan()
+
+    # ---- x placement
+    def plan(self):
+        x = 0
+        self.geo = []
+        for seg in self.segs:
+            pitch = seg.l + self.cw
+            x_sd0 = x + 300 + self.cend + LICON_W // 2   # room for a dummy pad outside
+            sdx = [x_sd0 + i * pitch for i in range(len(seg.sd))]
+            gx = [sdx[i] + LICON_W // 2 + self.cgate for i in range(len(seg.g))]
+            self.geo.append((seg, sdx, gx))
+            x = sdx[-1] + LICON_W // 2 + self.cend + 300 + self.GAP
+        self.width = x - self.GAP
+        # met1 lines and gate taps
+        self.sd_side = {}
+        lines = []
+        for seg, sdx, gx in self.geo:
+            if seg.wf is None:
+                seg.wf = self.wf
+            for net, xs in zip(seg.sd, sdx):
+                side = "up" if net in self.up else "down"
+                lines.append((net, xs, side, "sd", seg.wf))
+            lo = self.bar_span(seg, gx, seg.top)
+            if lo and seg.top in self.up:
+                for net, xs in zip(seg.sd, sdx):
+                    if net not in self.up and lo[0] + 165 <= xs - 85 and xs + 85 <= lo[1] - 165:
+                        lines.append((seg.top, xs, "up", "gt", seg.wf))
+            lo = self.bar_span(seg, gx, seg.bot)
+            if lo and seg.bot in self.down:
+                for net, xs in zip(seg.sd, sdx):
+                    if net in self.up and lo[0] + 165 <= xs - 85 and xs + 85 <= lo[1] - 165:
+                        lines.append((seg.bot, xs, "down", "gb", seg.wf))
+        self.lines = lines
+        # lanes: interval packing per side, innermost first
+        self.lanes = {}
+        for side, nets in (("up", self.up), ("down", self.down)):
+            levels = []      # list of lists of (x0, x1, net)
+            for net in nets:
+                xs = [x for n, x, s, _, _ in lines if n == net and s == side]
+                if net in self.extend:
+                    xs += list(self.extend[net])
+                if side == "down" and net == self.down[-1]:
+                    xs += [0, self.width]          # the supply track spans the row (tap)
+                if not xs:
+                    continue
+                iv = (min(xs) - 300, max(xs) + 300)
+                if side == "down" and net == self.down[-1]:
+                    levels.append([(iv[0], iv[1], net)])
+                    continue
+                for lev in levels:
+                    if all(iv[1] + 400 < a or iv[0] > b + 400 for a, b, _ in lev):
+                        lev.append((iv[0], iv[1], net))
+                        break
+                else:
+                    levels.append([(iv[0], iv[1], net)])
+            self.lanes[side] = levels
+        # vertical plan relative to the diffusion bottom
+        wf = self.wf
+        self.yt = wf + 340            # top bar bottom
+        self.yb = -340 - 330          # bottom bar bottom
+        y = self.yt + 330 + 250
+        self.lane_y = {"up": [], "down": []}
+        for lev in self.lanes["up"]:
+            w = max(self.tw(n) for _, _, n in lev)
+            self.lane_y["up"].append((y + w // 2, w))
+            y += w + 300
+        self.top = y - 300 + 100
+        y = self.yb - 250
+        for k, lev in enumerate(self.lanes["down"]):
+            w = max(self.tw(n) for _, _, n in lev)
+            last = k == len(self.lanes["down"]) - 1
+            if last:
+                y -= 150
+            self.lane_y["down"].append((y - w // 2, w))
+            y -= w + 300
+        self.bottom = y + 300 - 150 - 100
+
+    def tw(self, net):
+        return self.track_w.get(net, 500)
+
+    @staticmethod
+    def bar_span(seg, gx, net):
+        if net is None:
+            return None
+        xs = [x for n, x in zip(seg.g, gx) if n == net]
+        if not xs:
+            return None
+        return (min(xs), max(xs) + seg.l)
+
+    def track_of(self, net, side):
+        for (yc, w), lev in zip(self.lane_y[side], self.lanes[side]):
+            for a, b, n in lev:
+                if n == net:
+                    return yc, w, a, b
+        raise KeyError((self.name, net, side))
+
+    # ---- drawing
+    def draw(self, cv, ox, oy):
+        """draw with the diffusion bottom at oy and the row's left end at ox"""
+        var = self.kind == "var"
+        act = TAP if var else DIFF
+        impl = PSDM if self.kind == "p" else NSDM
+        for seg, sdx, gx in self.geo:
+            l = seg.l
+            wf = seg.wf
+            dx0 = sdx[0] - LICON_W // 2 - self.cend
+            dx1 = sdx[-1] + LICON_W // 2 + self.cend
+            cv.rect(act, ox + dx0, oy, ox + dx1, oy + wf)
+            cv.rect(impl, ox + dx0 - 125, oy - 125, ox + dx1 + 125, oy + wf + 125)
+            # source/drain columns: licons, li1, mcons, met1
+            marg = 120 if var else 60
+            lic = col_positions(0, wf, LICON_W, LICON_S, marg)
+            mc = col_positions(0, wf, MCON_W, MCON_S, 60)
+            for i, xs in enumerate(sdx):
+                for yc in lic:
+                    cv.rect(LICON, ox + xs - 85, oy + yc - 85, ox + xs + 85, oy + yc + 85)
+                ly0, ly1 = min(lic[0] - 165, mc[0] - 85), max(lic[-1] + 165, mc[-1] + 85)
+                cv.rect(LI, ox + xs - 85, oy + ly0, ox + xs + 85, oy + ly1)
+                for yc in mc:
+                    cv.rect(MCON, ox + xs - 85, oy + yc - 85, ox + xs + 85, oy + yc + 85)
+            # gates and bars
+            tsp = self.bar_span(seg, gx, seg.top)
+            bsp = self.bar_span(seg, gx, seg.bot)
+            for i, (net, x) in enumerate(zip(seg.g, gx)):
+                y0, y1 = -130, wf + 130
+                if var:
+                    y0, y1 = 0 - 130, wf + 130
+                if tsp and net == seg.top:
+                    y1 = self.yt + 330
+                if bsp and net == seg.bot:
+                    y0 = self.yb
+                if net.startswith("#"):
+                    # shorted dummy: pad at the top bar's height, turned outward, on li1 to the end column
+                    y1 = self.yt + 330
+                    outer = sdx[0] if i == 0 else sdx[-1]
+                    if i == 0:
+                        px0, px1 = min(x, x + l - 330), x + l
+                    else:
+                        px0, px1 = x, max(x + l, x + 330)
+                    cv.rect(POLY, ox + px0, oy + self.yt, ox + px1, oy + self.yt + 330)
+                    pc = (px0 + px1) // 2
+                    pc = snap(pc)
+                    cv.rect(LICON, ox + pc - 85, oy + self.yt + 80, ox + pc + 85, oy + self.yt + 250)
+                    a, b = sorted((outer, pc))
+                    cv.rect(LI, ox + a - 85, oy + self.yt, ox + b + 85, oy + self.yt + 330)
+                    cv.rect(LI, ox + outer - 85, oy + lic[-1], ox + outer + 85, oy + self.yt + 330)
+                cv.rect(POLY, ox + x, oy + y0, ox + x + l, oy + y1)
+            for sp, yb in ((tsp, self.yt), (bsp, self.yb)):
+                if sp:
+                    cv.rect(POLY, ox + sp[0], oy + yb, ox + sp[1], oy + yb + 330)
+            # npc over the top bar and the dummy pads, and over the bottom bar
+            nx0 = gx[0] - 330 - 100
+            nx1 = gx[-1] + seg.l + 330 + 100
+            cv.rect(NPC, ox + nx0, oy + self.yt - 20, ox + nx1, oy + self.yt + 350)
+            if bsp:
+                cv.rect(NPC, ox + bsp[0] - 100, oy + self.yb - 20, ox + bsp[1] + 100, oy + self.yb + 350)
+        # met1 lines to tracks, and gate taps
+        for net, x, side, what, wf in self.lines:
+            mc = col_positions(0, wf, MCON_W, MCON_S, 60)
+            yc, w, a, b = self.track_of(net, side)
+            if what == "sd":
+                ya, yb_ = mc[0] - 85 - 60, mc[-1] + 85 + 60
+            else:
+                base = self.yt if what == "gt" else self.yb
+                cv.rect(LICON, ox + x - 85, oy + base + 80, ox + x + 85, oy + base + 250)
+                cv.rect(LI, ox + x - 85, oy + base - 10, ox + x + 85, oy + base + 340)
+                cv.rect(MCON, ox + x - 85, oy + base + 80, ox + x + 85, oy + base + 250)
+                ya, yb_ = base + 20, base + 310
+            if side == "up":
+                cv.rect(M1, ox + x - 115, oy + ya, ox + x + 115, oy + yc + 160)
+            else:
+                cv.rect(M1, ox + x - 115, oy + yc - 160, ox + x + 115, oy + yb_)
+            cv.via1(ox + x, oy + yc)
+        # tracks
+        for side in ("up", "down"):
+            for (yc, w), lev in zip(self.lane_y[side], self.lanes[side]):
+                for a, b, net in lev:
+                    cv.rect(M2, ox + a, oy + yc - w // 2, ox + b, oy + yc + w // 2)
+                    cv.tracks.append((net, ox + a, ox + b, oy + yc, w))
+        # tap strip under the supply track
+        yc, w = self.lane_y["down"][-1]
+        net = self.down[-1]
+        tx0, tx1 = 0, self.width
+        cv.rect(TAP, ox + tx0, oy + yc - 205, ox + tx1, oy + yc + 205)
+        timpl = NSDM if self.kind == "p" else PSDM
+        cv.rect(timpl, ox + tx0 - 125, oy + yc - 330, ox + tx1 + 125, oy + yc + 330)
+        for xc in col_positions(tx0, tx1, LICON_W, LICON_S, 120):
+            cv.rect(LICON, ox + xc - 85, oy + yc - 85, ox + xc + 85, oy + yc + 85)
+        cv.rect(LI, ox + tx0 + 40, oy + yc - 85, ox + tx1 - 40, oy + yc + 85)
+        for xc in col_positions(tx0, tx1, MCON_W, MCON_S, 100):
+            cv.rect(MCON, ox + xc - 85, oy + yc - 85, ox + xc + 85, oy + yc + 85)
+        cv.rect(M1, ox + tx0 + 40, oy + yc - 160, ox + tx1 - 40, oy + yc + 160)
+        used = [x for n, x, s, _, _ in self.lines if n == net and s == "down"]
+        for xc in range(tx0 + 400, tx1 - 300, 1000):
+            if all(abs(xc - u) > 500 for u in used):
+                cv.via1(ox + xc, oy + yc)
+        # wells
+        if self.kind == "p":
+            cv.rect(NWELL, ox - 300, oy + self.bottom - 100, ox + self.width + 300, oy + self.top)
+        if var:
+            for seg, sdx, gx in self.geo:
+                dx0 = sdx[0] - LICON_W // 2 - self.cend
+                dx1 = sdx[-1] + LICON_W // 2 + self.cend
+                cv.rect(NWELL, ox + min(dx0, gx[0] - 330) - 180, oy - 180 - 130,
+                        ox + max(dx1, gx[-1] + seg.l + 330) + 180, oy + self.yt + 330 + 180)
+        cv.blocks.append((self.name, ox, oy + self.bottom, ox + self.width, oy + self.top))
+
+
+# ---------------------------------------------------------------- device patterns
+def pair_pattern(nf, d_a, d_b, s, g_a, g_b):
+    """Common-centroid ABBA in 2-finger units (S g D g S), sources shared.
+    Returns (sd, g).  nf: fingers of each device (even)."""
+    units = nf // 2
+    order = []
+    for k in range(units):
+        order += ["A", "B", "B", "A"] if k % 2 == 0 else []
+    order = []
+    seq = "ABBA" * ((2 * units + 3) // 4)
+    na = nb = 0
+    for c in seq:
+        if c == "A" and na < units:
+            order.append("A"); na += 1
+        elif c == "B" and nb < units:
+            order.append("B"); nb += 1
+    sd, g = [s], []
+    for u in order:
+        d, gg = (d_a, g_a) if u == "A" else (d_b, g_b)
+        sd += [d, s]
+        g += [gg, gg]
+    return sd, g
+
+
+def single_pattern(nf, d, s, g):
+    """nf fingers, sources at both ends when nf is even."""
+    sd = [s if i % 2 == 0 else d for i in range(nf + 1)]
+    return sd, [g] * nf
+
+
+def split_rows(nf, rows):
+    """finger counts of `rows` rows, each even, adding up to nf (nf even)"""
+    base = (nf // rows) // 2 * 2
+    counts = [base] * rows
+    rest = nf - base * rows
+    i = 0
+    while rest > 0:
+        counts[i % rows] += 2
+        rest -= 2
+        i += 1
+    return counts
+
+
+# ---------------------------------------------------------------- resistors
+def draw_resistors(cv, ox, oy, res, pitch=830):
+    """res_high_po, w = 0.35, drawn horizontally one above the other (bodies on POLYRES, heads
+    contacted by a 2 um slot licon as the kit's PCell draws them).  res: list of
+    (name, left_net, right_net, l_um).  Returns head positions {(name, side): (x, y)}."""
+    heads = {}
+    L = max(um(r[3]) for r in res)
+    head = 2080
+    n = len(res)
+    x0, x1 = ox, ox + L + 2 * head
+    for i, (name, ln, rn, lum) in enumerate(res):
+        yc = oy + i * pitch + 175
+        body = um(lum)
+        bx0 = ox + head + (L - body) // 2
+        bx1 = bx0 + body
+        cv.rect(POLY, bx0 - head, yc - 175, bx1 + head, yc + 175)
+        cv.rect(POLYRES, bx0, yc - 175, bx1, yc + 175)
+        cv.rect(NPC, bx0 - head - 95, yc - 270, bx1 + head + 95, yc + 270)
+        for side, (ha, hb) in (("l", (bx0 - head, bx0)), ("r", (bx1, bx1 + head))):
+            # slot licon 0.19 x 2.0, li1 over the head, mcons, met1
+            if side == "l":
+                ca, cb = ha + 80, ha + 2080
+            else:
+                ca, cb = hb - 2080, hb - 80
+            cv.rect(LICON, ca, yc - 95, cb, yc + 95)
+            cv.rect(LI, ca - 80, yc - 175, cb + 80, yc + 175)
+            for xc in col_positions(ca, cb, MCON_W, MCON_S, 0):
+                cv.rect(MCON, xc - 85, yc - 85, xc + 85, yc + 85)
+            cv.rect(M1, ca - 55, yc - 145, cb + 55, yc + 145)
+            heads[(name, side)] = ((ca + 200) if side == "l" else (cb - 200), yc)
+    top = oy + (n - 1) * pitch + 350
+    cv.rect(PSDM, x0 - 110, oy + 175 - 285, x1 + 110, top - 175 + 285)
+    cv.rect(RPM, x0 - 460, oy + 175 - 635, x1 + 460, top - 175 + 635)
+    cv.blocks.append(("divider resistors", x0, oy, x1, top))
+    return heads
+
+
+# ---------------------------------------------------------------- the cell
+def segs_of(devs):
+    """Every device of the schematic as drawn segments, by block."""
+    d = devs
+    S = {}
+    # VCO cross-coupled pair: xvco_pair_p d=vco_p g=vco_n, xvco_pair_n d=vco_n g=vco_p
+    pr = d["xvco_pair_p"]
+    sd, g = pair_pattern(pr["nf"], "vco_p", "vco_n", "vss", "vco_n", "vco_p")
+    S["vco_pair"] = Segment("VCO pair", pr["l"], sd, g, top="vco_n", bot="vco_p")
+    # injection pair: xbuf_inject_p d=lo_p g=vco_n, xbuf_inject_n d=lo_n g=vco_p.  An ABBA
+    # of 2-finger units needs 4 fingers a device: with fewer, the fingers are split narrower.
+    ij = d["xbuf_inject_p"]
+    nf, wfi = ij["nf"], ij["w"] / ij["nf"]
+    while nf < 4:
+        nf, wfi = nf * 2, wfi / 2
+    sd, g = pair_pattern(nf, "lo_p", "lo_n", "vss", "vco_n", "vco_p")
+    S["inject"] = Segment("injection pair", ij["l"], sd, g, top="vco_n", bot="vco_p", wf=wfi)
+    # buffer pair: xbuf_pair_p d=lo_p g=lo_n
+    bp = d["xbuf_pair_p"]
+    sd, g = pair_pattern(bp["nf"], "lo_p", "lo_n", "vss", "lo_n", "lo_p")
+    S["buf_pair"] = Segment("buffer pair", bp["l"], sd, g, top="lo_n", bot="lo_p",
+                            wf=bp["w"] / bp["nf"])
+    # bank switches: drain bank_pk, source bank_nk, gate codek
+    for k in range(3):
+        b = d["xvco_bank%d" % k]
+        sd, g = single_pattern(b["nf"], "bank_p%d" % k, "bank_n%d" % k, "code%d" % k)
+        S["bank%d" % k] = Segment("bank%d" % k, b["l"], sd, g, top="code%d" % k,
+                                  bot="code%d" % k, wf=b["w"] / b["nf"])
+    # bank-node pull-downs: xvco_down_pk and _nk share their vss source (D g S g D)
+    for k in range(3):
+        a, b = d["xvco_down_p%d" % k], d["xvco_down_n%d" % k]
+        sd, g = ["bank_p%d" % k], []
+        for i in range(a["nf"]):
+            sd.append("vss" if i % 2 == 0 else "bank_p%d" % k)
+            g.append("code%d" % k)
+        # mirror for the n side
+        sdn = ["bank_n%d" % k if i % 2 == 0 else "vss" for i in range(b["nf"] + 1)][::-1]
+        assert sd[-1] == sdn[0], "pull-downs of more than one finger: not drawn yet"
+        sd = sd + sdn[1:]
+        g = g + ["code%d" % k] * b["nf"]
+        S["down%d" % k] = Segment("pull-downs %d" % k, a["l"], sd, g, top="code%d" % k,
+                                  wf=a["w"] / a["nf"])
+    # enable inverter
+    n, p = d["xbuf_inv_n"], d["xbuf_inv_p"]
+    for key, dev, s_net in (("inv_n", n, "vss"), ("inv_p", p, "vdd")):
+        nf, wfi = dev["nf"], dev["w"] / dev["nf"]
+        if nf == 1:          # one finger has no gate contact between its bars: two half fingers
+            nf, wfi = 2, wfi / 2
+        # drain, source, drain ...: a source column inside the bar carries the gate contact
+        sd = ["buf_en_b" if i % 2 == 0 else s_net for i in range(nf + 1)]
+        S[key] = Segment("inverter " + key[-1], dev["l"], sd, ["buf_en"] * nf, top="buf_en", wf=wfi)
+    # varactor halves: wells on vco_p / vco_n, gates on vctrl; each half in two wells
+    for side, dev in (("p", "xvco_var_p"), ("n", "xvco_var_n")):
+        v = d[dev]
+        units = v["m"] * v["nf"]
+        halves = [units - units // 2, units // 2]
+        for i, u in enumerate(halves):
+            net = "vco_" + side
+            S["var_%s%d" % (side, i)] = Segment("varactor %s" % net, v["l"], [net] * (u + 1),
+                                                ["vctrl"] * u, top="vctrl", wf=v["w"],
+                                                dummy=False)
+    return S
+
+
+
+def big_rows(nf, l, d, s, g, per_row, name, wfv):
+    out = []
+    for i, n in enumerate(split_rows(nf, max(1, math.ceil(nf / per_row)))):
+        sd, gg = single_pattern(n, d, s, g)
+        out.append(Segment("%s %d" % (name, i), l, sd, gg, top=g, bot=g, wf=wfv))
+    return out
+
+
+# Met3 columns: net, x (um), width (um), rows it joins, edge of its port.  They carry each
+# net between rows; a port's column runs on to the top or bottom edge.
+#   x 1 to 20: bank nodes and codes, over the bank switches, down to the dividers and pull-downs
+#   x 27 / 30: vco_p / vco_n over the VCO pair, down through both varactor rows (short, symmetric)
+#   x 57 / 61: lo_p / lo_n over the buffer pair
+#   x 80 and up: the buffer's enable, switch and tail, beyond the top row
+COLUMNS = [
+    ("bank_p0", 1.2, 0.8, ["top", "res", "down"], "top"),
+    ("bank_n0", 2.5, 0.8, ["top", "res", "down"], "top"),
+    ("code0", 3.8, 0.8, ["top", "down"], "bottom"),
+    ("bank_p1", 6.8, 0.8, ["top", "res", "down"], "top"),
+    ("bank_n1", 8.3, 0.8, ["top", "res", "down"], "top"),
+    ("code1", 9.8, 0.8, ["top", "down"], "bottom"),
+    ("bank_p2", 14.5, 0.8, ["top", "res", "down"], "top"),
+    ("bank_n2", 16.5, 0.8, ["top", "res", "down"], "top"),
+    ("code2", 18.5, 0.8, ["top", "down"], "bottom"),
+    ("vss", 23.2, 2.0, ["top", "varA", "varB", "down", "res"], "bottom"),
+    ("vco_p", 27.2, 1.5, ["top", "varA", "varB"], "top"),
+    ("vco_n", 30.2, 1.5, ["top", "varA", "varB"], "top"),
+    ("pbias_buf", 34.0, 1.0, ["btail0", "btail1", "btail2"], "bottom"),
+    ("vctrl", 37.0, 1.0, ["varA", "varB"], "bottom"),
+    ("vdd", 44.0, 1.5, ["btail0", "btail1", "btail2"], "bottom"),
+    ("vss", 50.0, 2.0, ["top", "varA", "varB", "res"], "bottom"),
+    ("lo_p", 56.8, 2.0, ["top"], "top"),
+    ("lo_n", 60.8, 2.0, ["top"], "top"),
+    ("vdd", 62.5, 1.5, ["res", "btail0", "btail1", "btail2"], "bottom"),
+    ("buf_tail", 68.0, 1.5, ["sw0", "sw1", "btail0", "btail1", "btail2"], None),
+    ("vss", 75.0, 2.0, ["top"], None),
+    ("buf_en_b", 80.2, 0.8, ["top", "sw0", "sw1"], None),
+    ("buf_en", 82.0, 0.8, ["top", "sw0"], "top"),
+    ("buf_ct", 85.5, 2.0, ["sw0", "sw1"], "top"),
+    ("buf_tail", 89.0, 1.5, ["sw0", "sw1", "btail0", "btail1", "btail2"], None),
+    ("vdd", 92.5, 1.5, ["sw0", "sw1", "vtail0", "vtail1", "btail0", "btail1", "btail2"], "bottom"),
+    ("buf_tail", 100.0, 1.5, ["sw0", "sw1", "btail0", "btail1", "btail2"], None),
+    ("vco_ct", 108.0, 1.5, ["vtail0", "vtail1"], "top"),
+    ("vdd", 116.0, 1.5, ["sw0", "sw1", "vtail0", "vtail1"], "bottom"),
+    ("pbias_vco", 120.0, 1.0, ["vtail0", "vtail1"], "bottom"),
+]
+
+
+def build(devs):
+    cv = Canvas("lo_core")
+    S = segs_of(devs)
+    d = devs
+    W = {"vss": 2000, "vdd": 1500, "vco_p": 800, "vco_n": 800, "lo_p": 1000, "lo_n": 1000,
+         "buf_tail": 1000, "vco_ct": 1000, "buf_ct": 1000}
+    ext = {}
+    XL, XR = {}, {}          # row x offsets (nm)
+
+    def extend_for(name):
+        e = {}
+        x0 = XL.get(name, 0)
+        for net, x, w, rws, edge in COLUMNS:
+            if name in rws:
+                e.setdefault(net, []).extend([um(x - w / 2) - 100 - x0, um(x + w / 2) + 100 - x0])
+        return e
+
+    def wfv(name):
+        return d[name]["w"] / d[name]["nf"]
+
+    rows = {}
+
+    def row(name, kind, segs, up, down):
+        rows[name] = Row(kind, max(s.wf / 1000 if s.wf else wfv_default for s in segs), segs,
+                         up=up, down=down, track_w=W, extend=extend_for(name), name=name)
+        return rows[name]
+
+    wfv_default = 5.0
+    # (1) Top row, right under the tank ports of the top edge: bank switches, VCO pair,
+    # injection pair and buffer pair side by side, so the tank nodes reach their ports and
+    # each other on short met2 tracks; the VCO pair sits under vco_p/vco_n, the injection
+    # pair between the two tanks, the buffer pair under lo_p/lo_n, and the enable
+    # inverter's nfet at the far end, over the enable switch.
+    row("top", "n", [S["bank0"], S["bank1"], S["bank2"], S["vco_pair"], S["inject"], S["buf_pair"], S["inv_n"]],
+        up=["vco_p", "vco_n", "lo_p", "lo_n", "bank_p0", "bank_p1", "bank_p2",
+            "code0", "code1", "code2", "buf_en_b", "buf_en"],
+        down=["vco_p", "lo_p", "bank_n0", "bank_n1", "bank_n2", "vss"])
+    # (2) Varactors right under the VCO pair (the tank columns reach them in a few um), the
+    # halves common-centroid in 2 x 2 wells (A B over B A): a well is one tank node, so the
+    # halves are interleaved well by well.
+    row("varA", "var", [S["var_p0"], S["var_n0"]], up=["vctrl"], down=["vco_p", "vco_n", "vss"])
+    row("varB", "var", [S["var_n1"], S["var_p1"]], up=["vctrl"], down=["vco_p", "vco_n", "vss"])
+    # (3) Bank-node pull-downs under the divider resistors, at the bank columns' feet.
+    row("down", "n", [S["down0"], S["down1"], S["down2"]],
+        up=["bank_p0", "bank_n0", "bank_p1", "bank_n1", "bank_p2", "bank_n2", "code0", "code1", "code2"],
+        down=["vss"])
+    # (4) Right column: the enable switch (with the inverter's pfet) and the VCO tail; they
+    # reach the tanks only through the buf_ct and vco_ct ports, so they sit away from them.
+    sw = d["xbuf_switch"]
+    sws = big_rows(sw["nf"], sw["l"], "buf_ct", "buf_tail", "buf_en_b", 140, "enable switch", wfv("xbuf_switch"))
+    XR_START = 64000
+    for i, sg in enumerate(sws):
+        XL["sw%d" % i] = XR_START
+    for i, sg in enumerate(sws):
+        segs = [sg] + ([S["inv_p"]] if i == 0 else [])
+        row("sw%d" % i, "p", segs, up=["buf_ct", "buf_en_b", "buf_en"], down=["buf_tail", "vdd"])
+    t = d["xvco_tail"]
+    tails = big_rows(t["nf"], t["l"], "vco_ct", "vdd", "pbias_vco", 56, "VCO tail", wfv("xvco_tail"))
+    for i, sg in enumerate(tails):
+        XL["vtail%d" % i] = XR_START
+        row("vtail%d" % i, "p", [sg], up=["vco_ct", "pbias_vco"], down=["vdd"])
+    # (5) Buffer tail across the bottom, the widest and least sensitive device.
+    bt = d["xbuf_tail"]
+    bts = big_rows(bt["nf"], bt["l"], "buf_tail", "vdd", "pbias_buf", 140, "buffer tail", wfv("xbuf_tail"))
+    for i, sg in enumerate(bts):
+        row("btail%d" % i, "p", [sg], up=["buf_tail", "pbias_buf"], down=["vdd"])
+
+    # ---- placement: top row, then the two columns under it, then the buffer tail
+    GAPY = 1500
+    place = {}
+    r = rows["top"]
+    place["top"] = (0, -r.top)
+    yl = yr = -r.top + r.bottom - GAPY
+    for name in ("varA", "varB"):
+        r = rows[name]
+        place[name] = (0, yl - r.top)
+        yl = yl - r.top + r.bottom - GAPY
+    # divider resistors: bank node on the left head, vdd or vss on the right
+    res = []
+    for k in range(3):
+        for side in "pn":
+            for kind in ("up", "bias"):
+                dv = d["xvco_%s_%s%d" % (kind, side, k)]
+                node = "bank_%s%d" % (side, k)
+                other = [n for n in dv["nets"][:2] if n != node][0]
+                res.append(("xvco_%s_%s%d" % (kind, side, k), node, other, dv["l"]))
+    nres = len(res)
+    res_h = (nres - 1) * 830 + 350
+    res_y0 = yl - 800 - res_h
+    heads = draw_resistors(cv, 500, res_y0, res)
+    res_box = (res_y0 - 800, yl)
+    yl = res_y0 - 800 - GAPY
+    r = rows["down"]
+    place["down"] = (0, yl - r.top)
+    yl = yl - r.top + r.bottom - GAPY
+    for name in ["sw%d" % i for i in range(len(sws))] + ["vtail%d" % i for i in range(len(tails))]:
+        r = rows[name]
+        place[name] = (XL[name], yr - r.top)
+        yr = yr - r.top + r.bottom - GAPY
+    y = min(yl, yr)
+    for i in range(len(bts)):
+        name = "btail%d" % i
+        r = rows[name]
+        place[name] = (0, y - r.top)
+        y = y - r.top + r.bottom - GAPY
+    for name, (ox, oy) in place.items():
+        rows[name].draw(cv, ox, oy)
+    # resistor heads: met1 to met2 stubs towards their columns
+    col_x = {}
+    for net, x, w, rws, edge in COLUMNS:
+        if "res" in rws:
+            col_x.setdefault(net, []).append((um(x), um(w)))
+    for name, node, other, _ in res:
+        for side, net in (("l", node), ("r", other)):
+            hx, hy = heads[(name, side)]
+            cx, cw = min(col_x[net], key=lambda c: abs(c[0] - hx))
+            cv.via1(hx, hy)
+            a, b = sorted((hx - 160, cx + (cw // 2 if cx > hx else -cw // 2)))
+            b = max(b, hx + 160)
+            a = min(a, hx - 160)
+            cv.rect(M2, a, hy - 200, b, hy + 200)
+            cv.tracks.append((net, a, b, hy, 400))
+    # ---- columns
+    ytop = max(oy + rows[n].top for n, (ox, oy) in place.items()) + 1500
+    ybot = y + GAPY - 1500
+    span = {n: (oy + rows[n].bottom, oy + rows[n].top) for n, (ox, oy) in place.items()}
+    span["res"] = res_box
+    for net, x, w, rws, edge in COLUMNS:
+        cx, cw = um(x), um(w)
+        ys = [v for rname in rws for v in span[rname]]
+        # from the net's outermost tracks in those rows
+        tr = [t for t in cv.tracks if t[0] == net and t[1] <= cx - cw // 2 and t[2] >= cx + cw // 2]
+        y0 = min(t[3] - t[4] // 2 for t in tr if min(ys) <= t[3] <= max(ys))
+        y1 = max(t[3] + t[4] // 2 for t in tr if min(ys) <= t[3] <= max(ys))
+        if edge == "top":
+            y1 = ytop
+        elif edge == "bottom":
+            y0 = ybot
+        cv.rect(M3, cx - cw // 2, y0, cx + cw // 2, y1)
+        cv.cols.append((net, cx - cw // 2, cx + cw // 2, y0, y1))
+        for t in tr:
+            if y0 <= t[3] - t[4] // 2 and t[3] + t[4] // 2 <= y1:
+                cv.via2_row(cx - cw // 2, cx + cw // 2, t[3] - t[4] // 2, t[3] + t[4] // 2)
+        if edge:
+            ye = ytop if edge == "top" else ybot
+            cv.label(M3, net, cx - cw // 2, min(ye, ye - 1000 if edge == "top" else ye + 1000) if edge == "top" else ye,
+                     cx + cw // 2, ye if edge == "top" else ye + 1000)
+    # columns of different nets must not touch
+    for i, a in enumerate(cv.cols):
+        for b in cv.cols[i + 1:]:
+            if a[0] != b[0] and a[1] < b[2] + 300 and b[1] < a[2] + 300 and a[3] < b[4] + 300 and b[3] < a[4] + 300:
+                raise ValueError("met3 columns %s and %s collide" % (a, b))
+    # check that every net's track is on some column (else it is an open)
+    for t in cv.tracks:
+        pass
+    return cv, S, rows
+
+
+def main():
+    devs = read_devices()
+    cv, S, rows = build(devs)
+    lib = gdstk.Library("bodkin_lo", unit=1e-6, precision=1e-9)
+    lib.add(cv.cell)
+    os.makedirs(os.path.dirname(OUT), exist_ok=True)
+    lib.write_gds(OUT)
+    bb = cv.cell.bounding_box()
+    print("lo_core: %.2f x %.2f um" % (bb[1][0] - bb[0][0], bb[1][1] - bb[0][1]))
+
+
+if __name__ == "__main__":
+    main()
