@@ -147,13 +147,28 @@ class Segment:
     nets joined by the bar above/below the fingers.  dummy: add a shorted dummy finger at
     each end (its gate and both sides on the end column's net)."""
 
-    def __init__(self, name, l, sd, g, top=None, bot=None, dummy=True, wf=None):
+    def __init__(self, name, l, sd, g, top=None, bot=None, dummy=True, wf=None, split=False):
         self.name, self.l = name, um(l)
         self.wf = um(wf) if wf else None
         self.sd, self.g = list(sd), list(g)
+        # which bar each gate reaches: 't' (top) for the top net, 'b' for the bottom net.
+        # split: in the second half the two nets change bars, so that each net of a pair has
+        # half its gates on each side and both tank nodes see the same wiring.
+        n = len(self.g)
+        self.side = []
+        for i, net in enumerate(self.g):
+            sides = set()
+            if net == top:
+                sides.add("t")
+            if net == bot:
+                sides.add("b")
+            if split and i >= n // 2 and top != bot:
+                sides = {"b" if x == "t" else "t" for x in sides}
+            self.side.append(sides)
         if dummy:
             self.sd = [self.sd[0]] + self.sd + [self.sd[-1]]
             self.g = ["#" + self.sd[0]] + self.g + ["#" + self.sd[-1]]
+            self.side = [set()] + self.side + [set()]
         self.top, self.bot = top, bot
 
 
@@ -201,16 +216,15 @@ class Row:
             for net, xs in zip(seg.sd, sdx):
                 side = "up" if net in self.up else "down"
                 lines.append((net, xs, side, "sd", seg.wf))
-            lo = self.bar_span(seg, gx, seg.top)
-            if lo and seg.top in self.up:
-                for net, xs in zip(seg.sd, sdx):
-                    if net not in self.up and lo[0] + 165 <= xs - 85 and xs + 85 <= lo[1] - 165:
-                        lines.append((seg.top, xs, "up", "gt", seg.wf))
-            lo = self.bar_span(seg, gx, seg.bot)
-            if lo and seg.bot in self.down:
-                for net, xs in zip(seg.sd, sdx):
-                    if net in self.up and lo[0] + 165 <= xs - 85 and xs + 85 <= lo[1] - 165:
-                        lines.append((seg.bot, xs, "down", "gb", seg.wf))
+            for side, net, a, b in self.bars(seg, gx):
+                if side == "t" and net in self.up:
+                    for sn, xs in zip(seg.sd, sdx):
+                        if sn not in self.up and a + 165 <= xs - 85 and xs + 85 <= b - 165:
+                            lines.append((net, xs, "up", "gt", seg.wf))
+                if side == "b" and net in self.down:
+                    for sn, xs in zip(seg.sd, sdx):
+                        if sn in self.up and a + 165 <= xs - 85 and xs + 85 <= b - 165:
+                            lines.append((net, xs, "down", "gb", seg.wf))
         self.lines = lines
         # lanes: interval packing per side, innermost first
         self.lanes = {}
@@ -260,13 +274,20 @@ class Row:
         return self.track_w.get(net, 500)
 
     @staticmethod
-    def bar_span(seg, gx, net):
-        if net is None:
-            return None
-        xs = [x for n, x in zip(seg.g, gx) if n == net]
-        if not xs:
-            return None
-        return (min(xs), max(xs) + seg.l)
+    def bars(seg, gx):
+        """poly bars (side, net, x0, x1): one per net and side, over the gates that reach it"""
+        out = []
+        for side in "tb":
+            spans = {}
+            for net, x, sides in zip(seg.g, gx, seg.side):
+                if side in sides:
+                    a, b = spans.get(net, (x, x + seg.l))
+                    spans[net] = (min(a, x), max(b, x + seg.l))
+            sp = sorted((a, b, n) for n, (a, b) in spans.items())
+            for (a0, b0, n0), (a1, b1, n1) in zip(sp, sp[1:]):
+                assert a1 >= b0 + 210, "bars of %s overlap in %s" % ((n0, n1), seg.name)
+            out += [(side, n, a, b) for a, b, n in sp]
+        return out
 
     def track_of(self, net, side):
         for (yc, w), lev in zip(self.lane_y[side], self.lanes[side]):
@@ -300,15 +321,12 @@ class Row:
                 for yc in mc:
                     cv.rect(MCON, ox + xs - 85, oy + yc - 85, ox + xs + 85, oy + yc + 85)
             # gates and bars
-            tsp = self.bar_span(seg, gx, seg.top)
-            bsp = self.bar_span(seg, gx, seg.bot)
-            for i, (net, x) in enumerate(zip(seg.g, gx)):
+            bars = self.bars(seg, gx)
+            for i, (net, x, sides) in enumerate(zip(seg.g, gx, seg.side)):
                 y0, y1 = -130, wf + 130
-                if var:
-                    y0, y1 = 0 - 130, wf + 130
-                if tsp and net == seg.top:
+                if "t" in sides:
                     y1 = self.yt + 330
-                if bsp and net == seg.bot:
+                if "b" in sides:
                     y0 = self.yb
                 if net.startswith("#"):
                     # shorted dummy: pad at the top bar's height, turned outward, on li1 to the end column
@@ -326,15 +344,17 @@ class Row:
                     cv.rect(LI, ox + a - 85, oy + self.yt, ox + b + 85, oy + self.yt + 330)
                     cv.rect(LI, ox + outer - 85, oy + lic[-1], ox + outer + 85, oy + self.yt + 330)
                 cv.rect(POLY, ox + x, oy + y0, ox + x + l, oy + y1)
-            for sp, yb in ((tsp, self.yt), (bsp, self.yb)):
-                if sp:
-                    cv.rect(POLY, ox + sp[0], oy + yb, ox + sp[1], oy + yb + 330)
-            # npc over the top bar and the dummy pads, and over the bottom bar
+            for side, net, a, b in bars:
+                yb = self.yt if side == "t" else self.yb
+                cv.rect(POLY, ox + a, oy + yb, ox + b, oy + yb + 330)
+            # npc over the top bars and the dummy pads, and over the bottom bars
             nx0 = gx[0] - 330 - 100
             nx1 = gx[-1] + seg.l + 330 + 100
             cv.rect(NPC, ox + nx0, oy + self.yt - 20, ox + nx1, oy + self.yt + 350)
-            if bsp:
-                cv.rect(NPC, ox + bsp[0] - 100, oy + self.yb - 20, ox + bsp[1] + 100, oy + self.yb + 350)
+            bb = [(a, b) for side, net, a, b in bars if side == "b"]
+            if bb:
+                cv.rect(NPC, ox + min(a for a, b in bb) - 100, oy + self.yb - 20,
+                        ox + max(b for a, b in bb) + 100, oy + self.yb + 350)
         # met1 lines to tracks, and gate taps
         for net, x, side, what, wf in self.lines:
             mc = col_positions(0, wf, MCON_W, MCON_S, 60)
@@ -475,7 +495,8 @@ def segs_of(devs):
     # VCO cross-coupled pair: xvco_pair_p d=vco_p g=vco_n, xvco_pair_n d=vco_n g=vco_p
     pr = d["xvco_pair_p"]
     sd, g = pair_pattern(pr["nf"], "vco_p", "vco_n", "vss", "vco_n", "vco_p")
-    S["vco_pair"] = Segment("VCO pair", pr["l"], sd, g, top="vco_n", bot="vco_p")
+    S["vco_pair"] = Segment("VCO pair", pr["l"], sd, g, top="vco_n", bot="vco_p",
+                           split=pr["nf"] >= 8)
     # injection pair: xbuf_inject_p d=lo_p g=vco_n, xbuf_inject_n d=lo_n g=vco_p.  An ABBA
     # of 2-finger units needs 4 fingers a device: with fewer, the fingers are split narrower.
     ij = d["xbuf_inject_p"]
@@ -483,12 +504,13 @@ def segs_of(devs):
     while nf < 4:
         nf, wfi = nf * 2, wfi / 2
     sd, g = pair_pattern(nf, "lo_p", "lo_n", "vss", "vco_n", "vco_p")
-    S["inject"] = Segment("injection pair", ij["l"], sd, g, top="vco_n", bot="vco_p", wf=wfi)
+    S["inject"] = Segment("injection pair", ij["l"], sd, g, top="vco_n", bot="vco_p", wf=wfi,
+                          split=nf >= 8)
     # buffer pair: xbuf_pair_p d=lo_p g=lo_n
     bp = d["xbuf_pair_p"]
     sd, g = pair_pattern(bp["nf"], "lo_p", "lo_n", "vss", "lo_n", "lo_p")
     S["buf_pair"] = Segment("buffer pair", bp["l"], sd, g, top="lo_n", bot="lo_p",
-                            wf=bp["w"] / bp["nf"])
+                            wf=bp["w"] / bp["nf"], split=bp["nf"] >= 8)
     # bank switches: drain bank_pk, source bank_nk, gate codek
     for k in range(3):
         b = d["xvco_bank%d" % k]
@@ -584,7 +606,7 @@ def build(devs):
     cv = Canvas("lo_core")
     S = segs_of(devs)
     d = devs
-    W = {"vss": 2000, "vdd": 1500, "vco_p": 800, "vco_n": 800, "lo_p": 1000, "lo_n": 1000,
+    W = {"vss": 2000, "vdd": 1500, "lo_p": 700, "lo_n": 700,
          "buf_tail": 1000, "vco_ct": 1000, "buf_ct": 1000}
     ext = {}
     XL, XR = {}, {}          # row x offsets (nm)
@@ -616,12 +638,12 @@ def build(devs):
     row("top", "n", [S["bank0"], S["bank1"], S["bank2"], S["vco_pair"], S["inject"], S["buf_pair"], S["inv_n"]],
         up=["vco_p", "vco_n", "lo_p", "lo_n", "bank_p0", "bank_p1", "bank_p2",
             "code0", "code1", "code2", "buf_en_b", "buf_en"],
-        down=["vco_p", "lo_p", "bank_n0", "bank_n1", "bank_n2", "vss"])
+        down=["vco_n", "vco_p", "lo_p", "lo_n", "bank_n0", "bank_n1", "bank_n2", "vss"])
     # (2) Varactors right under the VCO pair (the tank columns reach them in a few um), the
     # halves common-centroid in 2 x 2 wells (A B over B A): a well is one tank node, so the
     # halves are interleaved well by well.
     row("varA", "var", [S["var_p0"], S["var_n0"]], up=["vctrl"], down=["vco_p", "vco_n", "vss"])
-    row("varB", "var", [S["var_n1"], S["var_p1"]], up=["vctrl"], down=["vco_p", "vco_n", "vss"])
+    row("varB", "var", [S["var_n1"], S["var_p1"]], up=["vctrl"], down=["vco_n", "vco_p", "vss"])
     # (3) Bank-node pull-downs under the divider resistors, at the bank columns' feet.
     row("down", "n", [S["down0"], S["down1"], S["down2"]],
         up=["bank_p0", "bank_n0", "bank_p1", "bank_n1", "bank_p2", "bank_n2", "code0", "code1", "code2"],
