@@ -13,10 +13,16 @@ Scheme (see /work/shared/layout-notes.md for the rules):
   nfet rows, n+ on vdd in the n-well of pfet rows) runs under the outermost supply track of
   every row.
 - Met3 columns join a net's tracks across rows and carry it to its port on the cell's edge.
-- Pairs are common-centroid ABBA in 2-finger units, the varactor halves ABBA in wells
-  (2 x 2), and every finger segment has a shorted dummy at each end.
+- Pairs are common-centroid ABBA in 2-finger units, with the gate bars swapped in the second
+  half so that both nodes of a pair get the same wiring; the varactor halves are ABBA in
+  wells (2 x 2).  Every transistor segment has a shorted dummy at each end (gate and both
+  sides on the end column's net; LVS drops it, the extracted netlist keeps it).  Varactor
+  wells have none: a shorted varactor is not dropped by LVS.
+- Magic's full deck flags licon.16 on every varactor's gate area (as it does on its own
+  cap_var_lvt PCell); the KLayout deck is clean.
 All coordinates are integer nanometres, so every edge sits on the 5 nm grid.
 """
+import json
 import math
 import os
 import re
@@ -308,6 +314,7 @@ class Row:
             dx0 = sdx[0] - LICON_W // 2 - self.cend
             dx1 = sdx[-1] + LICON_W // 2 + self.cend
             cv.rect(act, ox + dx0, oy, ox + dx1, oy + wf)
+            cv.blocks.append((seg.name, ox + dx0, oy, ox + dx1, oy + wf))
             cv.rect(impl, ox + dx0 - 125, oy - 125, ox + dx1 + 125, oy + wf + 125)
             # source/drain columns: licons, li1, mcons, met1
             marg = 120 if var else 60
@@ -404,7 +411,6 @@ class Row:
                 dx1 = sdx[-1] + LICON_W // 2 + self.cend
                 cv.rect(NWELL, ox + min(dx0, gx[0] - 330) - 180, oy - 180 - 130,
                         ox + max(dx1, gx[-1] + seg.l + 330) + 180, oy + self.yt + 330 + 180)
-        cv.blocks.append((self.name, ox, oy + self.bottom, ox + self.width, oy + self.top))
 
 
 # ---------------------------------------------------------------- device patterns
@@ -496,7 +502,7 @@ def segs_of(devs):
     pr = d["xvco_pair_p"]
     sd, g = pair_pattern(pr["nf"], "vco_p", "vco_n", "vss", "vco_n", "vco_p")
     S["vco_pair"] = Segment("VCO pair", pr["l"], sd, g, top="vco_n", bot="vco_p",
-                           split=pr["nf"] >= 8)
+                           wf=pr["w"] / pr["nf"], split=pr["nf"] >= 8)
     # injection pair: xbuf_inject_p d=lo_p g=vco_n, xbuf_inject_n d=lo_n g=vco_p.  An ABBA
     # of 2-finger units needs 4 fingers a device: with fewer, the fingers are split narrower.
     ij = d["xbuf_inject_p"]
@@ -562,44 +568,67 @@ def big_rows(nf, l, d, s, g, per_row, name, wfv):
     return out
 
 
-# Met3 columns: net, x (um), width (um), rows it joins, edge of its port.  They carry each
-# net between rows; a port's column runs on to the top or bottom edge.
-#   x 1 to 20: bank nodes and codes, over the bank switches, down to the dividers and pull-downs
-#   x 27 / 30: vco_p / vco_n over the VCO pair, down through both varactor rows (short, symmetric)
-#   x 57 / 61: lo_p / lo_n over the buffer pair
-#   x 80 and up: the buffer's enable, switch and tail, beyond the top row
-COLUMNS = [
-    ("bank_p0", 1.2, 0.8, ["top", "res", "down"], "top"),
-    ("bank_n0", 2.5, 0.8, ["top", "res", "down"], "top"),
-    ("code0", 3.8, 0.8, ["top", "down"], "bottom"),
-    ("bank_p1", 6.8, 0.8, ["top", "res", "down"], "top"),
-    ("bank_n1", 8.3, 0.8, ["top", "res", "down"], "top"),
-    ("code1", 9.8, 0.8, ["top", "down"], "bottom"),
-    ("bank_p2", 14.5, 0.8, ["top", "res", "down"], "top"),
-    ("bank_n2", 16.5, 0.8, ["top", "res", "down"], "top"),
-    ("code2", 18.5, 0.8, ["top", "down"], "bottom"),
-    ("vss", 23.2, 2.0, ["top", "varA", "varB", "down", "res"], "bottom"),
-    ("vco_p", 27.2, 1.5, ["top", "varA", "varB"], "top"),
-    ("vco_n", 30.2, 1.5, ["top", "varA", "varB"], "top"),
-    ("pbias_buf", 34.0, 1.0, ["btail0", "btail1", "btail2"], "bottom"),
-    ("vctrl", 37.0, 1.0, ["varA", "varB"], "bottom"),
-    ("vdd", 44.0, 1.5, ["btail0", "btail1", "btail2"], "bottom"),
-    ("vss", 50.0, 2.0, ["top", "varA", "varB", "res"], "bottom"),
-    ("lo_p", 56.8, 2.0, ["top"], "top"),
-    ("lo_n", 60.8, 2.0, ["top"], "top"),
-    ("vdd", 62.5, 1.5, ["res", "btail0", "btail1", "btail2"], "bottom"),
-    ("buf_tail", 68.0, 1.5, ["sw0", "sw1", "btail0", "btail1", "btail2"], None),
-    ("vss", 75.0, 2.0, ["top"], None),
-    ("buf_en_b", 80.2, 0.8, ["top", "sw0", "sw1"], None),
-    ("buf_en", 82.0, 0.8, ["top", "sw0"], "top"),
-    ("buf_ct", 85.5, 2.0, ["sw0", "sw1"], "top"),
-    ("buf_tail", 89.0, 1.5, ["sw0", "sw1", "btail0", "btail1", "btail2"], None),
-    ("vdd", 92.5, 1.5, ["sw0", "sw1", "vtail0", "vtail1", "btail0", "btail1", "btail2"], "bottom"),
-    ("buf_tail", 100.0, 1.5, ["sw0", "sw1", "btail0", "btail1", "btail2"], None),
-    ("vco_ct", 108.0, 1.5, ["vtail0", "vtail1"], "top"),
-    ("vdd", 116.0, 1.5, ["sw0", "sw1", "vtail0", "vtail1"], "bottom"),
-    ("pbias_vco", 120.0, 1.0, ["vtail0", "vtail1"], "bottom"),
-]
+# Met3 columns carry each net between rows; a port's column runs on to the top or bottom
+# edge.  Their places follow the drawn rows (P: x ranges in um), so that a resized device
+# moves its columns with it:
+#   bank nodes and codes over their bank switch, down to the dividers and pull-downs
+#   vco_p / vco_n over the VCO pair, down through both varactor rows (short, symmetric)
+#   lo_p / lo_n over the buffer pair's middle, one on each side of it
+#   the buffer's enable, switch and tail and the VCO tail beside the right column
+def columns(P):
+    c = []
+
+    def mid(n):
+        return (P[n][0] + P[n][1]) / 2
+
+    for k in range(3):
+        m = mid("bank%d" % k)
+        c += [("bank_p%d" % k, m - 1.3, 0.8, ["top", "res", "down"], "top"),
+              ("bank_n%d" % k, m, 0.8, ["top", "res", "down"], "top"),
+              ("code%d" % k, m + 1.3, 0.8, ["top", "down"], "bottom")]
+    pm = mid("VCO pair")
+    c += [("vss", (P["bank2"][1] + P["VCO pair"][0]) / 2, 2.0, ["top", "varA", "varB", "down", "res"], "bottom"),
+          ("vco_p", pm - 1.5, 1.2, ["top", "varA", "varB"], "top"),
+          ("vco_n", pm + 1.5, 1.2, ["top", "varA", "varB"], "top"),
+          ("vctrl", pm + 5.5, 1.0, ["varA", "varB"], "bottom"),
+          ("pbias_buf", pm + 7.5, 1.0, P["btail"], "bottom")]
+    b0, b1 = P["buffer pair"]
+    bm = (b0 + b1) / 2
+    c += [("vss", b0 + 0.25 * (b1 - b0), 2.0, ["top", "varA", "varB", "res"], "bottom"),
+          ("lo_p", bm - 2.0, 2.0, ["top"], "top"),
+          ("lo_n", bm + 2.0, 2.0, ["top"], "top"),
+          ("vss", b1 - 1.5, 2.0, ["top"], None),
+          ("vdd", P["left_w"] - 1.0, 1.5, ["res"] + P["btail"], "bottom")]
+    xr, i1 = P["XR"], P["inverter n"][1]
+    sw_hi = min(xr + P["sw_w"], P["bt_w"]) - 2.0
+    c += [("buf_en_b", i1 + 0.6, 0.8, ["top"] + P["sw"], None),
+          ("buf_en", i1 + 2.4, 0.8, ["top", P["sw"][0]], "top"),
+          ("buf_ct", i1 + 5.6, 2.0, P["sw"], "top")]
+    for x in (xr + 4.0, (xr + 4.0 + sw_hi) / 2, sw_hi):
+        c.append(("buf_tail", x, 1.5, P["sw"] + P["btail"], None))
+    vt = P["vt_w"]
+    c += [("vdd", xr + 0.3 * vt, 1.5, P["sw"] + P["vtail"] + P["btail"], "bottom"),
+          ("vco_ct", xr + 0.55 * vt, 1.5, P["vtail"], "top"),
+          ("vdd", xr + 0.8 * vt, 1.5, P["sw"] + P["vtail"], "bottom"),
+          ("pbias_vco", xr + vt - 1.0, 1.0, P["vtail"], "bottom")]
+    # slots, top to bottom, for the collision test; left and right rows share slots
+    slot = {"top": 1, "varA": 2, "varB": 3, "res": 4, "down": 5}
+    for i, n in enumerate(P["sw"] + P["vtail"]):
+        slot[n] = 2 + i
+    for i, n in enumerate(P["btail"]):
+        slot[n] = 20 + i
+    placed = []
+    out = []
+    for net, x, w, rws, edge in c:
+        ss = [slot[r] for r in rws] + ([0] if edge == "top" else []) + ([99] if edge == "bottom" else [])
+        lo, hi = min(ss), max(ss)
+        while any(n != net and x - w / 2 < b + 0.5 and a < x + w / 2 + 0.5 and lo <= h and l <= hi
+                  for n, a, b, l, h in placed):
+            x += 0.2
+        x = round(x * 200) / 200
+        placed.append((net, x - w / 2, x + w / 2, lo, hi))
+        out.append((net, x, w, rws, edge))
+    return out
 
 
 def build(devs):
@@ -608,13 +637,13 @@ def build(devs):
     d = devs
     W = {"vss": 2000, "vdd": 1500, "lo_p": 700, "lo_n": 700,
          "buf_tail": 1000, "vco_ct": 1000, "buf_ct": 1000}
-    ext = {}
-    XL, XR = {}, {}          # row x offsets (nm)
+    XL = {}          # row x offsets (nm)
+    COLS = []
 
     def extend_for(name):
         e = {}
         x0 = XL.get(name, 0)
-        for net, x, w, rws, edge in COLUMNS:
+        for net, x, w, rws, edge in COLS:
             if name in rws:
                 e.setdefault(net, []).extend([um(x - w / 2) - 100 - x0, um(x + w / 2) + 100 - x0])
         return e
@@ -625,49 +654,66 @@ def build(devs):
     rows = {}
 
     def row(name, kind, segs, up, down):
-        rows[name] = Row(kind, max(s.wf / 1000 if s.wf else wfv_default for s in segs), segs,
+        rows[name] = Row(kind, max(s.wf / 1000 if s.wf else 5.0 for s in segs), segs,
                          up=up, down=down, track_w=W, extend=extend_for(name), name=name)
         return rows[name]
 
-    wfv_default = 5.0
-    # (1) Top row, right under the tank ports of the top edge: bank switches, VCO pair,
-    # injection pair and buffer pair side by side, so the tank nodes reach their ports and
-    # each other on short met2 tracks; the VCO pair sits under vco_p/vco_n, the injection
-    # pair between the two tanks, the buffer pair under lo_p/lo_n, and the enable
-    # inverter's nfet at the far end, over the enable switch.
-    row("top", "n", [S["bank0"], S["bank1"], S["bank2"], S["vco_pair"], S["inject"], S["buf_pair"], S["inv_n"]],
-        up=["vco_p", "vco_n", "lo_p", "lo_n", "bank_p0", "bank_p1", "bank_p2",
-            "code0", "code1", "code2", "buf_en_b", "buf_en"],
-        down=["vco_n", "vco_p", "lo_p", "lo_n", "bank_n0", "bank_n1", "bank_n2", "vss"])
-    # (2) Varactors right under the VCO pair (the tank columns reach them in a few um), the
-    # halves common-centroid in 2 x 2 wells (A B over B A): a well is one tank node, so the
-    # halves are interleaved well by well.
-    row("varA", "var", [S["var_p0"], S["var_n0"]], up=["vctrl"], down=["vco_p", "vco_n", "vss"])
-    row("varB", "var", [S["var_n1"], S["var_p1"]], up=["vctrl"], down=["vco_n", "vco_p", "vss"])
-    # (3) Bank-node pull-downs under the divider resistors, at the bank columns' feet.
-    row("down", "n", [S["down0"], S["down1"], S["down2"]],
-        up=["bank_p0", "bank_n0", "bank_p1", "bank_n1", "bank_p2", "bank_n2", "code0", "code1", "code2"],
-        down=["vss"])
-    # (4) Right column: the enable switch (with the inverter's pfet) and the VCO tail; they
-    # reach the tanks only through the buf_ct and vco_ct ports, so they sit away from them.
     sw = d["xbuf_switch"]
     sws = big_rows(sw["nf"], sw["l"], "buf_ct", "buf_tail", "buf_en_b", 140, "enable switch", wfv("xbuf_switch"))
-    XR_START = 64000
-    for i, sg in enumerate(sws):
-        XL["sw%d" % i] = XR_START
-    for i, sg in enumerate(sws):
-        segs = [sg] + ([S["inv_p"]] if i == 0 else [])
-        row("sw%d" % i, "p", segs, up=["buf_ct", "buf_en_b", "buf_en"], down=["buf_tail", "vdd"])
     t = d["xvco_tail"]
     tails = big_rows(t["nf"], t["l"], "vco_ct", "vdd", "pbias_vco", 56, "VCO tail", wfv("xvco_tail"))
-    for i, sg in enumerate(tails):
-        XL["vtail%d" % i] = XR_START
-        row("vtail%d" % i, "p", [sg], up=["vco_ct", "pbias_vco"], down=["vdd"])
-    # (5) Buffer tail across the bottom, the widest and least sensitive device.
     bt = d["xbuf_tail"]
     bts = big_rows(bt["nf"], bt["l"], "buf_tail", "vdd", "pbias_buf", 140, "buffer tail", wfv("xbuf_tail"))
-    for i, sg in enumerate(bts):
-        row("btail%d" % i, "p", [sg], up=["buf_tail", "pbias_buf"], down=["vdd"])
+    res_l = max(um(d[n]["l"]) for n in d if d[n]["model"].startswith("res_high_po"))
+    res_w = 500 + res_l + 2 * 2080 + 460
+
+    def make_rows():
+        # (1) Top row, right under the tank ports of the top edge: bank switches, VCO pair,
+        # injection pair and buffer pair side by side, so the tank nodes reach their ports and
+        # each other on short met2 tracks; the VCO pair sits under vco_p/vco_n, the injection
+        # pair between the two tanks, the buffer pair under lo_p/lo_n, and the enable
+        # inverter's nfet at the far end, over the enable switch.
+        row("top", "n", [S["bank0"], S["bank1"], S["bank2"], S["vco_pair"], S["inject"], S["buf_pair"],
+                         S["inv_n"]],
+            up=["vco_p", "vco_n", "lo_p", "lo_n", "bank_p0", "bank_p1", "bank_p2",
+                "code0", "code1", "code2", "buf_en_b", "buf_en"],
+            down=["vco_n", "vco_p", "lo_p", "lo_n", "bank_n0", "bank_n1", "bank_n2", "vss"])
+        # (2) Varactors right under the VCO pair (the tank columns reach them in a few um), the
+        # halves common-centroid in 2 x 2 wells (A B over B A): a well is one tank node, so the
+        # halves are interleaved well by well.  The second row takes vco_n's track first, so
+        # that each tank node has the outer track once (top row, varactors).
+        row("varA", "var", [S["var_p0"], S["var_n0"]], up=["vctrl"], down=["vco_p", "vco_n", "vss"])
+        row("varB", "var", [S["var_n1"], S["var_p1"]], up=["vctrl"], down=["vco_n", "vco_p", "vss"])
+        # (3) Bank-node pull-downs under the divider resistors, at the bank columns' feet.
+        row("down", "n", [S["down0"], S["down1"], S["down2"]],
+            up=["bank_p0", "bank_n0", "bank_p1", "bank_n1", "bank_p2", "bank_n2", "code0", "code1", "code2"],
+            down=["vss"])
+        # (4) Right column: the enable switch (with the inverter's pfet) and the VCO tail; they
+        # reach the tanks only through the buf_ct and vco_ct ports, so they sit away from them.
+        for i, sg in enumerate(sws):
+            segs = [sg] + ([S["inv_p"]] if i == 0 else [])
+            row("sw%d" % i, "p", segs, up=["buf_ct", "buf_en_b", "buf_en"], down=["buf_tail", "vdd"])
+        for i, sg in enumerate(tails):
+            row("vtail%d" % i, "p", [sg], up=["vco_ct", "pbias_vco"], down=["vdd"])
+        # (5) Buffer tail across the bottom, the widest and least sensitive device.
+        for i, sg in enumerate(bts):
+            row("btail%d" % i, "p", [sg], up=["buf_tail", "pbias_buf"], down=["vdd"])
+
+    make_rows()     # a first pass for the rows' extents, which the columns follow
+    top = rows["top"]
+    P = {seg.name: ((sdx[0] - 300) / 1000, (sdx[-1] + 300) / 1000) for seg, sdx, gx in top.geo}
+    left_w = max(rows["varA"].width, rows["varB"].width, rows["down"].width, res_w)
+    XR = left_w + 2500
+    P.update(left_w=left_w / 1000, XR=XR / 1000,
+             sw_w=min(rows["sw%d" % i].width for i in range(len(sws))) / 1000,
+             vt_w=min(rows["vtail%d" % i].width for i in range(len(tails))) / 1000,
+             bt_w=min(rows["btail%d" % i].width for i in range(len(bts))) / 1000,
+             sw=["sw%d" % i for i in range(len(sws))], vtail=["vtail%d" % i for i in range(len(tails))],
+             btail=["btail%d" % i for i in range(len(bts))])
+    for n in P["sw"] + P["vtail"]:
+        XL[n] = XR
+    COLS[:] = columns(P)
+    make_rows()
 
     # ---- placement: top row, then the two columns under it, then the buffer tail
     GAPY = 1500
@@ -711,7 +757,7 @@ def build(devs):
         rows[name].draw(cv, ox, oy)
     # resistor heads: met1 to met2 stubs towards their columns
     col_x = {}
-    for net, x, w, rws, edge in COLUMNS:
+    for net, x, w, rws, edge in COLS:
         if "res" in rws:
             col_x.setdefault(net, []).append((um(x), um(w)))
     for name, node, other, _ in res:
@@ -719,9 +765,7 @@ def build(devs):
             hx, hy = heads[(name, side)]
             cx, cw = min(col_x[net], key=lambda c: abs(c[0] - hx))
             cv.via1(hx, hy)
-            a, b = sorted((hx - 160, cx + (cw // 2 if cx > hx else -cw // 2)))
-            b = max(b, hx + 160)
-            a = min(a, hx - 160)
+            a, b = min(hx - 160, cx - cw // 2), max(hx + 160, cx + cw // 2)
             cv.rect(M2, a, hy - 200, b, hy + 200)
             cv.tracks.append((net, a, b, hy, 400))
     # ---- columns
@@ -729,7 +773,7 @@ def build(devs):
     ybot = y + GAPY - 1500
     span = {n: (oy + rows[n].bottom, oy + rows[n].top) for n, (ox, oy) in place.items()}
     span["res"] = res_box
-    for net, x, w, rws, edge in COLUMNS:
+    for net, x, w, rws, edge in COLS:
         cx, cw = um(x), um(w)
         ys = [v for rname in rws for v in span[rname]]
         # from the net's outermost tracks in those rows
@@ -767,6 +811,10 @@ def main():
     lib.add(cv.cell)
     os.makedirs(os.path.dirname(OUT), exist_ok=True)
     lib.write_gds(OUT)
+    # block outlines for doc/lo_core_plot.py
+    with open(os.path.join(os.path.dirname(OUT), "lo_core_blocks.json"), "w") as f:
+        f.write("[\n" + ",\n".join(json.dumps([n, a / 1000, b / 1000, c / 1000, e / 1000])
+                                    for n, a, b, c, e in cv.blocks) + "\n]\n")
     bb = cv.cell.bounding_box()
     print("lo_core: %.2f x %.2f um" % (bb[1][0] - bb[0][0], bb[1][1] - bb[0][1]))
 
