@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM := build/cosim/lo_fcount_cosim.vvp
 
-.PHONY: all cosim tables sim test check corners-crossed clean layout
+.PHONY: all cosim tables sim test check corners-crossed clean layout extract
 
 all: cosim
 
@@ -21,6 +21,14 @@ layout: build/gds/lo_core.gds
 build/gds/lo_core.gds: layout/lo_core.py cells/lo_core.spice
 	$(PYTHON) -m layout.lo_core
 
+# lo_core's extracted netlist with its parallel fingers merged, which the sign-off simulates
+extract: build/merged/lo_core.spice
+
+build/merged/lo_core.spice: build/gds/lo_core.gds cells/lo_core.spice layout/merge.py
+	signoff extract signoff/lo_core.toml lo_core -D merged=
+	mkdir -p $(dir $@)
+	$(PYTHON) -m layout.merge build/extracted/lo_core.spice $@ cells/lo_core.spice
+
 # gm/ID tables under build/gmid
 tables:
 	$(PYTHON) -m sizing.gmid
@@ -34,7 +42,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # tests, then every sign-off configuration, then the open items
-check: cosim test
+check: cosim extract test
 	status=0; \
 	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; \
