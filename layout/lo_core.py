@@ -15,9 +15,10 @@ Scheme (see /work/shared/layout-notes.md for the rules):
 - Met3 columns join a net's tracks across rows and carry it to its port on the cell's edge.
 - Pairs are common-centroid ABBA in 2-finger units, with the gate bars swapped in the second
   half so that both nodes of a pair get the same wiring; the varactor halves are ABBA in
-  wells (2 x 2).  Every transistor segment has a shorted dummy at each end (gate and both
-  sides on the end column's net; LVS drops it, the extracted netlist keeps it).  Varactor
-  wells have none: a shorted varactor is not dropped by LVS.
+  wells (2 x 2).  Every transistor segment has a dummy finger at each end on its own
+  diffusion, with gate, drain and source on the row's supply, so that it loads no signal net
+  (LVS and layout/merge.py drop it).  Varactor wells have none: a shorted varactor is not
+  dropped by LVS.
 - Magic's full deck flags licon.16 on every varactor's gate area (as it does on its own
   cap_var_lvt PCell); the KLayout deck is clean.
 All coordinates are integer nanometres, so every edge sits on the 5 nm grid.
@@ -134,6 +135,7 @@ class Canvas:
 # ---------------------------------------------------------------- finger rows
 LICON_W, LICON_S = 170, 170
 MCON_W, MCON_S = 170, 190
+DIFF_S = 270
 
 
 def col_positions(lo, hi, w, s, margin):
@@ -150,8 +152,8 @@ class Segment:
     """One device (or an interleaved pair) drawn as a row of fingers.
 
     sd: nets of the nf+1 source/drain columns; g: nets of the nf gates.  top/bot: the gate
-    nets joined by the bar above/below the fingers.  dummy: add a shorted dummy finger at
-    each end (its gate and both sides on the end column's net)."""
+    nets joined by the bar above/below the fingers.  dummy: add a dummy finger at each end,
+    on its own diffusion, with gate, drain and source on the row's supply."""
 
     def __init__(self, name, l, sd, g, top=None, bot=None, dummy=True, wf=None, split=False):
         self.name, self.l = name, um(l)
@@ -171,10 +173,7 @@ class Segment:
             if split and i >= n // 2 and top != bot:
                 sides = {"b" if x == "t" else "t" for x in sides}
             self.side.append(sides)
-        if dummy:
-            self.sd = [self.sd[0]] + self.sd + [self.sd[-1]]
-            self.g = ["#" + self.sd[0]] + self.g + ["#" + self.sd[-1]]
-            self.side = [set()] + self.side + [set()]
+        self.dummy = dummy
         self.top, self.bot = top, bot
 
 
@@ -205,14 +204,26 @@ class Row:
     def plan(self):
         x = 0
         self.geo = []
+        # column centres of two diffusions at the diffusion spacing
+        self.island_gap = 2 * (LICON_W // 2 + self.cend) + DIFF_S
+        self.dummies = []   # (seg, left column x, right column x, gate x, outer column x)
         for seg in self.segs:
             pitch = seg.l + self.cw
-            x_sd0 = x + 300 + self.cend + LICON_W // 2   # room for a dummy pad outside
+            x_sd0 = x + 300 + self.cend + LICON_W // 2   # room for the dummy's gate pad
+            if seg.dummy:
+                self.dummies.append((seg, x_sd0, x_sd0 + pitch, x_sd0 + LICON_W // 2 + self.cgate, x_sd0))
+                x_sd0 += pitch + self.island_gap
             sdx = [x_sd0 + i * pitch for i in range(len(seg.sd))]
             gx = [sdx[i] + LICON_W // 2 + self.cgate for i in range(len(seg.g))]
             self.geo.append((seg, sdx, gx))
-            x = sdx[-1] + LICON_W // 2 + self.cend + 300 + self.GAP
+            x_end = sdx[-1]
+            if seg.dummy:
+                xa = sdx[-1] + self.island_gap
+                self.dummies.append((seg, xa, xa + pitch, xa + LICON_W // 2 + self.cgate, xa + pitch))
+                x_end = xa + pitch
+            x = x_end + LICON_W // 2 + self.cend + 300 + self.GAP
         self.width = x - self.GAP
+        self.rail = self.down[-1]
         # met1 lines and gate taps
         self.sd_side = {}
         lines = []
@@ -231,6 +242,9 @@ class Row:
                     for sn, xs in zip(seg.sd, sdx):
                         if sn in self.up and a + 165 <= xs - 85 and xs + 85 <= b - 165:
                             lines.append((net, xs, "down", "gb", seg.wf))
+        # dummies: one line from the outer column to the supply track
+        for seg, xa, xb, xg, outer in self.dummies:
+            lines.append((self.rail, outer, "down", "sd", seg.wf))
         self.lines = lines
         # lanes: interval packing per side, innermost first
         self.lanes = {}
@@ -303,60 +317,73 @@ class Row:
         raise KeyError((self.name, net, side))
 
     # ---- drawing
+    def island(self, cv, ox, oy, act, sdx, wf, marg, metal=None):
+        """a diffusion (or tap) with contact columns at sdx: licons, li1, and mcons on the
+        columns in metal (default all)"""
+        dx0 = sdx[0] - LICON_W // 2 - self.cend
+        dx1 = sdx[-1] + LICON_W // 2 + self.cend
+        cv.rect(act, ox + dx0, oy, ox + dx1, oy + wf)
+        lic = col_positions(0, wf, LICON_W, LICON_S, marg)
+        mc = col_positions(0, wf, MCON_W, MCON_S, 60)
+        for xs in sdx:
+            for yc in lic:
+                cv.rect(LICON, ox + xs - 85, oy + yc - 85, ox + xs + 85, oy + yc + 85)
+            ly0, ly1 = min(lic[0] - 165, mc[0] - 85), max(lic[-1] + 165, mc[-1] + 85)
+            cv.rect(LI, ox + xs - 85, oy + ly0, ox + xs + 85, oy + ly1)
+            if metal is None or xs in metal:
+                for yc in mc:
+                    cv.rect(MCON, ox + xs - 85, oy + yc - 85, ox + xs + 85, oy + yc + 85)
+
     def draw(self, cv, ox, oy):
         """draw with the diffusion bottom at oy and the row's left end at ox"""
         var = self.kind == "var"
         act = TAP if var else DIFF
         impl = PSDM if self.kind == "p" else NSDM
+        marg = 120 if var else 60
         for seg, sdx, gx in self.geo:
             l = seg.l
             wf = seg.wf
+            lic = col_positions(0, wf, LICON_W, LICON_S, marg)
             dx0 = sdx[0] - LICON_W // 2 - self.cend
             dx1 = sdx[-1] + LICON_W // 2 + self.cend
-            cv.rect(act, ox + dx0, oy, ox + dx1, oy + wf)
+            self.island(cv, ox, oy, act, sdx, wf, marg)
             cv.blocks.append((seg.name, ox + dx0, oy, ox + dx1, oy + wf))
-            cv.rect(impl, ox + dx0 - 125, oy - 125, ox + dx1 + 125, oy + wf + 125)
-            # source/drain columns: licons, li1, mcons, met1
-            marg = 120 if var else 60
-            lic = col_positions(0, wf, LICON_W, LICON_S, marg)
-            mc = col_positions(0, wf, MCON_W, MCON_S, 60)
-            for i, xs in enumerate(sdx):
-                for yc in lic:
-                    cv.rect(LICON, ox + xs - 85, oy + yc - 85, ox + xs + 85, oy + yc + 85)
-                ly0, ly1 = min(lic[0] - 165, mc[0] - 85), max(lic[-1] + 165, mc[-1] + 85)
-                cv.rect(LI, ox + xs - 85, oy + ly0, ox + xs + 85, oy + ly1)
-                for yc in mc:
-                    cv.rect(MCON, ox + xs - 85, oy + yc - 85, ox + xs + 85, oy + yc + 85)
+            # one implant over the device and its dummies
+            dums = [dm for dm in self.dummies if dm[0] is seg]
+            ix0 = min([dx0] + [dm[1] - LICON_W // 2 - self.cend for dm in dums])
+            ix1 = max([dx1] + [dm[2] + LICON_W // 2 + self.cend for dm in dums])
+            cv.rect(impl, ox + ix0 - 125, oy - 125, ox + ix1 + 125, oy + wf + 125)
             # gates and bars
             bars = self.bars(seg, gx)
-            for i, (net, x, sides) in enumerate(zip(seg.g, gx, seg.side)):
+            for net, x, sides in zip(seg.g, gx, seg.side):
                 y0, y1 = -130, wf + 130
                 if "t" in sides:
                     y1 = self.yt + 330
                 if "b" in sides:
                     y0 = self.yb
-                if net.startswith("#"):
-                    # shorted dummy: pad at the top bar's height, turned outward, on li1 to the end column
-                    y1 = self.yt + 330
-                    outer = sdx[0] if i == 0 else sdx[-1]
-                    if i == 0:
-                        px0, px1 = min(x, x + l - 330), x + l
-                    else:
-                        px0, px1 = x, max(x + l, x + 330)
-                    cv.rect(POLY, ox + px0, oy + self.yt, ox + px1, oy + self.yt + 330)
-                    pc = (px0 + px1) // 2
-                    pc = snap(pc)
-                    cv.rect(LICON, ox + pc - 85, oy + self.yt + 80, ox + pc + 85, oy + self.yt + 250)
-                    a, b = sorted((outer, pc))
-                    cv.rect(LI, ox + a - 85, oy + self.yt, ox + b + 85, oy + self.yt + 330)
-                    cv.rect(LI, ox + outer - 85, oy + lic[-1], ox + outer + 85, oy + self.yt + 330)
                 cv.rect(POLY, ox + x, oy + y0, ox + x + l, oy + y1)
             for side, net, a, b in bars:
                 yb = self.yt if side == "t" else self.yb
                 cv.rect(POLY, ox + a, oy + yb, ox + b, oy + yb + 330)
+            # dummies: gate pad at the top bar's height, turned outward, and li1 joining the
+            # pad and both columns above the diffusion
+            for _, xa, xb, x, outer in dums:
+                self.island(cv, ox, oy, act, [xa, xb], wf, marg, metal=[outer])
+                cv.rect(POLY, ox + x, oy - 130, ox + x + l, oy + self.yt + 330)
+                if outer == xa:
+                    px0, px1 = min(x, x + l - 330), x + l
+                else:
+                    px0, px1 = x, max(x + l, x + 330)
+                cv.rect(POLY, ox + px0, oy + self.yt, ox + px1, oy + self.yt + 330)
+                pc = snap((px0 + px1) // 2)
+                cv.rect(LICON, ox + pc - 85, oy + self.yt + 80, ox + pc + 85, oy + self.yt + 250)
+                cv.rect(LI, ox + xa - 85, oy + self.yt, ox + xb + 85, oy + self.yt + 330)
+                for xs in (xa, xb):
+                    cv.rect(LI, ox + xs - 85, oy + lic[-1], ox + xs + 85, oy + self.yt + 330)
             # npc over the top bars and the dummy pads, and over the bottom bars
-            nx0 = gx[0] - 330 - 100
-            nx1 = gx[-1] + seg.l + 330 + 100
+            gall = gx + [dm[3] for dm in dums]
+            nx0 = min(gall) - 330 - 100
+            nx1 = max(gall) + seg.l + 330 + 100
             cv.rect(NPC, ox + nx0, oy + self.yt - 20, ox + nx1, oy + self.yt + 350)
             bb = [(a, b) for side, net, a, b in bars if side == "b"]
             if bb:
@@ -523,18 +550,15 @@ def segs_of(devs):
         sd, g = single_pattern(b["nf"], "bank_p%d" % k, "bank_n%d" % k, "code%d" % k)
         S["bank%d" % k] = Segment("bank%d" % k, b["l"], sd, g, top="code%d" % k,
                                   bot="code%d" % k, wf=b["w"] / b["nf"])
-    # bank-node pull-downs: xvco_down_pk and _nk share their vss source (D g S g D)
+    # bank-node pull-downs: xvco_down_pk and _nk side by side, sharing the vss column between
+    # them (p drains ... vss | vss ... n drains), every finger count
     for k in range(3):
         a, b = d["xvco_down_p%d" % k], d["xvco_down_n%d" % k]
-        sd, g = ["bank_p%d" % k], []
-        for i in range(a["nf"]):
-            sd.append("vss" if i % 2 == 0 else "bank_p%d" % k)
-            g.append("code%d" % k)
-        # mirror for the n side
-        sdn = ["bank_n%d" % k if i % 2 == 0 else "vss" for i in range(b["nf"] + 1)][::-1]
-        assert sd[-1] == sdn[0], "pull-downs of more than one finger: not drawn yet"
-        sd = sd + sdn[1:]
-        g = g + ["code%d" % k] * b["nf"]
+        left = ["vss" if (a["nf"] - i) % 2 == 0 else "bank_p%d" % k for i in range(a["nf"] + 1)]
+        right = ["vss" if i % 2 == 0 else "bank_n%d" % k for i in range(b["nf"] + 1)]
+        sd = left + right[1:]
+        g = ["code%d" % k] * (a["nf"] + b["nf"])
+        assert a["w"] / a["nf"] == b["w"] / b["nf"], "pull-downs of different finger widths"
         S["down%d" % k] = Segment("pull-downs %d" % k, a["l"], sd, g, top="code%d" % k,
                                   wf=a["w"] / a["nf"])
     # enable inverter
