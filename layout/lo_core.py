@@ -410,8 +410,9 @@ class Row:
         for side in ("up", "down"):
             for (yc, w), lev in zip(self.lane_y[side], self.lanes[side]):
                 for a, b, net in lev:
-                    cv.rect(M2, ox + a, oy + yc - w // 2, ox + b, oy + yc + w // 2)
-                    cv.tracks.append((net, ox + a, ox + b, oy + yc, w))
+                    tw = self.tw(net)
+                    cv.rect(M2, ox + a, oy + yc - tw // 2, ox + b, oy + yc + tw // 2)
+                    cv.tracks.append((net, ox + a, ox + b, oy + yc, tw))
         # tap strip under the supply track
         yc, w = self.lane_y["down"][-1]
         net = self.down[-1]
@@ -595,10 +596,17 @@ def big_rows(nf, l, d, s, g, per_row, name, wfv):
 # Met3 columns carry each net between rows; a port's column runs on to the top or bottom
 # edge.  Their places follow the drawn rows (P: x ranges in um), so that a resized device
 # moves its columns with it:
-#   bank nodes and codes over their bank switch, down to the dividers and pull-downs
+#   bank nodes and codes over their bank switch, down to the pull-downs (codes, from the top
+#   edge) and the dividers under them (bank nodes), the code between the two bank nodes
 #   vco_p / vco_n over the VCO pair, down through both varactor rows (short, symmetric)
 #   lo_p / lo_n over the buffer pair's middle, one on each side of it
 #   the buffer's enable, switch and tail and the VCO tail beside the right column
+#   vctrl and pbias_buf at the left edge, away from the tank columns
+# Magic couples parallel edges up to 8 um apart: keep the bank nodes' columns apart as far as
+# their switch allows.
+BANK_PITCH = 1.8
+
+
 def columns(P):
     c = []
 
@@ -606,19 +614,20 @@ def columns(P):
         return (P[n][0] + P[n][1]) / 2
 
     for k in range(3):
-        m = mid("bank%d" % k)
-        c += [("bank_p%d" % k, m - 1.3, 0.8, ["top", "res", "down"], "top"),
-              ("bank_n%d" % k, m, 0.8, ["top", "res", "down"], "top"),
-              ("code%d" % k, m + 1.3, 0.8, ["top", "down"], "bottom")]
+        x0, x1 = P["bank%d" % k]
+        m, half = (x0 + x1) / 2, max(BANK_PITCH, (x1 - x0) / 4)
+        c += [("bank_p%d" % k, m - half, 0.5, ["top", "down", "res"], "top"),
+              ("code%d" % k, m, 0.5, ["top", "down"], "top"),
+              ("bank_n%d" % k, m + half, 0.5, ["top", "down", "res"], "top")]
     pm = mid("VCO pair")
-    c += [("vss", (P["bank2"][1] + P["VCO pair"][0]) / 2, 2.0, ["top", "varA", "varB", "down", "res"], "bottom"),
-          ("vco_p", pm - 1.5, 1.2, ["top", "varA", "varB"], "top"),
-          ("vco_n", pm + 1.5, 1.2, ["top", "varA", "varB"], "top"),
-          ("vctrl", pm + 5.5, 1.0, ["varA", "varB"], "bottom"),
-          ("pbias_buf", pm + 7.5, 1.0, P["btail"], "bottom")]
+    c += [("vco_p", pm - 3.0, 1.0, ["top", "varA", "varB"], "top"),
+          ("vco_n", pm + 3.0, 1.0, ["top", "varA", "varB"], "top"),
+          ("vctrl", -1.0, 1.0, ["varA", "varB"], "bottom"),
+          ("pbias_buf", 1.0, 1.0, P["btail"], "bottom")]
     b0, b1 = P["buffer pair"]
     bm = (b0 + b1) / 2
-    c += [("vss", b0 + 0.25 * (b1 - b0), 2.0, ["top", "varA", "varB", "res"], "bottom"),
+    # vss down the left column's right side, beside its vdd
+    c += [("vss", min(b0 + 0.25 * (b1 - b0), P["left_w"] - 3.5), 2.0, ["top", "varA", "varB", "down", "res"], "bottom"),
           ("lo_p", bm - 2.0, 2.0, ["top"], "top"),
           ("lo_n", bm + 2.0, 2.0, ["top"], "top"),
           ("vss", b1 - 1.5, 2.0, ["top"], None),
@@ -636,7 +645,7 @@ def columns(P):
           ("vdd", xr + 0.8 * vt, 1.5, P["sw"] + P["vtail"], "bottom"),
           ("pbias_vco", xr + vt - 1.0, 1.0, P["vtail"], "bottom")]
     # slots, top to bottom, for the collision test; left and right rows share slots
-    slot = {"top": 1, "varA": 2, "varB": 3, "res": 4, "down": 5}
+    slot = {"top": 1, "varA": 2, "varB": 3, "down": 4, "res": 5}
     for i, n in enumerate(P["sw"] + P["vtail"]):
         slot[n] = 2 + i
     for i, n in enumerate(P["btail"]):
@@ -659,8 +668,10 @@ def build(devs):
     cv = Canvas("lo_core")
     S = segs_of(devs)
     d = devs
+    # met2 track widths (nm), 500 unless named; bank nodes and codes at the least that takes a via2
     W = {"vss": 2000, "vdd": 1500, "lo_p": 700, "lo_n": 700,
          "buf_tail": 1000, "vco_ct": 1000, "buf_ct": 1000}
+    W.update({"%s%d" % (n, k): 400 for n in ("bank_p", "bank_n", "code") for k in range(3)})
     XL = {}          # row x offsets (nm)
     COLS = []
 
@@ -677,9 +688,10 @@ def build(devs):
 
     rows = {}
 
-    def row(name, kind, segs, up, down):
+    def row(name, kind, segs, up, down, supply=None):
+        widths = dict(W, **({down[-1]: supply} if supply else {}))
         rows[name] = Row(kind, max(s.wf / 1000 if s.wf else 5.0 for s in segs), segs,
-                         up=up, down=down, track_w=W, extend=extend_for(name), name=name)
+                         up=up, down=down, track_w=widths, extend=extend_for(name), name=name)
         return rows[name]
 
     sw = d["xbuf_switch"]
@@ -706,12 +718,17 @@ def build(devs):
         # halves common-centroid in 2 x 2 wells (A B over B A): a well is one tank node, so the
         # halves are interleaved well by well.  The second row takes vco_n's track first, so
         # that each tank node has the outer track once (top row, varactors).
-        row("varA", "var", [S["var_p0"], S["var_n0"]], up=["vctrl"], down=["vco_p", "vco_n", "vss"])
-        row("varB", "var", [S["var_n1"], S["var_p1"]], up=["vctrl"], down=["vco_n", "vco_p", "vss"])
-        # (3) Bank-node pull-downs under the divider resistors, at the bank columns' feet.
+        # Their vss track carries no current: narrow, so that it adds little to the tank tracks
+        # beside it.
+        row("varA", "var", [S["var_p0"], S["var_n0"]], up=["vctrl"], down=["vco_p", "vco_n", "vss"],
+            supply=600)
+        row("varB", "var", [S["var_n1"], S["var_p1"]], up=["vctrl"], down=["vco_n", "vco_p", "vss"],
+            supply=600)
+        # (3) Bank-node pull-downs under the varactors, above the divider resistors, so that
+        # the codes end there and the bank columns at the dividers.
         row("down", "n", [S["down0"], S["down1"], S["down2"]],
             up=["bank_p0", "bank_n0", "bank_p1", "bank_n1", "bank_p2", "bank_n2", "code0", "code1", "code2"],
-            down=["vss"])
+            down=["vss"], supply=600)
         # (4) Right column: the enable switch (with the inverter's pfet) and the VCO tail; they
         # reach the tanks only through the buf_ct and vco_ct ports, so they sit away from them.
         for i, sg in enumerate(sws):
@@ -749,6 +766,9 @@ def build(devs):
         r = rows[name]
         place[name] = (0, yl - r.top)
         yl = yl - r.top + r.bottom - GAPY
+    r = rows["down"]
+    place["down"] = (0, yl - r.top)
+    yl = yl - r.top + r.bottom - GAPY
     # divider resistors: bank node on the left head, vdd or vss on the right
     res = []
     for k in range(3):
@@ -764,9 +784,6 @@ def build(devs):
     heads = draw_resistors(cv, 500, res_y0, res)
     res_box = (res_y0 - 800, yl)
     yl = res_y0 - 800 - GAPY
-    r = rows["down"]
-    place["down"] = (0, yl - r.top)
-    yl = yl - r.top + r.bottom - GAPY
     for name in ["sw%d" % i for i in range(len(sws))] + ["vtail%d" % i for i in range(len(tails))]:
         r = rows[name]
         place[name] = (XL[name], yr - r.top)
@@ -784,14 +801,23 @@ def build(devs):
     for net, x, w, rws, edge in COLS:
         if "res" in rws:
             col_x.setdefault(net, []).append((um(x), um(w)))
+    # The two left heads of a bank node are joined on met1 and share one stub between them, so
+    # that stubs of different nodes lie two resistor pitches apart.
+    stubs = []
     for name, node, other, _ in res:
-        for side, net in (("l", node), ("r", other)):
-            hx, hy = heads[(name, side)]
-            cx, cw = min(col_x[net], key=lambda c: abs(c[0] - hx))
-            cv.via1(hx, hy)
-            a, b = min(hx - 160, cx - cw // 2), max(hx + 160, cx + cw // 2)
-            cv.rect(M2, a, hy - 200, b, hy + 200)
-            cv.tracks.append((net, a, b, hy, 400))
+        stubs.append((other, heads[(name, "r")]))
+    for node in dict.fromkeys(r[1] for r in res):
+        hs = [heads[(name, "l")] for name, n, _, _ in res if n == node]
+        hx = hs[0][0]
+        y0, y1 = min(h[1] for h in hs), max(h[1] for h in hs)
+        cv.rect(M1, hx - 130, y0, hx + 130, y1)
+        stubs.append((node, (hx, snap((y0 + y1) // 2))))
+    for net, (hx, hy) in stubs:
+        cx, cw = min(col_x[net], key=lambda c: abs(c[0] - hx))
+        cv.via1(hx, hy)
+        a, b = min(hx - 160, cx - cw // 2), max(hx + 160, cx + cw // 2)
+        cv.rect(M2, a, hy - 200, b, hy + 200)
+        cv.tracks.append((net, a, b, hy, 400))
     # ---- columns
     ytop = max(oy + rows[n].top for n, (ox, oy) in place.items()) + 1500
     ybot = y + GAPY - 1500
