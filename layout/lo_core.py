@@ -668,7 +668,7 @@ def build(devs):
     cv = Canvas("lo_core")
     S = segs_of(devs)
     d = devs
-    # met2 track widths (nm), 500 unless named; bank nodes and codes at the least that takes a via2
+    # met2 track widths (nm), 500 unless named; bank nodes and codes 400, just over what a via2 needs
     W = {"vss": 2000, "vdd": 1500, "lo_p": 700, "lo_n": 700,
          "buf_tail": 1000, "vco_ct": 1000, "buf_ct": 1000}
     W.update({"%s%d" % (n, k): 400 for n in ("bank_p", "bank_n", "code") for k in range(3)})
