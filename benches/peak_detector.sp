@@ -28,11 +28,14 @@ xrf vdd_rf 0 vctrl code0 code1 code2 buf_en pbias_vco pbias_buf vco_p vco_n vco_
 rload lo_p lo_n 100
 cload lo_p lo_n 0.3p
 
-* clock input and its dummy, each loaded by a divider stage
+* clock input and its dummy, each loaded by a divider stage's clock input
+* The stage is a 7 fF capacitor here, the charge its clock input takes on an edge at tt. The
+* switching stage itself doubled the Newton iterations at ff_cold, and only the tank's load
+* matters to the detector; lo_top and band_edges keep the divider.
 xclkin vdd_clock 0 vco_p clk lo_clkin
 xclkin_dummy vdd_clock 0 vco_n clk_dummy lo_clkin
-xclock_load vdd_clock 0 clk clk_half lo_tspc2
-xdummy_load vdd_clock 0 clk_dummy dummy_half lo_tspc2
+cclock_load clk 0 7f
+cdummy_load clk_dummy 0 7f
 
 * divided clock, 40 MHz CMOS through a source impedance, in place of the divider's last stage
 vdiv div_src 0 pulse(0 {vdd} 3n 0.3n 0.3n 12.2n 25n)
