@@ -23,7 +23,7 @@ BANK_NODES = [f"bank_{side}{bit}" for bit in range(3) for side in "pn"]
 STATIC_STOP = 20e-9
 STATIC_START = 10e-9
 
-# code step from 7 to 0, every bit turning off with its nodes at 0 V
+# code step from 7 to 0, every bit turning off with its nodes at 0 V, buffer off
 STEP = 12e-9
 EDGE = 100e-12
 STEP_STOP = 152e-9
@@ -73,7 +73,9 @@ def static_runs(folder, netlist, source, vdd):
 def step_run(folder, netlist):
     """Code 7 to 0 while running: settling time and each bank node's minimum after the step."""
     off = f"pwl(0 {{vdd}} {STEP:g} {{vdd}} {STEP + EDGE:g} 0)"
-    body = circuit("0.2", [off, off, off], "{vdd}")
+    # The buffer is off, as it is while a coarse search runs: code 0 at vctrl 0.2 V lies above the
+    # band, where an enabled buffer runs free and its beat pulls the VCO by about 0.1 MHz.
+    body = circuit("0.2", [off, off, off], "0")
     saves = ["v(vco_p)", "v(vco_n)"] + [f"v(xrf.{node})" for node in BANK_NODES]
     waves = simulate(folder, "step", body, saves, STEP_STOP, netlist)
     time = waves["time"]
