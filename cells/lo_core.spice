@@ -13,14 +13,14 @@ xvco_pair_n vco_n vco_p vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=40 nf=8 ad=5.8 
 xvco_tail vco_ct pbias_vco vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=500 nf=100 ad=72.5 as=73.95 pd=29 ps=39.58
 
 * varactors, gates on vctrl and wells on the tank
-* 1.3 cap-high LSBs of swing-averaged change at ss_hot, from sizing/size_vco.py
-xvco_var_p vctrl vco_p vss sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=54
-xvco_var_n vctrl vco_n vss sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=54
+* 1.3 cap-high LSBs of swing-averaged change at ss_cold, code 7, from sizing/size_vco.py
+xvco_var_p vctrl vco_p vss sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=63
+xvco_var_n vctrl vco_n vss sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=63
 
 * bank switches, Q 40 against each bit's MIMs, from sizing/size_vco.py
-xvco_bank0 bank_p0 code0 bank_n0 vss sky130_fd_pr__nfet_01v8 l=0.15 w=30 nf=6 ad=4.35 as=5.8 pd=1.74 ps=12.32
-xvco_bank1 bank_p1 code1 bank_n1 vss sky130_fd_pr__nfet_01v8 l=0.15 w=50 nf=10 ad=7.25 as=8.7 pd=2.9 ps=13.48
-xvco_bank2 bank_p2 code2 bank_n2 vss sky130_fd_pr__nfet_01v8 l=0.15 w=100 nf=20 ad=14.5 as=15.95 pd=5.8 ps=16.38
+xvco_bank0 bank_p0 code0 bank_n0 vss sky130_fd_pr__nfet_01v8 l=0.15 w=40 nf=8 ad=5.8 as=7.25 pd=2.32 ps=12.9
+xvco_bank1 bank_p1 code1 bank_n1 vss sky130_fd_pr__nfet_01v8 l=0.15 w=70 nf=14 ad=10.15 as=11.6 pd=4.06 ps=14.64
+xvco_bank2 bank_p2 code2 bank_n2 vss sky130_fd_pr__nfet_01v8 l=0.15 w=140 nf=28 ad=20.3 as=21.75 pd=8.12 ps=18.7
 
 * bank node bias, from sizing/size_vco.py
 * Each bank node has its own unfiltered divider of two 48 kohm poly resistors, so an off switch's
@@ -53,13 +53,6 @@ xvco_up_n2 vdd bank_n2 vss sky130_fd_pr__res_high_po w=0.35 l=57
 xvco_bias_n2 bank_n2 vss vss sky130_fd_pr__res_high_po w=0.35 l=57
 xvco_down_n2 bank_n2 code2 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2.2 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
 
-* estimated wire load
-cvco_wire_p vco_p vss 10f
-* estimated wire load
-cvco_wire_n vco_n vss 10f
-* estimated wire load
-cvco_wire_ct vco_ct vss 10f
-
 * buffer
 * 10 mA, 100x the pbias_buf diode, from sizing/size_buffer.py
 xbuf_tail buf_tail pbias_buf vdd vdd sky130_fd_pr__pfet_01v8 w=2000 l=0.5 nf=400 ad=290 as=291.4 pd=116 ps=126.6
@@ -76,10 +69,5 @@ xbuf_pair_n lo_n lo_p vss vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 a
 * injection pair, 0.79 mA at the fundamental for a +-7% lock range, from sizing/size_buffer.py
 xbuf_inject_p lo_p vco_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=0.58 ps=11.16
 xbuf_inject_n lo_n vco_p vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=0.58 ps=11.16
-
-* estimated wire load
-cbuf_wire_p lo_p vss 15f
-* estimated wire load
-cbuf_wire_n lo_n vss 15f
 
 .ends lo_core

@@ -3,18 +3,18 @@
 
 * vco fixed capacitance
 * Two MIMs antiparallel across the tank, so that each side sees one top and one bottom plate.
-* 708 fF differential in all, from sizing/size_vco.py
-xvco_fixed_a vco_p vco_n sky130_fd_pr__cap_mim_m3_1 w=13.16 l=13.16
-xvco_fixed_b vco_n vco_p sky130_fd_pr__cap_mim_m3_1 w=13.16 l=13.16
+* 655 fF differential in all, places the top of the band, from sizing/size_vco.py
+xvco_fixed_a vco_p vco_n sky130_fd_pr__cap_mim_m3_1 w=12.65 l=12.65
+xvco_fixed_b vco_n vco_p sky130_fd_pr__cap_mim_m3_1 w=12.65 l=12.65
 
 * vco bank, bottom plates on the switch nodes
-* binary steps of 43.1 fF differential, from sizing/size_vco.py
-xvco_bank_p0 vco_p bank_p0 sky130_fd_pr__cap_mim_m3_1 w=6.41 l=6.41
-xvco_bank_n0 vco_n bank_n0 sky130_fd_pr__cap_mim_m3_1 w=6.41 l=6.41
-xvco_bank_p1 vco_p bank_p1 sky130_fd_pr__cap_mim_m3_1 w=9.13 l=9.13
-xvco_bank_n1 vco_n bank_n1 sky130_fd_pr__cap_mim_m3_1 w=9.13 l=9.13
-xvco_bank_p2 vco_p bank_p2 sky130_fd_pr__cap_mim_m3_1 w=12.97 l=12.97
-xvco_bank_n2 vco_n bank_n2 sky130_fd_pr__cap_mim_m3_1 w=12.97 l=12.97
+* binary steps of 53.1 fF differential at tt, from sizing/size_vco.py
+xvco_bank_p0 vco_p bank_p0 sky130_fd_pr__cap_mim_m3_1 w=7.67 l=7.67
+xvco_bank_n0 vco_n bank_n0 sky130_fd_pr__cap_mim_m3_1 w=7.67 l=7.67
+xvco_bank_p1 vco_p bank_p1 sky130_fd_pr__cap_mim_m3_1 w=10.9 l=10.9
+xvco_bank_n1 vco_n bank_n1 sky130_fd_pr__cap_mim_m3_1 w=10.9 l=10.9
+xvco_bank_p2 vco_p bank_p2 sky130_fd_pr__cap_mim_m3_1 w=15.48 l=15.48
+xvco_bank_n2 vco_n bank_n2 sky130_fd_pr__cap_mim_m3_1 w=15.48 l=15.48
 
 * vco tail shunt, 2 pF, shorts the tail noise at 2 f0, from sizing/size_vco.py
 xvco_shunt vco_ct vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47

@@ -11,20 +11,22 @@ from sizing import gmid
 # tank budget at tt
 FREQUENCY = 2.44e9
 INDUCTANCE = 4e-9
-# band at tt, placed so that ss_hot still reaches 2.5035 GHz and ff_cold 2.380 GHz
-F_TOP = 2.665e9
-F_BOTTOM = 2.22e9
+# band at tt, 2.44 GHz +-11%
+# Wide enough that the slow crossing with low passives still reaches 2.365 GHz and the fast one
+# with high passives 2.5185 GHz, 15 MHz beyond each edge, on the extracted core too.
+F_TOP = 2.708e9
+F_BOTTOM = 2.172e9
 
 # The amplitude is voltage limited at code 0, where R_p is largest. 2.5 mA and a narrow pair
 # (tank level about 0.65 V) keep the trough near 0.1 V at ff_cold; 3.5 mA drove it to 0.01 V.
 TAIL_CURRENT = 2.5e-3
 AMPLITUDE = 0.45
 
-# parasitic tank load, differential, with every bank switch off and the varactor excluded
-# (pair, switches off, buffer injection gates, clock and detector taps, wires). Calibrated so
-# that code 0 at vctrl low lands near F_TOP in the tuning bench at tt, and raised by 9 fF for
-# the bank dividers and the detector's trough followers.
-PARASITIC = 0.134e-12
+# parasitic tank load, differential, besides the varactor and the bank
+# (pair, buffer injection gates, clock and detector taps). Calibrated on the schematic without
+# wire loads so that code 0 at vctrl low lands near F_TOP in the tuning bench at tt. The drawn
+# core's wiring and n-wells come off the fixed MIM once extracted.
+PARASITIC = 0.095e-12
 
 # pair and tail
 PAIR_LENGTH = 0.15
@@ -38,13 +40,22 @@ FINGER = 5.0
 VARACTOR_WIDTH = 2.0
 VARACTOR_LENGTH = 0.25
 VARACTOR_MARGIN = 1.3
+OVERLAP = 10e6
 # the tank level falls by this much once the oscillation is large (tuning transients)
 LEVEL_DROP = 0.13
+# Size the varactor at ss_cold, code 7: the tank sits highest there and vctrl stops at 1.42 V, so
+# the varactor reaches the least of its change. Tank level and single-ended amplitude at vctrl
+# low and high, from the tuning bench at that corner and code.
+BINDING_CORNER = "ss_cold"
+BINDING_TANK = ((0.786, 0.324), (0.805, 0.290))
 
 # bank: MIM edge grows by 0.245 um at cap-high, so the LSB is checked there
 MIM_DENSITY = {"nominal": (2.0e-15, 0.15), "high": (2.23e-15, 0.245)}
 SWITCH_LENGTH = 0.15
 SWITCH_Q = 40
+# An off switch's junctions and overlap stay in series with its MIMs, so a bit steps by only this
+# share of its two MIMs in series, and the rest stays on the tank at code 0 (tuning bench at tt).
+BANK_SHARE = 0.869
 
 # bank node pull-downs, on with the bit, hold the node within 20 mV of vss against its divider
 PULL_LENGTH = 0.15
@@ -103,9 +114,9 @@ def junctions(count, finger=FINGER):
 
 
 def varactor_cv():
-    """Small-signal C and Q of one varactor unit against v(gate) - v(well), at tt and ss_hot."""
+    """Small-signal C and Q of one varactor unit against v(gate) - v(well), at tt and the binding corner."""
     curves = {}
-    for corner in ("tt", "ss_hot"):
+    for corner in ("tt", BINDING_CORNER):
         section, _, temperature = gmid.CORNERS[corner]
         deck = f"""varactor unit C-V
 .lib {gmid.LIBRARY} {section}
@@ -169,39 +180,54 @@ def main():
     c_bottom = 1 / ((2 * math.pi * F_BOTTOM) ** 2 * INDUCTANCE)
     span = c_bottom - c_top
 
-    # varactor: swing-averaged change over the vctrl range, per unit and per side
+    # varactor: swing-averaged change over the vctrl range, per unit, differential
+    # (each side's units add half their change across the tank)
     curves = varactor_cv()
-    changes = {}
-    for corner, vdd in (("tt", 1.8), ("ss_hot", 1.62)):
-        level = rest[corner] - LEVEL_DROP
-        changes[corner] = (effective(curves[corner], vdd - 0.2, level, AMPLITUDE)
-                           - effective(curves[corner], 0.2, level, AMPLITUDE))
-    # each side's varactor adds half its change differentially; span = 7 LSB + varactor change
-    lsb_per_unit = changes["tt"] / 2
-    # units u and LSB x: 7 x + u d_tt = span and u d_ss = margin x (cap-high LSB)
-    high_ratio = MIM_DENSITY["high"][0] / MIM_DENSITY["nominal"][0] * 1.05
-    units = span / (lsb_per_unit + 7 * changes["ss_hot"] / 2 / (VARACTOR_MARGIN * high_ratio))
-    units = math.ceil(units)
-    lsb = (span - units * lsb_per_unit) / 7
-    c_min_var = effective(curves["tt"], 0.2, rest["tt"] - LEVEL_DROP, AMPLITUDE) * units / 2
+    level = rest["tt"] - LEVEL_DROP
+    change = (effective(curves["tt"], 1.8 - 0.2, level, AMPLITUDE)
+              - effective(curves["tt"], 0.2, level, AMPLITUDE)) / 2
+    (low_level, low_amplitude), (high_level, high_amplitude) = BINDING_TANK
+    binding_vdd = gmid.CORNERS[BINDING_CORNER][1]
+    binding = (effective(curves[BINDING_CORNER], binding_vdd - 0.2, high_level, high_amplitude)
+               - effective(curves[BINDING_CORNER], 0.2, low_level, low_amplitude)) / 2
+
+    # span = 7 LSB + varactor change at tt, and at the binding corner the varactor must cover
+    # VARACTOR_MARGIN cap-high LSBs, and one cap-high LSB with OVERLAP to spare
+    high = 1.15
+    for _ in range(4):
+        overlap_cap = 2 * c_bottom * high * OVERLAP / (F_BOTTOM / math.sqrt(high))
+        by_margin = span / (7 + change * VARACTOR_MARGIN * high / binding)
+        by_overlap = (span - change * overlap_cap / binding) / (7 + change * high / binding)
+        lsb = min(by_margin, by_overlap)
+        units = math.ceil((span - 7 * lsb) / change)
+        lsb = (span - units * change) / 7
+        side = mim_side(2 * lsb / BANK_SHARE)
+        high = mim(side, side, "high") / mim(side, side)
+    high_lsb = lsb * high
+    c_min_var = effective(curves["tt"], 0.2, level, AMPLITUDE) * units / 2
     print(f"varactor: cap_var_lvt w={VARACTOR_WIDTH} l={VARACTOR_LENGTH} vm={units} each side "
-          f"(swing-averaged change {changes['tt'] * units * 1e15 / 2:.0f} fF differential at tt, "
-          f"{changes['ss_hot'] * units * 1e15 / 2:.0f} fF at ss_hot, {VARACTOR_MARGIN} cap-high LSBs)")
+          f"(swing-averaged change {change * units * 1e15:.0f} fF differential at tt, "
+          f"{binding * units * 1e15:.0f} fF at {BINDING_CORNER} code 7, {binding / change:.2f} of that)")
+    print(f"  at {BINDING_CORNER} code 7: {binding * units / high_lsb:.2f} cap-high LSBs "
+          f"(at least {VARACTOR_MARGIN}), {(binding * units - high_lsb) * 1e15:.0f} fF beyond one "
+          f"(at least {overlap_cap * 1e15:.0f} fF for {OVERLAP / 1e6:.0f} MHz of overlap)")
     q_low = min(curves["tt"][2][(curves["tt"][0] > -0.5) & (curves["tt"][0] < 1.0)])
     print(f"  lowest unit Q over the swing at tt: {q_low:.1f}")
 
-    # bank: each bit is two series MIMs, so each MIM is twice the differential step
-    print(f"bank LSB {lsb * 1e15:.1f} fF differential at tt")
+    # bank: each bit is two series MIMs, so each MIM is twice the differential step over the share
+    print(f"bank LSB {lsb * 1e15:.1f} fF differential at tt, {high_lsb * 1e15:.1f} fF at cap-high "
+          f"({BANK_SHARE} of its MIMs in series)")
     switch_density = table.id_at_vgs("nfet_01v8", "tt", SWITCH_LENGTH, 1.8, 0.3) / 0.3
     for bit in range(3):
-        step = lsb * 2 ** bit
-        side = mim_side(2 * step)
-        resistance = 1 / (2 * math.pi * FREQUENCY * step * SWITCH_Q)
+        series = lsb * 2 ** bit / BANK_SHARE
+        side = mim_side(2 * series)
+        resistance = 1 / (2 * math.pi * FREQUENCY * series * SWITCH_Q)
         switch_fingers = fingers(1 / (resistance * switch_density))
         print(f"  bit {bit}: MIM w=l={side} each side ({mim(side, side) * 1e15:.0f} fF, "
               f"{mim(side, side, 'high') * 1e15:.0f} fF at cap-high); switch nfet_01v8 L={SWITCH_LENGTH} "
               f"nf={switch_fingers} W={switch_fingers * FINGER:g} (under {resistance:.1f} ohm for Q {SWITCH_Q}) "
               f"{junctions(switch_fingers)}")
+    remainder = 7 * lsb * (1 - BANK_SHARE) / BANK_SHARE
 
     # bank bias: divider resistors at their lowest corner (res low, either temperature end)
     per_um = poly_per_um()
@@ -223,10 +249,11 @@ def main():
           f"{1 / (2 * math.pi * 2 * FREQUENCY * mim(side, side)):.1f} ohm at 2 f0)")
 
     # fixed MIM: what the top of the band leaves over, two in series across the tank
-    fixed = c_top - PARASITIC - c_min_var
+    fixed = c_top - PARASITIC - remainder - c_min_var
     side = mim_side(fixed / 2)
-    print(f"fixed MIM: w=l={side} twice, antiparallel across the tank ({fixed * 1e15:.0f} fF differential; tank {c_top * 1e15:.0f} "
-          f"to {c_bottom * 1e15:.0f} fF, parasitic {PARASITIC * 1e15:.0f} fF, varactor minimum {c_min_var * 1e15:.0f} fF)")
+    print(f"fixed MIM: w=l={side} twice, antiparallel across the tank ({fixed * 1e15:.0f} fF differential; "
+          f"tank {c_top * 1e15:.0f} to {c_bottom * 1e15:.0f} fF, parasitic {PARASITIC * 1e15:.0f} fF, "
+          f"off bank {remainder * 1e15:.0f} fF, varactor minimum {c_min_var * 1e15:.0f} fF)")
     return 0
 
 
