@@ -193,8 +193,10 @@ def main():
 
     # span = 7 LSB + varactor change at tt, and at the binding corner the varactor must cover
     # VARACTOR_MARGIN cap-high LSBs, and one cap-high LSB with OVERLAP to spare
+    # cap-high ratio of the LSB's MIMs, refined from their side
     high = 1.15
     for _ in range(4):
+        # OVERLAP at the binding corner's bottom, where the tank is about high times c_bottom
         overlap_cap = 2 * c_bottom * high * OVERLAP / (F_BOTTOM / math.sqrt(high))
         by_margin = span / (7 + change * VARACTOR_MARGIN * high / binding)
         by_overlap = (span - change * overlap_cap / binding) / (7 + change * high / binding)
@@ -248,7 +250,7 @@ def main():
     print(f"tail shunt MIM: w=l={side} ({mim(side, side) * 1e12:.2f} pF, "
           f"{1 / (2 * math.pi * 2 * FREQUENCY * mim(side, side)):.1f} ohm at 2 f0)")
 
-    # fixed MIM: what the top of the band leaves over, two in series across the tank
+    # fixed MIM: what the top of the band leaves over, two antiparallel across the tank
     fixed = c_top - PARASITIC - remainder - c_min_var
     side = mim_side(fixed / 2)
     print(f"fixed MIM: w=l={side} twice, antiparallel across the tank ({fixed * 1e15:.0f} fF differential; "
