@@ -335,3 +335,74 @@ lo_top outside the band at a crossed corner
    2.2549 GHz, 125 MHz below the band. The buffer runs free at 2.480 GHz there and does not lock,
    while band_edges locks at both band edges at that corner. The bench's fixed operating point
    misses, not the buffer.
+
+Layout and extraction
+---------------------
+
+Varactors written with vm
+   LVS found no match for the varactors' vm property, since Magic writes each unit as its own
+   device. The schematic now multiplies them with m. This lowers the band by 0.17 to 0.23% at tt
+   (tuning, schematic), because the kit's varactor holds two 0.15 fF capacitors to the substrate
+   that vm does not scale and m does, as a drawn array of units does.
+
+Every finger an instance
+   Magic's netlist of lo_core held 1,080 devices (1,208 elements with its capacitors). The merge in
+   layout/merge.py joins parallel fingers and units back into the schematic's devices under their
+   schematic names, so that probes and the noise contributors of the tail keep their names, and
+   keeps every capacitor. With it, one lo_top run at tt on the extracted core took 377 s (signoff
+   sim, one core), against 381 s on the schematic in the last CI run.
+
+Extraction refused before the merge
+   With the extracted key on the merged netlist, ``signoff extract`` stopped because that file did
+   not exist yet, and the merge needs the extraction first. make runs the extraction with the
+   configuration's merged variable emptied.
+
+Band top lost to the bank nodes
+   The first extraction moved the band at tt from 2.2456 to 2.6562 GHz on the schematic to 2.2128
+   to 2.5299 GHz, the top four times as far as the bottom. At code 0 each off bank MIM is in series
+   with its node's capacitance, and the dummies at the ends of the switch rows shared the bank
+   nodes' diffusion with gate, drain and source on the node. The schematic's junction perimeters
+   also leave out the gate edges, which the kit's models (permod 1) count, so the drawn switches
+   carry more sidewall than the schematic said. Each dummy now has its own diffusion with all its
+   terminals on the row's supply, and the bank tracks are narrower, which took 2 to 7 fF off each
+   bank node. Each tank node keeps about 62 fF, about 19 fF of it the varactor n-wells to the
+   substrate by an estimate from the kit's extraction rules.
+
+Band widened and placed on the extracted core
+   On the extracted core with the widened band (varactor 63 units a side, bank LSB 53 fF) and the
+   old fixed MIM, the band was 2.0484 to 2.4587 GHz at ss_cold, below the 2.5185 GHz the high edge
+   needs. The fixed MIMs went from 12.65 to 12.09 um, which gave 2.0941 to 2.5389 GHz at ss_cold,
+   2.2731 to 2.7898 GHz at ff_cold, 2.5340 GHz at the top of ff 1.98 V -40 C high passives and
+   2.3280 GHz at the bottom of ss 1.62 V -40 C low passives (tuning, extracted, one run each).
+
+Pull-downs in the tank row
+   Moving the bank pull-downs into the top row widened it by 12 um, pushed the vss and vdd columns
+   together and shorted them in LVS. The pull-downs keep their own row, above the dividers.
+
+Device on the substrate alone
+   After the vss column was shortened, ``signoff run`` reported a device joined to vss only
+   through the substrate, which ``signoff extract`` had passed. The vss column reaches that row
+   again.
+
+Notches in the divider heads
+   A 0.23 um met1 strip inside a 0.26 um via pad left 15 nm notches (met1.2 in Magic, m1.2 in
+   KLayout). The strip is now as wide as the pad.
+
+Magic's licon.16 on the varactors
+   Magic's full rules flag every varactor's gate area as an uncontacted tap, with tap contacts on
+   both sides of each unit and its gate contacted off the tap. Magic's own varactor cell read back
+   from GDS gives the same, and the kit's KLayout deck is clean. It stays on the pending list as a
+   fault of the tool.
+
+Code step read a beat
+   On the extracted core at ff_cold, bank_bias's code step from 7 to 0 stopped with the frequency
+   still drifting 0.21 MHz in its final span. Code 0 at vctrl 0.2 V runs at 2.79 GHz, far above the
+   band, where the enabled buffer runs free and its 280 MHz beat pulled the VCO by about 0.1 MHz.
+   The step now runs with the buffer off, as a coarse search does, and settles in 24.2 ns.
+
+Detector bench slow at ff_cold
+   peak_detector took 280 s a run at ff_cold against 135 s at tt, with 9.9 Newton iterations a time
+   point against 5.0. The two switching divider stages on the clock inputs doubled them. Each is
+   now a 7 fF capacitor, the charge that the stage's clock input takes on an edge at tt. At ff_cold
+   on the extracted core the error read 0.760% with the stages and 0.726% with the capacitors, and
+   the run took 2.5 minutes instead of 5.5.
