@@ -115,18 +115,20 @@ Review of the first cut
        at ss_cold, and 35 fF more on each tank node missed it. The varactor n-wells on the tank
        add well-to-substrate capacitance that no schematic model holds.
      - high
-     - Open. The band is placed on the extracted core, with 15 MHz beyond each edge, once lo_core
-       is drawn. On the schematic band_high at ss_cold is now 2.5217 GHz.
-     - tuning and band_edges on the extracted core (pending with the layout)
+     - The band is widened and placed on the extracted core by the fixed MIM (12.65 to 12.09 um).
+       Extracted tuning runs give 2.5389 GHz at the top at ss_cold and 2.2731 GHz at the bottom at
+       ff_cold, 35 and 107 MHz beyond the edges. The drawn dummies no longer load the bank nodes.
+     - tuning and band_edges on the extracted core
    * - R11
      - Slow transistors with low passives at 1.62 V and -40 C put code 7 at 2.4001 GHz, above the
        2.380 GHz low edge, and fast transistors with high passives at 1.98 V leave the high edge
        15 MHz of margin. The locked corners pair both shifts the same way and hide the case.
      - high
      - Both crossings are rows of signoff/bodkin_lo_crossed.toml, and ``make corners-crossed``
-       runs every short bench at four crossings (doc/crossed_corners.rst). band_low at the slow
-       crossing stays missed until the band is re-placed on the drawn core.
-     - bodkin_lo_crossed band_low (pending), band_high, code_overlap
+       runs every short bench at four crossings (doc/crossed_corners.rst). With the band widened
+       about 4% and placed on the extracted core, the slow crossing reaches 2.3280 GHz and the fast
+       one 2.5340 GHz, 52 and 31 MHz beyond the edges.
+     - bodkin_lo_crossed band_low, band_high, code_overlap
    * - R12
      - An off bank switch had its nodes pulled to vdd, so at ff_cold they swung 1.38 to 2.40 V and
        the switch and its pull-downs saw 2.40 V.
@@ -226,14 +228,19 @@ Review of the revised plan
      - Extracted with every finger its own device, lo_core made a tuning transient 49 times slower,
        which would put CI at hours.
      - high
-     - Open with the layout. The project's own extraction merges parallel fingers back.
-     - CI wall time with the extracted core (pending)
+     - layout/merge.py joins the extracted fingers and units back into the schematic's devices,
+       under their names, and keeps every capacitor. An extracted lo_top run at tt took 377 s,
+       against 381 s on the schematic. The detector bench's divider stages became their
+       clock-input charge, which halved its runs at ff_cold.
+     - CI wall time in the README; doc/notes.rst
    * - R22
      - A varactor sized at ss_hot leaves code 6 and 7 without overlap at ss_cold once the band is
        widened, since the tank level is highest there.
      - high
-     - Open with the layout. The varactor is sized at ss_cold, code 7, on the extracted core.
-     - tuning at ss_cold and the crossed corners (pending)
+     - sizing/size_vco.py sizes the varactor at ss_cold, code 7, with the tank level and swing of
+       that corner: 63 units a side, 1.30 cap-high LSBs. The least overlap on the extracted core is
+       16.8 MHz at ss_cold.
+     - tuning at ss_cold and the crossed corners
    * - R23
      - No bias network stops a bit that turns off from forward-biasing its node, and a 2% Q loss
        needs 24 kohm or more.

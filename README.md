@@ -26,7 +26,7 @@ oscillator through one pad.
 
 | Block | Schematic | Drawn | DRC | LVS | Extracted |
 |---|---|---|---|---|---|
-| lo_core | yes | no | not run | not run | no |
+| lo_core | yes | yes, by layout/lo_core.py | KLayout's deck clean; Magic's licon.16 on every varactor, a fault of its rules (pending) | pass | yes, with parallel fingers merged |
 | lo_tank | yes | no | | | |
 | lo_bias | yes | no | | | |
 | lo_clkin | yes | no | | | |
@@ -35,7 +35,7 @@ oscillator through one pad.
 | lo_testmux | yes | no | | | |
 | lo_fcount (RTL) | Icarus bench and reset test | no flow run | | | |
 
-lo_core is the one block to be drawn and extracted. The other blocks are judged on their schematics, with estimated wire loads.
+lo_core is the one block drawn and extracted, and every bench simulates its extracted netlist. The other blocks are judged on their schematics, with estimated wire loads.
 
 ## Results
 
@@ -84,6 +84,8 @@ The last whole CI run (`.ci/run` on a clean clone, with an empty HOME) took 30 m
 |---|---|
 | `make sim` | the whole LO at the typical corner, printing its figures |
 | `make check` | the measurement tests, then `signoff run` on every configuration in signoff/, then the open items of signoff/pending |
+| `make layout` | draws build/gds/lo_core.gds from the sizes in cells/lo_core.spice |
+| `make extract` | extracts lo_core with `signoff extract` and merges its parallel fingers into build/merged/lo_core.spice, which the sign-off simulates |
 | `make corners-crossed` | the short bench of every block at four crossed corners, outside CI; doc/crossed_corners.rst has the last results |
 
 `make tables` writes the gm/ID tables that the sizing scripts in sizing/ read.
@@ -91,7 +93,8 @@ The last whole CI run (`.ci/run` on a clean clone, with an empty HOME) took 30 m
 ## Tools
 
 The project needs `signoff` (the sign-off command), ngspice 45 with d_cosim and Icarus Verilog's
-libvvp, Icarus Verilog 13, and Python 3 with numpy and pytest; doc/plots.py also needs matplotlib.
+libvvp, Icarus Verilog 13, and Python 3 with numpy, pytest and gdstk; doc/plots.py and
+doc/lo_core_plot.py also need matplotlib.
 `.ci/run` installs ngspice, Icarus Verilog and make from Debian's packages where they are missing,
 installs the Python packages, and calls `make check`.
 
@@ -105,6 +108,7 @@ the pending list in signoff/pending, which CI prints.
 | cells/ | one SPICE subcircuit a block; lo_rf, lo_div64 and lo_top are the levels above |
 | models/ | the lumped inductor |
 | rtl/ | the frequency counter and its d_cosim wrapper |
+| layout/ | the gdstk script that draws lo_core, and the finger merge of its extraction |
 | sizing/ | gm/ID tables and the sizing scripts whose printed sizes are in the netlists |
 | benches/ | ngspice decks and command benches, with their post scripts |
 | measure/ | measurement code (crossings, frequency, amplitude, harmonics, lock time, settling, device voltages, noise, Leeson estimate) |
