@@ -39,8 +39,8 @@ def common(header, netlist):
 
 
 def noise_deck(header, netlist):
-    # code 4 and the buffer off, as the transient has them while the VCO starts
-    body = circuit("{vdd/2}", ["0", "0", "{vdd}"], "0", kick=False)
+    # code 3 and the buffer off, as the transient has them while the VCO starts
+    body = circuit("{vdd/2}", ["{vdd}", "{vdd}", "0"], "0", kick=False)
     return (f"* lo_top noise at the full-supply operating point\n.include {header}\n.include {netlist}\n"
             f".include {ROOT}/cells/lo_rf.spice\n{body}\n"
             "inoise vco_p vco_n dc 0 ac 1\n"

@@ -3,9 +3,10 @@ iib vdd ibias pwl(0 0 20n 100u)
 rib ibias 0 1meg
 vctrl vctrl_src 0 {vdd/2}
 rctrl vctrl_src vctrl 10
-rcode0 code0 0 1k
-rcode1 code1 0 1k
-rcode2 code2 vdd 1k
+* code 3 at vdd/2, the band's centre at tt
+rcode0 code0 vdd 1k
+rcode1 code1 vdd 1k
+rcode2 code2 0 1k
 ven en_src 0 pwl(0 0 150n 0 150.2n {vdd})
 ren en_src buf_en 100
 vtsel1 tsel1_src 0 pwl(0 0 300n 0 300.2n {vdd})
