@@ -63,8 +63,8 @@ def configuration(benches):
     library = dict(project["library"])
     if library.get("bench") not in benches:
         library["bench"] = benches[0]
-    cells = [dict(cell, bench=cell["bench"] if cell["bench"] in benches else benches[0])
-             for cell in project.get("cell", [])]
+    cells = [dict(cell, bench=cell["bench"] if cell["bench"] in benches else benches[0]) if "bench" in cell
+             else dict(cell) for cell in project.get("cell", [])]
     lines += ["[library]"] + [f"{key} = {value(item)}" for key, item in library.items()] + [""]
     lines += table("cell", cells)
     lines += table("bench", [bench for bench in project["bench"] if bench["name"] in benches])
