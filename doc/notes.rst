@@ -84,6 +84,25 @@ Tuning bench too slow with the real loads
    The clock inputs doubled the CPU time of the tuning bench. Its transients were cut from 24 to
    20 ns, and the frequency over 10 to 20 ns agrees with 12 to 24 ns within 0.05 MHz.
 
+Band too narrow for the crossed corners and the drawn core
+   The first cut's band (2.2456 to 2.6562 GHz at tt) missed band_low at ss 1.62 V -40 C with low
+   passives (2.4051 GHz) and kept 13 MHz at ff 1.98 V -40 C with high passives. sizing/size_vco.py
+   now places 2.44 GHz +-11% at tt and sizes the varactor at ss_cold, code 7, with that corner's
+   tank level and swing, for 1.3 cap-high LSBs and 10 MHz of overlap. The varactor went from 54 to
+   63 units a side, the LSB from 43.1 to 53.1 fF and the switches from W 30, 50, 100 to W 40, 70,
+   140. On the schematic the worst figures were band_low 2.3224 GHz at the slow crossing, band_high
+   2.5719 GHz at the fast one and 15.5 MHz of overlap at ss_cold (tuning, schematic, one run each).
+
+Bank step smaller than its MIMs
+   An off switch's junctions stay in series with its MIMs, so a bit stepped by only 0.869 of its
+   two MIMs in series, and the bottom of the band landed 25 MHz high (2.2456 against 2.22 GHz at
+   tt). The script sizes the MIMs and switches through that share and counts the rest as
+   capacitance at code 0. The new band landed at 2.1663 to 2.7105 GHz against 2.172 to 2.708 GHz.
+
+lo_top out of lock at ss_hot after the widening
+   lo_top's code 4 at vctrl vdd/2 fell to 2.2877 GHz at ss_hot on the schematic, 91.5 MHz from the
+   buffer, and the function row read 0. lo_top now runs code 3, the centre of the band at tt.
+
 Bias filter
 -----------
 
