@@ -365,10 +365,11 @@ Varactors written with vm
    that vm does not scale and m does, as a drawn array of units does.
 
 Every finger an instance
-   Magic's netlist of lo_core held 1,080 devices (1,208 elements with its capacitors). The merge in
-   layout/merge.py joins parallel fingers and units back into the schematic's devices under their
-   schematic names, so that probes and the noise contributors of the tail keep their names, and
-   keeps every capacitor. With it, one lo_top run at tt on the extracted core took 377 s (signoff
+   Magic's netlist of lo_core lists every finger, dummy and varactor unit as its own device, 1,239
+   elements with its capacitors in the final drawing. The merge in layout/merge.py joins parallel
+   fingers and units back into the schematic's devices under their schematic names, so that probes
+   and the noise contributors of the tail keep their names, drops dummies whose terminals all sit
+   on one net, and keeps every capacitor, 161 elements in all. With it, one lo_top run at tt on the extracted core took 377 s (signoff
    sim, one core), against 381 s on the schematic in the last CI run.
 
 Extraction refused before the merge
