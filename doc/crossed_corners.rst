@@ -52,28 +52,32 @@ specification's band_low, band_high and code_overlap limits.
 Results
 -------
 
-The tables come from ``make corners-crossed`` at revision e58110f (2026-12-20, on five cores),
-all on the schematic. A bench that failed gave no figure for any of its rows. Beside the rows,
-bank_bias printed a code-step settling of 20.1, 20.1, 27.3 and 30.0 ns at the four crossings in
-the order of the first table, and band_edges a buffer free-running frequency of 2.5005, 2.4028
-and 2.4801 GHz at the three crossings where it ran.
+The tables come from ``make corners-crossed`` (``-j 6``) on the revision that first carried the
+drawn core, widened band and merged extraction, f883a61, with the runner's fix for cells that
+name no bench (the next revision), on 2026-12-20. Every bench simulated lo_core's extracted and
+merged netlist and the other blocks' schematics. Beside the rows, bank_bias printed a code-step
+settling of 28.0, 28.5, 40.1 and 44.3 ns at the four crossings in the order of the tables, and
+band_edges a buffer free-running frequency of 2.3569, 2.4268, 2.3383 and 2.4084 GHz.
 
 ss_1v62_cold_low
 ~~~~~~~~~~~~~~~~
 
-=============  ============  ===================  =======  ============
-Bench          Row           Limit                Figure   Status
-=============  ============  ===================  =======  ============
-band_edges     every row                          none     bench failed
-bank_bias      max_device_v  at most 1.98 V       1.622    met
-lo_top         function      at least 1           1        met
-lo_top         startup       at most 500 ns       56.6782  met
-peak_detector  pd_error      at most 10 %         0.485    met
-phase_noise    phase_noise   at most -106 dBc/Hz  -118.9   met
-tuning         band_low      at most 2.38 GHz     2.4051   missed
-tuning         band_high     at least 2.5035 GHz  2.8081   met
-tuning         code_overlap  at least 0 MHz       46.1442  met
-=============  ============  ===================  =======  ============
+=============  ============  ===================  ========  ======
+Bench          Row           Limit                Figure    Status
+=============  ============  ===================  ========  ======
+band_edges     pout          at least -6 dBm      0.449481  met
+band_edges     lock_error    at most 100 kHz      19.8656   met
+band_edges     lock_time     at most 100 ns       21.4965   met
+band_edges     pulling       at most 1 MHz        0.243892  met
+bank_bias      max_device_v  at most 1.98 V       1.6282    met
+lo_top         function      at least 1           1         met
+lo_top         startup       at most 500 ns       58.1389   met
+peak_detector  pd_error      at most 10 %         0.283     met
+phase_noise    phase_noise   at most -106 dBc/Hz  -118.8    met
+tuning         band_low      at most 2.38 GHz     2.328     met
+tuning         band_high     at least 2.5035 GHz  2.7952    met
+tuning         code_overlap  at least 0 MHz       39.7223   met
+=============  ============  ===================  ========  ======
 
 ff_1v62_hot_low
 ~~~~~~~~~~~~~~~
@@ -81,18 +85,18 @@ ff_1v62_hot_low
 =============  ============  ===================  ========  ======
 Bench          Row           Limit                Figure    Status
 =============  ============  ===================  ========  ======
-band_edges     pout          at least -6 dBm      0.535023  met
-band_edges     lock_error    at most 100 kHz      23.1032   met
-band_edges     lock_time     at most 100 ns       21.4151   met
-band_edges     pulling       at most 1 MHz        0.205442  met
-bank_bias      max_device_v  at most 1.98 V       1.6233    met
+band_edges     pout          at least -6 dBm      0.887544  met
+band_edges     lock_error    at most 100 kHz      32.5988   met
+band_edges     lock_time     at most 100 ns       23.4975   met
+band_edges     pulling       at most 1 MHz        0.276666  met
+bank_bias      max_device_v  at most 1.98 V       1.6336    met
 lo_top         function      at least 1           1         met
-lo_top         startup       at most 500 ns       52.6072   met
-peak_detector  pd_error      at most 10 %         2.161     met
-phase_noise    phase_noise   at most -106 dBc/Hz  -116.8    met
-tuning         band_low      at most 2.38 GHz     2.3575    met
-tuning         band_high     at least 2.5035 GHz  2.8046    met
-tuning         code_overlap  at least 0 MHz       87.6445   met
+lo_top         startup       at most 500 ns       53.7538   met
+peak_detector  pd_error      at most 10 %         1.93      met
+phase_noise    phase_noise   at most -106 dBc/Hz  -116.4    met
+tuning         band_low      at most 2.38 GHz     2.2772    met
+tuning         band_high     at least 2.5035 GHz  2.7904    met
+tuning         code_overlap  at least 0 MHz       89.5421   met
 =============  ============  ===================  ========  ======
 
 ff_1v98_cold_high
@@ -101,18 +105,18 @@ ff_1v98_cold_high
 =============  ============  ===================  ========  ======
 Bench          Row           Limit                Figure    Status
 =============  ============  ===================  ========  ======
-band_edges     pout          at least -6 dBm      1.38924   met
-band_edges     lock_error    at most 100 kHz      9.72997   met
-band_edges     lock_time     at most 100 ns       19.0232   met
-band_edges     pulling       at most 1 MHz        0.232556  met
-bank_bias      max_device_v  at most 1.98 V       1.982     missed
+band_edges     pout          at least -6 dBm      1.20383   met
+band_edges     lock_error    at most 100 kHz      14.8493   met
+band_edges     lock_time     at most 100 ns       21.9009   met
+band_edges     pulling       at most 1 MHz        0.208573  met
+bank_bias      max_device_v  at most 1.98 V       1.9826    missed
 lo_top         function      at least 1           1         met
-lo_top         startup       at most 500 ns       64.5862   met
-peak_detector  pd_error      at most 10 %         0.649     met
-phase_noise    phase_noise   at most -106 dBc/Hz  -118      met
-tuning         band_low      at most 2.38 GHz     2.1144    met
-tuning         band_high     at least 2.5035 GHz  2.5165    met
-tuning         code_overlap  at least 0 MHz       55.0969   met
+lo_top         startup       at most 500 ns       65.7596   met
+peak_detector  pd_error      at most 10 %         0.767     met
+phase_noise    phase_noise   at most -106 dBc/Hz  -117.8    met
+tuning         band_low      at most 2.38 GHz     2.0523    met
+tuning         band_high     at least 2.5035 GHz  2.534     met
+tuning         code_overlap  at least 0 MHz       56.0634   met
 =============  ============  ===================  ========  ======
 
 ff_1v98_hot_high
@@ -121,39 +125,37 @@ ff_1v98_hot_high
 =============  ============  ===================  ========  ======
 Bench          Row           Limit                Figure    Status
 =============  ============  ===================  ========  ======
-band_edges     pout          at least -6 dBm      1.21841   met
-band_edges     lock_error    at most 100 kHz      20.9232   met
-band_edges     lock_time     at most 100 ns       21.0401   met
-band_edges     pulling       at most 1 MHz        0.435115  met
-bank_bias      max_device_v  at most 1.98 V       1.9832    missed
-lo_top         function      at least 1           0         missed
-lo_top         startup       at most 500 ns       66.2117   met
-peak_detector  pd_error      at most 10 %         2.762     met
-phase_noise    phase_noise   at most -106 dBc/Hz  -116.1    met
-tuning         band_low      at most 2.38 GHz     2.1178    met
-tuning         band_high     at least 2.5035 GHz  2.5226    met
-tuning         code_overlap  at least 0 MHz       55.1367   met
+band_edges     pout          at least -6 dBm      1.44171   met
+band_edges     lock_error    at most 100 kHz      32.3383   met
+band_edges     lock_time     at most 100 ns       24.1318   met
+band_edges     pulling       at most 1 MHz        0.404465  met
+bank_bias      max_device_v  at most 1.98 V       1.9835    missed
+lo_top         function      at least 1           1         met
+lo_top         startup       at most 500 ns       67.3548   met
+peak_detector  pd_error      at most 10 %         4.233     met
+phase_noise    phase_noise   at most -106 dBc/Hz  -115.6    met
+tuning         band_low      at most 2.38 GHz     2.0555    met
+tuning         band_high     at least 2.5035 GHz  2.5394    met
+tuning         code_overlap  at least 0 MHz       56.1344   met
 =============  ============  ===================  ========  ======
 
 Failures
 --------
 
-band_low at ss_1v62_cold_low is 2.4051 GHz against at most 2.380 GHz. Code 7 at vctrl 1.42 V
-reaches only that far, so band_edges finds no code for its 2.377 GHz point and stops. The band is
-re-placed together with the drawn core, and the row stands in the pending list until then. The
-top edge at ff_1v98_cold_high keeps 13 MHz of margin (2.5165 GHz), after the fixed MIM was
-narrowed for the capacitance that the bank dividers and the detector's trough followers add.
+Every row is met at every crossing but max_device_v at the two 1.98 V crossings (1.9826 and
+1.9835 V). It comes from the buffer-enable inverter, as at ff_cold: its output rings about 2 mV
+below vss at twice the oscillation frequency through the gate of the enable switch, so its PMOS
+sees the whole supply and a little more. The row stays on the pending list.
 
-max_device_v at the two 1.98 V crossings (1.9820 and 1.9832 V) comes from the buffer-enable
-inverter, as at ff_cold: its output rings about 2 mV below vss at twice the oscillation frequency
-through the gate of the enable switch, so its PMOS sees the whole supply and a little more. The
-transistors on the bank nodes see at most 1.47 V at ff_cold (bank_device_v).
+Mended since the schematic run of the first cut:
 
-lo_top at ff_1v98_hot_high runs code 4 at vctrl vdd/2, which lands at 2.2549 GHz, 125 MHz below
-the band. The buffer runs free at 2.480 GHz there, outside its lock range, so the function row
-reads 0. At the band's edges band_edges locks at this corner within 21 ns. The bench's fixed
-operating point, not the buffer, misses here.
-
-lo_top's noise run, which failed to find an operating point at ff_1v98_cold_high (and at ff_cold)
-in an earlier run, now holds the oscillator with its bias and tank loads but not the divider
-chain, and converges at all four crossings.
+- band_low at ss_1v62_cold_low was 2.4051 GHz against at most 2.380 GHz, and band_edges found no
+  code for its low edge there. The band is now about 4% wider, with the varactor sized at ss_cold,
+  code 7, and placed on the extracted core: 2.3280 GHz at that crossing, and band_edges locks at
+  both edges.
+- band_high at ff_1v98_cold_high kept 13 MHz of margin and now keeps 31 MHz (2.5340 GHz).
+- lo_top at ff_1v98_hot_high ran code 4, 125 MHz below the band, and its function row read 0. It
+  now runs code 3 and works at every crossing.
+- lo_top's noise run lost its operating point at ff_1v98_cold_high in an earlier run, and holds the
+  oscillator without the divider chain since.
+- The bank nodes at the 1.98 V crossings reached 2.40 V before the bank bias was added.
