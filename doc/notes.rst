@@ -414,6 +414,14 @@ Magic's licon.16 on the varactors
    from GDS gives the same, and the kit's KLayout deck is clean. It stays on the pending list as a
    fault of the tool.
 
+Buffer free-running lower on the extracted core
+   The drawn buffer nodes carry 73 to 77 fF of wiring against the 15 fF that the schematic had
+   estimated, and the buffer's free-running frequency fell from 2.414 to 2.350 GHz at ss_cold and
+   from 2.457 to 2.390 GHz at ss_hot (band_edges, extracted, one run each). The buffer still locks
+   at both band edges at every locked and crossed corner, and the lock error at ss_hot rose from 26
+   to 43 kHz against the 100 kHz row. The 23 fF trim MIM is smaller than the shift, so centring the
+   buffer again needs a smaller L_buf or lighter output wiring, and is left for a later revision.
+
 Code step read a beat
    On the extracted core at ff_cold, bank_bias's code step from 7 to 0 stopped with the frequency
    still drifting 0.21 MHz in its final span. Code 0 at vctrl 0.2 V runs at 2.79 GHz, far above the
