@@ -6,7 +6,7 @@ from the requirements and the plan alone. They worked concrete cases by hand, wi
 A second reading of the plan later added one case on the counter. The first cut was then reviewed
 by a reading of its netlists and benches, by an independent reading of its waveforms, and by
 single-bench runs at corners that the locked set does not hold (R10 to R20, R25 to R27), and the
-revised plan was read once more (R21 to R24). The tables keep each finding, the change made and the
+revised plan was read once more (R21 to R24). The runs on the extracted core added R28. The tables keep each finding, the change made and the
 run that covers it. Where the covering run is not met yet, the row says so and the figure stays on
 the pending list.
 
@@ -211,6 +211,15 @@ Review of the first cut
      - Stated in the datasheet: the tester reads after the pad has settled, and the macro has no
        power-down.
      - none needed
+   * - R28
+     - On the extracted core the buffer's free-running frequency is 55 to 65 MHz lower than on the
+       schematic (2.350 GHz at ss_cold), since its output nodes carry 73 to 77 fF of wiring
+       against an estimate of 15 fF. Lock margin at the high band edge shrinks.
+     - medium
+     - Open. The buffer locks at both band edges at every locked and crossed corner on the
+       extracted core. The 23 fF trim is smaller than the shift, so a re-centring needs a smaller
+       L_buf or lighter output wiring.
+     - band_edges f_free_ghz and lock_error
 
 Review of the revised plan
 --------------------------
