@@ -6,9 +6,9 @@ from the requirements and the plan alone. They worked concrete cases by hand, wi
 A second reading of the plan later added one case on the counter. The first cut was then reviewed
 by a reading of its netlists and benches, by an independent reading of its waveforms, and by
 single-bench runs at corners that the locked set does not hold (R10 to R20, R25 to R27), and the
-revised plan was read once more (R21 to R24). The runs on the extracted core added R28. The tables keep each finding, the change made and the
-run that covers it. Where the covering run is not met yet, the row says so and the figure stays on
-the pending list.
+revised plan was read once more (R21 to R24). The runs on the extracted core added R28. The
+tables keep each finding, the change made and the run that covers it. Where the covering run is
+not met yet, the row says so and the figure stays on the pending list.
 
 Findings
 --------
