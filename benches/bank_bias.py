@@ -10,7 +10,7 @@ from benches import ngspice
 from benches.oscillator import circuit
 from benches.ngspice import SimulationError
 from measure.settling import settling_time
-from measure.stress import devices, flat_names, largest_voltage, parse
+from measure.stress import components, flat_names, largest_voltage, parse
 from measure.waveform import MeasurementError
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -41,7 +41,7 @@ def core_terminals(netlist, netlist_source, body):
     cell, name = flat_names(subcircuits, top, CORE_PATH)
     if cell != "lo_core":
         raise MeasurementError(f"{'.'.join(CORE_PATH)} is {cell}, not lo_core")
-    return [(device, [name(node) for node in nodes], model) for device, nodes, model in devices(subcircuits, cell)]
+    return [(device, [name(node) for node in nodes], model) for device, nodes, model in components(subcircuits, cell)]
 
 
 def simulate(folder, name, body, saves, stop, netlist):

@@ -179,7 +179,8 @@ Enable inverter at the top supply
    A 10 kohm filter read 1.9801 V and was slower still. An inverter NMOS ten times wider with a
    2 pF MIM on the gate, which keeps the enable fast, read 1.9804 V. None was kept, and the row
    stays open with 1.9819 V. No device driven from the rails can meet a limit equal to the supply
-   once any ripple reaches its output.
+   once any ripple reaches its output. On the extracted core it reads 1.9865 V at ff_cold, on the same
+   PMOS.
 
 Uneven search staircase
    The frequency against vctrl is flat and slightly non-monotonic at low vctrl, where the varactor
@@ -421,6 +422,12 @@ Buffer free-running lower on the extracted core
    at both band edges at every locked and crossed corner, and the lock error at ss_hot rose from 26
    to 43 kHz against the 100 kHz row. The 23 fF trim MIM is smaller than the shift, so centring the
    buffer again needs a smaller L_buf or lighter output wiring, and is left for a later revision.
+
+Wiring capacitor read as a device
+   The first extracted bank_bias run named the largest voltage across cw74, an extracted wiring
+   capacitor from buf_en_b to vdd, since the device-voltage check took every element of lo_core.
+   It now leaves out plain capacitors, and names the inverter's PMOS on the same two nodes with the
+   same 1.9865 V.
 
 Code step read a beat
    On the extracted core at ff_cold, bank_bias's code step from 7 to 0 stopped with the frequency

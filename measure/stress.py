@@ -134,6 +134,14 @@ def devices(subcircuits, cell):
     return result
 
 
+def components(subcircuits, cell):
+    """The devices of a cell without its plain capacitors, which an extraction adds as wiring."""
+    result = [device for device in devices(subcircuits, cell) if not device[0].split(".")[-1].startswith("c")]
+    if not result:
+        raise MeasurementError(f"subcircuit {cell} holds nothing but capacitors")
+    return result
+
+
 def flat_names(subcircuits, top, path):
     """Simulator names of every node of the cell reached by a path of instance names.
 

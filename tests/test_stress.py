@@ -3,7 +3,7 @@ import numpy as np
 import pytest
 
 from measure.settling import settling_time, window_frequencies
-from measure.stress import devices, flat_names, largest_voltage, parse
+from measure.stress import components, devices, flat_names, largest_voltage, parse
 from measure.waveform import MeasurementError
 
 NETLIST = """* two levels
@@ -47,6 +47,15 @@ def test_devices_open_inner_instances():
     assert found["xr"] == (["vdd", "mid", "vss"], "sky130_fd_pr__res_high_po")
     assert found["xi.xm"] == (["mid", "out", "0", "0"], "sky130_fd_pr__nfet_01v8")
     assert found["xi.cw"][0] == ["out", "0"]
+
+
+def test_components_leave_out_wiring_capacitors():
+    subcircuits, _ = parse(NETLIST)
+    names = [name for name, _, _ in components(subcircuits, "cell")]
+    assert names == ["xn", "xp", "xr", "xi.xm"]
+    only_wiring, _ = parse(".subckt wires a b\ncw a b 1f\n.ends wires\n")
+    with pytest.raises(MeasurementError):
+        components(only_wiring, "wires")
 
 
 def test_flat_names_follow_ports_and_path():
