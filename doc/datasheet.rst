@@ -7,9 +7,11 @@ small injection pair sits on the VCO tank, drives the 100 ohm differential input
 PA driver. A clock input, a TSPC divide-by-64, a peak detector, a test mux and a frequency counter
 let a tester check the oscillator through one pad.
 
-Every figure on this page comes from the schematic (no layout is drawn yet) in the sign-off run
-``signoff run signoff/bodkin_lo.toml`` that ``.ci/run`` makes on this revision, unless a line says
-otherwise. The phase noise is a Leeson estimate, not a simulated spectrum.
+Every figure on this page comes from the sign-off run ``signoff run signoff/bodkin_lo.toml`` that
+``.ci/run`` makes on this revision, unless a line says otherwise. In it lo_core, the drawn core, is
+simulated from its extracted netlist (capacitance only, parallel fingers merged), and the other
+blocks from their schematics; the source column says "extracted core" for such figures. The phase
+noise is a Leeson estimate, not a simulated spectrum.
 
 Ports
 -----
@@ -71,77 +73,82 @@ Results
      - 1
      - 1
      - all
-     - schematic
+     - extracted core
    * - Start-up from the supply ramp
      - 500 ns max
-     - 69.3 ns
+     - 69.9 ns
      - ss_cold
-     - schematic
+     - extracted core
    * - Supply power
      - 38 mW max
      - 23.1 mW
      - tt
-     - schematic
+     - extracted core
    * - Lowest frequency of any code
      - 2.380 GHz max
-     - 2.353 GHz
+     - 2.273 GHz
      - ff_cold
-     - schematic
+     - extracted core
    * - Highest frequency of any code
      - 2.5035 GHz min
-     - 2.522 GHz
+     - 2.539 GHz
      - ss_cold
-     - schematic
+     - extracted core
    * - Least overlap of adjacent codes
      - 0 MHz min
-     - 22.8 MHz
+     - 16.8 MHz
      - ss_cold
-     - schematic
+     - extracted core
    * - Phase noise at 1 MHz (estimate)
      - -106 dBc/Hz max
-     - -116.8 dBc/Hz
+     - -116.5 dBc/Hz
      - ss_hot
-     - schematic
+     - extracted core
    * - Buffer output, worse band edge (fundamental)
+     - -6 dBm min
+     - +0.36 dBm
+     - ss_cold
+     - extracted core
+   * - Buffer output, mismatch (fundamental, lo_top)
+     - -6 dBm min
+     - +0.74 dBm
+     - tt
+     - extracted core
+   * - Buffer against VCO over 200 cycles
+     - 100 kHz max
+     - 43.0 kHz
+     - ss_hot
+     - extracted core
+   * - Lock time after buf_en
+     - 100 ns max
+     - 26.3 ns
+     - ss_hot
+     - extracted core
+   * - Pulling, load 100 to 50 ohm
+     - 1 MHz max
+     - 0.278 MHz
+     - ff_cold
+     - extracted core
+   * - Peak-detector reading error, codes 0 and 7
+     - 10% max
+     - 1.76%
+     - ss_hot
+     - extracted core
+   * - Peak-detector error, 10 samples at ss_hot and at ff_cold
+     - 10% max
+     - 4.04%
+     - ss_hot
+     - extracted core
+   * - Largest voltage across two terminals of a core device (project row)
+     - 1.98 V max
+     - 1.9865 V, missed
+     - ff_cold
+     - extracted core
+   * - Core alone into 100 ohm and 0.3 pF, code 3 (signoff/lo_core.toml)
      - -6 dBm min
      - +0.56 dBm
      - ss_cold
-     - schematic
-   * - Buffer output, mismatch (fundamental, lo_top)
-     - -6 dBm min
-     - +0.79 dBm
-     - tt
-     - schematic
-   * - Buffer against VCO over 200 cycles
-     - 100 kHz max
-     - 25.7 kHz
-     - ss_hot
-     - schematic
-   * - Lock time after buf_en
-     - 100 ns max
-     - 21.9 ns
-     - ss_hot
-     - schematic
-   * - Pulling, load 100 to 50 ohm
-     - 1 MHz max
-     - 0.466 MHz
-     - ss_hot
-     - schematic
-   * - Peak-detector reading error, codes 0 and 7
-     - 10% max
-     - 0.95%
-     - ss_cold
-     - schematic
-   * - Peak-detector error, 10 samples at ss_hot and at ff_cold
-     - 10% max
-     - 3.94%
-     - ss_hot
-     - schematic
-   * - Largest voltage across two terminals of a core device (project row)
-     - 1.98 V max
-     - 1.9819 V, missed
-     - ff_cold
-     - schematic
+     - extracted core
    * - Counter bench failures, unknown outputs after reset
      - 0
      - 0
@@ -153,15 +160,15 @@ Results
      - 
      - 
 
-The stretch row of -112 dBc/Hz at tt is met by the estimate (-117.9 dBc/Hz). The device-voltage
-row is missed by the buf_en inverter, whose output rings 2 mV below vss through the enable
-switch's gate while its other side sits at the 1.98 V supply. The bank transistors, which the
-row was written for, see at most 1.47 V.
+The stretch row of -112 dBc/Hz at tt is met by the estimate (-117.6 dBc/Hz). The device-voltage
+row is missed by the buf_en inverter's PMOS, whose output rings a few mV below vss through the
+enable switch's gate while its other side sits at the 1.98 V supply. The bank transistors, which
+the row was written for, see at most 1.38 V.
 
-At the crossed corners of signoff/bodkin_lo_crossed.toml, band_high is met at ff with high
-passives, 1.98 V and -40 C, and band_low is missed at ss with low passives, 1.62 V and -40 C
-(2.405 GHz against at most 2.380). doc/crossed_corners.rst has every short bench at four crossed
-corners.
+At the crossed corners of signoff/bodkin_lo_crossed.toml the band rows are met on the extracted
+core: band_low is 2.328 GHz at ss with low passives, 1.62 V and -40 C, band_high 2.534 GHz at ff
+with high passives, 1.98 V and -40 C, and the least overlap 39.7 MHz. doc/crossed_corners.rst has
+every short bench at four crossed corners.
 
 Figures at each corner
 ----------------------
@@ -178,96 +185,110 @@ where the phase-noise estimate is made. The buffer figures of band_edges are the
      - ss_hot
      - ff_cold
    * - Phase-noise estimate at 1 MHz, dBc/Hz
-     - -117.9
-     - -118.6
-     - -116.8
-     - -118.6
+     - -117.6
+     - -118.3
+     - -116.5
+     - -118.4
    * - Noise factor F (.noise)
-     - 5.00
-     - 5.06
-     - 4.63
-     - 6.00
+     - 4.78
+     - 4.83
+     - 4.41
+     - 5.70
    * - Loaded Q at the worst code
-     - 7.02
-     - 6.99
-     - 6.81
-     - 7.05
+     - 6.79
+     - 6.74
+     - 6.54
+     - 6.79
    * - VCO amplitude, V peak differential
-     - 0.764
-     - 0.690
-     - 0.673
-     - 0.843
+     - 0.710
+     - 0.645
+     - 0.622
+     - 0.784
    * - Flicker corner of the tail's current, kHz
      - 20.8
      - 22.2
      - 14.3
      - 32.8
    * - Lowest node voltage at code 0, vctrl 0.2 V
-     - 0.125
-     - 0.200
-     - 0.209
-     - 0.068
+     - 0.112
+     - 0.177
+     - 0.191
+     - 0.059
    * - Buffer free-running frequency, GHz
-     - 2.441
-     - 2.414
-     - 2.457
-     - 2.411
+     - 2.374
+     - 2.350
+     - 2.390
+     - 2.346
    * - Buffer H2 / H3, dBc
-     - -100 / -19.3
-     - -92 / -18.5
-     - -97 / -20.3
-     - -102 / -18.1
+     - -67 / -19.5
+     - -68 / -19.0
+     - -66 / -20.1
+     - -70 / -18.6
    * - Buffer output after the step to 50 ohm, dBm
-     - -3.99
-     - -3.78
-     - -5.56
-     - -2.21
+     - -3.91
+     - -3.75
+     - -5.52
+     - -2.28
    * - Locks at code 7, vctrl vdd - 0.2 V (VCO, GHz)
-     - no (2.246)
-     - no (2.153)
-     - no (2.154)
-     - yes (2.353)
+     - no (2.176)
+     - no (2.094)
+     - no (2.095)
+     - yes (2.273)
    * - Locks at code 0, vctrl 0.2 V (VCO, GHz)
-     - yes (2.657)
-     - yes (2.522)
-     - yes (2.525)
-     - yes (2.802)
+     - yes (2.661)
+     - yes (2.540)
+     - yes (2.542)
+     - no (2.790)
    * - VCO step at buffer enable, worse band edge, MHz
-     - +1.06
-     - +1.55
-     - +1.66
-     - +0.53
-   * - Code step 7 to 0, settling within 1 MHz, ns
-     - 24.9
-     - 29.6
-     - 32.3
-     - 17.7
+     - +1.26
+     - +1.36
+     - +1.48
+     - +1.24
+   * - Code step 7 to 0 with the buffer off, settling within 1 MHz, ns
+     - 36.5
+     - 44.7
+     - 48.2
+     - 24.2
    * - Lowest bank node after the code step, V
-     - -0.64
-     - -0.63
-     - -0.59
-     - -0.61
+     - -0.60
+     - -0.60
+     - -0.56
+     - -0.60
    * - Largest bank transistor voltage, V
-     - 1.35
-     - 1.20
-     - 1.20
-     - 1.47
+     - 1.26
+     - 1.14
+     - 1.14
+     - 1.38
    * - Supply power (lo_top), mW
      - 23.1
      - 19.1
-     - 20.2
-     - 26.1
+     - 20.3
+     - 26.2
 
 The buffer locks at both band edges at every corner. Beyond the band it may run free: at code 7
-with vctrl at vdd - 0.2 V it does not lock at tt and the slow corners, so buf_en is kept low
-while a coarse search runs outside the band. H2 is at the simulator's noise floor, since the
-schematic is symmetric. The tester reads the pad only after it has settled: switching the pad to
+with vctrl at vdd - 0.2 V it does not lock at tt and the slow corners, nor at code 0 with vctrl
+at 0.2 V at ff_cold (2.790 GHz), so buf_en is kept low while a coarse search runs outside the
+band. The drawn core's buffer runs free 55 to 65 MHz lower than the schematic did, because its
+output nodes carry more wiring than the schematic's estimate. H2 comes from the drawn core's
+small asymmetry (lo_n carries about 4 fF more than lo_p). The tester reads the pad only after it has settled: switching the pad to
 pd_out pulls the VCO by about 0.6 MHz for 30 ns. The macro has no power-down, and the
 self-biased clock inputs draw 0.25 mA with ibias absent.
 
 The detector holds the tank's peak on pd_out and its trough, shifted by a replica, on pd_ref.
 The reading is A = 2 (pd_out - pd_ref) / G_pd with G_pd = 1.56, chosen once at design.
 The tester reads pd_out at tsel 01 and pd_ref at tsel 10, each reached from 00.
+
+Layout
+------
+
+lo_core is drawn by layout/lo_core.py from the sizes in its schematic, 134.0 by 105.0 um. The VCO
+pair, injection pair, buffer pair and the two varactor halves are common-centroid, every
+transistor row ends in dummies tied to its supply, and the ports sit on metal 3 at the top and
+bottom edges. In the run of signoff/lo_core.toml LVS and the extraction pass and the kit's
+KLayout deck is clean; Magic's full rules flag licon.16 on every varactor gate, which Magic also
+flags on its own varactor cell, and which stays on the pending list.
+
+.. image:: lo_core_layout.png
 
 Plots
 -----

@@ -43,7 +43,7 @@ def lo_top(run):
     axes[2].set_ylabel("V")
     axes[2].legend(loc="upper left")
     axes[2].set_xlabel("time, ns")
-    axes[0].set_title("lo_top at tt, schematic: start-up, buffer enable at 150 ns, tsel 11 at 300 ns")
+    axes[0].set_title("lo_top at tt, extracted core: start-up, buffer enable at 150 ns, tsel 11 at 300 ns")
     figure.tight_layout()
     figure.savefig(OUT / "lo_top_tt.png", dpi=90)
 
@@ -58,7 +58,7 @@ def tuning(run):
     axis.axhspan(2.380, 2.5035, color="0.85", zorder=0, label="band")
     axis.set_xlabel("code")
     axis.set_ylabel("frequency, GHz")
-    axis.set_title("VCO range of each code, vctrl 0.2 V to vdd - 0.2 V, schematic")
+    axis.set_title("VCO range of each code, vctrl 0.2 V to vdd - 0.2 V, extracted core")
     axis.legend(ncol=5, fontsize=8)
     figure.tight_layout()
     figure.savefig(OUT / "tuning.png", dpi=90)
