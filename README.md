@@ -40,43 +40,48 @@ lo_core is the one block drawn and extracted, and every bench simulates its extr
 ## Results
 
 The table is spec/table.md of the sign-off run `signoff run signoff/bodkin_lo.toml` that `.ci/run`
-made on a clean clone of this revision. Every figure is from the schematic, since no layout is
-drawn yet, and the phase noise is a Leeson estimate. The run ended SIGNOFF OPEN: the rows that are
-not measured or missed are on the pending list, with the model, the counter's flow and the layout.
-The device-voltage row is the project's own and is missed by 1.9 mV at ff_cold (see the
-datasheet). signoff/bodkin_lo_crossed.toml holds the band rows at two crossed corners, where
-band_low is missed at the slow crossing (2.405 GHz) and band_high and the code overlap are met.
-doc/datasheet.rst has the figures at each corner.
+made on a clean clone of this revision. lo_core is simulated from its extracted netlist with its
+parallel fingers merged, and the other blocks from their schematics. signoff's table says "met on
+the schematic" for such rows, since not every block is drawn; here the status column says
+"extracted core" instead. The phase noise is a Leeson
+estimate. The run ended SIGNOFF OPEN: the rows that are not measured or missed are on the
+pending list, with the model and the counter's flow. The device-voltage row is the project's own
+and is missed by 6.5 mV at ff_cold (see the datasheet). signoff/bodkin_lo_crossed.toml holds the
+band rows at two crossed corners and ends SIGNOFF PASS (band_low 2.328 GHz, band_high 2.534 GHz,
+overlap 39.7 MHz). signoff/lo_core.toml passes LVS, extraction and core_pout (+0.56 dBm worst, at
+ss_cold) and ends SIGNOFF OPEN on Magic's licon.16 on the varactors, a fault of Magic's rules on
+the pending list. The faults check catches all three planted faults, the layout fault by
+band_high at ss_cold (2.4879 GHz). doc/datasheet.rst has the figures at each corner.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Whole circuit starts, buffer locks and drives its load, divider and counter run (typical) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Whole circuit starts, buffer locks and drives its load, divider and counter run | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Whole circuit works in every mismatch sample | at least 1 | 1 |  | tt sample 1 | 1 | 1 | met on the schematic |
-| VCO start-up from supply ramp, on its own noise | at most 500 | 69.269 | ns | ss_cold | 53.786 | 69.269 | met on the schematic |
-| Supply power, all blocks running | at most 38 | 23.068 | mW | tt | 23.068 | 23.068 | met on the schematic |
-| Lowest frequency reached by any code | at most 2.38 | 2.3529 | GHz | ff_cold | 2.1533 | 2.3529 | met on the schematic |
-| Highest frequency reached by any code | at least 2.5035 | 2.5217 | GHz | ss_cold | 2.5217 | 2.8017 | met on the schematic |
-| Least overlap of adjacent coarse codes | at least 0 | 22.78 | MHz | ss_cold | 22.78 | 89.033 | met on the schematic |
-| Phase noise at 1 MHz offset, Leeson estimate | at most -106 | -116.8 | dBc/Hz | ss_hot | -118.6 | -116.8 | met on the schematic |
-| Phase noise at 1 MHz offset, Leeson estimate (stretch) | at most -112 | -117.9 | dBc/Hz | tt | -117.9 | -117.9 | met on the schematic (stretch) |
-| Buffer output into 100 ohm and 0.3 pF differential, worse band edge | at least -6 | 0.55683 | dBm | ss_cold | 0.55683 | 1.3925 | met on the schematic |
-| Buffer output in every mismatch sample | at least -6 | 0.79263 | dBm | tt sample 6 | 0.79263 | 1.3737 | met on the schematic |
-| Buffer against VCO frequency over 200 cycles, worse band edge | at most 100 | 25.729 | kHz | ss_hot | 8.5561 | 25.729 | met on the schematic |
-| Lock time after buffer enable, worse band edge | at most 100 | 21.875 | ns | ss_hot | 18.192 | 21.875 | met on the schematic |
-| VCO frequency shift as the load steps from 100 to 50 ohm, worse band edge | at most 1 | 0.4656 | MHz | ss_hot | 0.23332 | 0.4656 | met on the schematic |
-| Peak-detector reading at the test pad against the tank amplitude, untrimmed | at most 10 | 0.948 | % | ss_cold | 0.122 | 0.948 | met on the schematic |
-| Peak-detector error in every mismatch sample, at the corners where the reading sits nearest its limit | at most 10 | 3.944 | % | ss_hot sample 4 | 0.809 | 3.944 | met on the schematic |
+| Whole circuit starts, buffer locks and drives its load, divider and counter run (typical) | at least 1 | 1 |  | tt | 1 | 1 | met, extracted core |
+| Whole circuit starts, buffer locks and drives its load, divider and counter run | at least 1 | 1 |  | tt | 1 | 1 | met, extracted core |
+| Whole circuit works in every mismatch sample | at least 1 | 1 |  | tt sample 1 | 1 | 1 | met, extracted core |
+| VCO start-up from supply ramp, on its own noise | at most 500 | 69.887 | ns | ss_cold | 54.624 | 69.887 | met, extracted core |
+| Supply power, all blocks running | at most 38 | 23.128 | mW | tt | 23.128 | 23.128 | met, extracted core |
+| Lowest frequency reached by any code | at most 2.38 | 2.2731 | GHz | ff_cold | 2.0941 | 2.2731 | met, extracted core |
+| Highest frequency reached by any code | at least 2.5035 | 2.5389 | GHz | ss_cold | 2.5389 | 2.7898 | met, extracted core |
+| Least overlap of adjacent coarse codes | at least 0 | 16.804 | MHz | ss_cold | 16.804 | 91.588 | met, extracted core |
+| Phase noise at 1 MHz offset, Leeson estimate | at most -106 | -116.5 | dBc/Hz | ss_hot | -118.4 | -116.5 | met, extracted core |
+| Phase noise at 1 MHz offset, Leeson estimate (stretch) | at most -112 | -117.6 | dBc/Hz | tt | -117.6 | -117.6 | met, extracted core (stretch) |
+| Buffer output into 100 ohm and 0.3 pF differential, worse band edge | at least -6 | 0.35821 | dBm | ss_cold | 0.35821 | 1.2798 | met, extracted core |
+| Buffer output in every mismatch sample | at least -6 | 0.74103 | dBm | tt sample 6 | 0.74103 | 1.3811 | met, extracted core |
+| Buffer against VCO frequency over 200 cycles, worse band edge | at most 100 | 42.993 | kHz | ss_hot | 14.979 | 42.993 | met, extracted core |
+| Lock time after buffer enable, worse band edge | at most 100 | 26.266 | ns | ss_hot | 21.138 | 26.266 | met, extracted core |
+| VCO frequency shift as the load steps from 100 to 50 ohm, worse band edge | at most 1 | 0.27842 | MHz | ff_cold | 0.10703 | 0.27842 | met, extracted core |
+| Peak-detector reading at the test pad against the tank amplitude, untrimmed | at most 10 | 1.764 | % | ss_hot | 0.303 | 1.764 | met, extracted core |
+| Peak-detector error in every mismatch sample, at the corners where the reading sits nearest its limit | at most 10 | 4.039 | % | ss_hot sample 6 | 0.575 | 4.039 | met, extracted core |
 | Verilog-A model frequency against Vctrl, worst point against the transistors | at most 0.5 |  | % |  |  |  | not measured |
 | Counter self-checking bench failures (Icarus) | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Counter outputs unknown after reset (Icarus) | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Counter worst setup slack, slow and fast corners with 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Counter worst hold slack, slow and fast corners with 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Counter routing and DRC violations after the stock flow | at most 0 |  |  |  |  |  | not measured |
-| Largest voltage across any two terminals of a core device | at most 1.98 | 1.9819 | V | ff_cold | 1.6224 | 1.9819 | missed on the schematic |
+| Largest voltage across any two terminals of a core device | at most 1.98 | 1.9865 | V | ff_cold | 1.6227 | 1.9865 | missed, extracted core |
 
-The last whole CI run (`.ci/run` on a clean clone, with an empty HOME) took 30 minutes (1791 s) on
-8 cores, nearly all of it in the two `signoff run`s, against an aim of 30 minutes.
+The last whole CI run (`.ci/run` on a clean clone, with an empty HOME) took 21 minutes (1249 s) on
+8 cores, nearly all of it in the `signoff run`s, against an aim of 30 minutes.
 
 ## Use
 
