@@ -12,6 +12,9 @@ the schematic device on the same nets, so that probes and noise contributors kee
 import re
 import sys
 
+from measure import stress
+from measure.waveform import MeasurementError
+
 TRANSISTOR = re.compile(r"sky130_fd_pr__[np]fet_\w+$")
 VARACTOR = re.compile(r"sky130_fd_pr__cap_var_\w+$")
 PASSIVE = re.compile(r"sky130_fd_pr__(res|cap_mim)_\w+$")
@@ -39,19 +42,11 @@ def spell(number, suffix):
 
 
 def logical_lines(text):
-    """Lines with their '+' continuations joined, comments and blanks dropped."""
-    lines = []
-    for raw in text.splitlines():
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise MergeError("continuation with no line before it")
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
+    """Lines with their '+' continuations joined, comments and blanks dropped, in lower case."""
+    try:
+        return stress.logical_lines(text)
+    except MeasurementError as error:
+        raise MergeError(str(error)) from error
 
 
 def device(line):

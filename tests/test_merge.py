@@ -25,15 +25,15 @@ def parameters(line):
 
 
 def lines(text):
-    return [line for line in text.splitlines() if line[:1] in "XxC"]
+    return [line for line in text.splitlines() if line[:1] in "xc"]
 
 
 def test_fingers_in_both_orders_merge_with_sums():
     merged, before, after = merge(EXTRACTED)
     devices = lines(merged)
-    pair = [line for line in devices if line.startswith("X0 ")]
+    pair = [line for line in devices if line.startswith("x0 ")]
     assert len(pair) == 1
-    assert pair[0].split()[:6] == ["X0", "a", "g", "vss", "vss", "sky130_fd_pr__nfet_01v8"]
+    assert pair[0].split()[:6] == ["x0", "a", "g", "vss", "vss", "sky130_fd_pr__nfet_01v8"]
     values = parameters(pair[0])
     # X1 has its drain on vss, so its as and ps belong to net a
     assert float(values["w"]) == 10
@@ -55,7 +55,7 @@ def test_order_of_fingers_does_not_change_the_sums():
     pair = [line for line in lines(merge(reversed_order)[0]) if "l=0.15" in line]
     assert len(pair) == 1
     # the first finger now has its drain on vss, so net a is the merged source
-    assert pair[0].split()[:5] == ["X1", "vss", "g", "a", "vss"]
+    assert pair[0].split()[:5] == ["x1", "vss", "g", "a", "vss"]
     values = parameters(pair[0])
     assert float(values["ad"]) == 4 + 2
     assert float(values["as"]) == 8 + 1
@@ -64,12 +64,12 @@ def test_order_of_fingers_does_not_change_the_sums():
 
 def test_other_length_dummy_varactors_and_capacitors():
     devices = lines(merge(EXTRACTED)[0])
-    assert any(line.startswith("X2 ") and "l=0.5" in line for line in devices)
-    assert not any(line.startswith("X3 ") for line in devices)
+    assert any(line.startswith("x2 ") and "l=0.5" in line for line in devices)
+    assert not any(line.startswith("x3 ") for line in devices)
     varactors = [line for line in devices if "cap_var" in line]
     assert sorted(parameters(line)["m"] for line in varactors) == ["1", "2"]
-    assert "C0 a vss 12.5f" in devices and "C1 a b 0.3f" in devices
-    assert any(line.startswith("X7 ") for line in devices)
+    assert "c0 a vss 12.5f" in devices and "c1 a b 0.3f" in devices
+    assert any(line.startswith("x7 ") for line in devices)
 
 
 @pytest.mark.parametrize("bad", [
@@ -106,10 +106,15 @@ def test_merged_devices_take_schematic_names():
     assert sum(line.startswith("xlong b g vss vss ") for line in devices) == 1
     assert sum(line.startswith("xvar_a g a vss ") for line in devices) == 1
     # no schematic device on these nets, so the extracted name stays
-    assert sum(line.startswith("X6 g b vss ") for line in devices) == 1
+    assert sum(line.startswith("x6 g b vss ") for line in devices) == 1
 
 
 def test_parallel_schematic_devices_fail():
     doubled = SCHEMATIC.replace(".ends", "xpair2 vss g a vss sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.ends")
     with pytest.raises(MergeError):
         schematic_names(doubled)
+
+
+def test_leading_continuation_fails():
+    with pytest.raises(MergeError):
+        merge("+ w=1\n" + EXTRACTED)
