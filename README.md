@@ -80,7 +80,7 @@ band_high at ss_cold (2.4879 GHz). doc/datasheet.rst has the figures at each cor
 | Counter routing and DRC violations after the stock flow | at most 0 |  |  |  |  |  | not measured |
 | Largest voltage across any two terminals of a core device | at most 1.98 | 1.9865 | V | ff_cold | 1.6227 | 1.9865 | missed, extracted core |
 
-The last whole CI run (`.ci/run` on a clean clone, with an empty HOME) took 21 minutes (1249 s) on
+The last whole CI run (`.ci/run` on a clean clone, with an empty HOME) took 19 minutes (1166 s) on
 8 cores, nearly all of it in the `signoff run`s, against an aim of 30 minutes.
 
 ## Use
