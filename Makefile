@@ -24,7 +24,7 @@ build/gds/lo_core.gds: layout/lo_core.py cells/lo_core.spice
 # lo_core's extracted netlist with its parallel fingers merged, which the sign-off simulates
 extract: build/merged/lo_core.spice
 
-build/merged/lo_core.spice: build/gds/lo_core.gds cells/lo_core.spice layout/merge.py
+build/merged/lo_core.spice: build/gds/lo_core.gds cells/lo_core.spice layout/merge.py measure/stress.py
 	signoff extract signoff/lo_core.toml lo_core -D merged=
 	mkdir -p $(dir $@)
 	$(PYTHON) -m layout.merge build/extracted/lo_core.spice $@ cells/lo_core.spice

@@ -54,13 +54,12 @@ def device(line):
     words = line.split()
     nets = []
     parameters = {}
-    model = None
     for word in words[1:]:
         if "=" in word:
             key, _, text = word.partition("=")
             if not key or not text:
                 raise MergeError(f"garbled parameter {word!r} in: {line}")
-            parameters[key.lower()] = text
+            parameters[key] = text
         elif parameters:
             raise MergeError(f"net after a parameter in: {line}")
         else:
@@ -124,7 +123,7 @@ def schematic_names(text):
     """Group keys of the schematic's devices and their names."""
     names = {}
     for line in logical_lines(text):
-        if line.split()[0].lower().startswith("x"):
+        if line.startswith("x"):
             name, nets, model, parameters = device(line)
             if TRANSISTOR.match(model) or VARACTOR.match(model):
                 key = group_key(nets, model, {k: v for k, v in parameters.items() if k != "m"}, line)
@@ -152,7 +151,7 @@ def merge(text, names=None):
     before = 0
     inside = False
     for line in logical_lines(text):
-        word = line.split()[0].lower()
+        word = line.split()[0]
         if word == ".subckt":
             if inside:
                 raise MergeError("nested .subckt")
@@ -200,7 +199,7 @@ def merge(text, names=None):
         raise MergeError(f"unexpected line: {line}")
     if inside:
         raise MergeError("no .ends")
-    after = sum(1 for line in out if line.split()[0].lower()[0] in "xcr" and not line.startswith("."))
+    after = sum(1 for line in out if line[0] in "xcr")
     return "\n".join(out) + "\n", before, after
 
 
