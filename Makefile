@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM := build/cosim/lo_fcount_cosim.vvp
 
-.PHONY: all cosim tables sim test check corners-crossed clean layout extract
+.PHONY: all cosim tables sim test check corners-crossed clean layout extract flow counter-plot
 
 all: cosim
 
@@ -28,6 +28,14 @@ build/merged/lo_core.spice: build/gds/lo_core.gds cells/lo_core.spice layout/mer
 	signoff extract signoff/lo_core.toml lo_core -D merged=
 	mkdir -p $(dir $@)
 	$(PYTHON) -m layout.merge build/extracted/lo_core.spice $@ cells/lo_core.spice
+
+# counter through the stock ORFS flow (sky130hd, slow and fast corners) into build/flow
+flow:
+	NUM_CORES=2 bash flow/run.sh build/flow
+
+# counter layout plot from the routed GDS
+counter-plot:
+	$(PYTHON) doc/counter_plot.py build/flow
 
 # gm/ID tables under build/gmid
 tables:
