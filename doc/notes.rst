@@ -22,6 +22,24 @@ Counter outputs in reverse order under d_cosim
    divided clock on the reference input. The wrapper now lists both vectors MSB first, in the
    order of the deck's ports.
 
+Counter through the stock flow
+   The counter went through the stock OpenROAD flow on sky130hd (slow and fast Liberty, both
+   clocks at 50 MHz, 5% derate) and met timing and routing on its first run: 13.61 ns of setup
+   slack at the slow corner, 0.11 ns of hold slack at the fast corner on the removal check of the
+   divided-clock reset, no routing or antenna violation (counter_flow, 269 cells with 60 registers
+   in a 7,370 um2 core). The same layout timed one corner at a time in OpenSTA gave 0.12 ns of
+   hold slack. The flow takes 150 to 190 s of wall time on 2 cores, mostly in routing.
+
+Tie cells beside the reset synchronisers
+   The flow places two conb_1 tie cells, and conb_1 beside some cells breaks the kit's npc.2 rule.
+   A one-site padding on conb_1 before each legalisation keeps filler on both sides.
+
+Flow reports without corners
+   The flow's metrics file holds neither slack nor power by corner, and its total power is the
+   last corner's only. counter_flow reads the corner-labelled paths and power sections of the
+   final report instead. On a clean route the DRC and antenna report files are empty, as a
+   report never written would be, so the counts come from the route log, which must hold them.
+
 VCO and tank
 ------------
 
