@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM := build/cosim/lo_fcount_cosim.vvp
 
-.PHONY: all cosim tables sim test check corners-crossed clean layout extract
+.PHONY: all cosim model tables sim test check corners-crossed clean layout extract
 
 all: cosim
 
@@ -14,6 +14,13 @@ cosim: $(COSIM)
 $(COSIM): rtl/lo_fcount.sv rtl/lo_fcount_cosim.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@ $^
+
+# Verilog-A tank model for the vco_model bench
+model: build/model/lo_vco.osdi
+
+build/model/lo_vco.osdi: model/lo_vco.va
+	mkdir -p $(dir $@)
+	openvaf $< -o $@
 
 # lo_core's layout, drawn from the schematic's sizes
 layout: build/gds/lo_core.gds
@@ -42,7 +49,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # tests, then every sign-off configuration, then the open items
-check: cosim extract test
+check: cosim model extract test
 	status=0; \
 	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; \
