@@ -10,7 +10,8 @@ import numpy
 
 from benches import ngspice, oscillator
 from benches.ngspice import SimulationError
-from measure.tank import (charge_law_fit, cycle_mean, phasor, printed_values, sine_capacitance, steep_points,
+from measure.tank import (PAIR_NAMES, SERIES_NAMES, charge_law_fit, common_mode, cycle_mean, pair_law,
+                          pair_law_fit, phasor, printed_values, series_law_fit, sine_capacitance, steep_points,
                           tank_capacitance, tank_fit, worst_error)
 from measure.waveform import MeasurementError, amplitude, frequency, read_wrdata
 
@@ -31,10 +32,21 @@ AC_START = 1.8e9
 AC_STOP = 3.2e9
 AC_POINTS = 29
 
+# common-mode AC about the second harmonic
+CM_START = 4.0e9
+CM_STOP = 6.0e9
+CM_POINTS = 11
+
+# pair device DC sweep, fitted above its subthreshold region
+IV_GATE = 1.4
+IV_DRAIN = 1.4
+IV_PITCH = 0.05
+IV_FIT_GATE = 0.3
+
 # varactor C-V, one varactor a bias point, wells on the rest level
 CV_LOW = -1.4
-CV_HIGH = 1.6
-CV_POINTS = 61
+CV_HIGH = 1.8
+CV_POINTS = 65
 CV_HZ = 2.4e9
 
 # level runs
@@ -60,8 +72,10 @@ MODEL_STOP = 25e-9
 MODEL_WINDOW = 12e-9
 MODEL_STEP = 2e-12
 CURVE_POINTS = 9
-LIMIT_RUNS = 4
-LIMIT_TOLERANCE = 0.005
+TAIL_RUNS = 12
+TAIL_SHARE = 0.6
+TAIL_TOLERANCE = 0.003
+LEVEL_TOLERANCE = 1e-3
 
 PAIR = "@m.xrf.xcore.xvco_pair_p.msky130_fd_pr__nfet_01v8"
 TAIL = "@m.xrf.xcore.xvco_tail.msky130_fd_pr__pfet_01v8"
@@ -97,43 +111,59 @@ def device_line(text, name):
 
 
 def tank_run(folder, netlist):
-    """Operating point and differential tank impedance at every code."""
+    """Operating point, differential tank impedance and common-mode node voltages at every code."""
     body = oscillator.circuit(AC_VCTRL, ["{bit0*vdd}", "{bit1*vdd}", "{bit2*vdd}"], ENABLE, kick=False)
     lines = header("tank AC", netlist) + [".param bit0 = 0", ".param bit1 = 0", ".param bit2 = 0", body,
-                                          "* 1 A into vco_p and out of vco_n",
-                                          "iac vco_n vco_p dc 0 ac 1", ".control", "set wr_vecnames",
-                                          "set wr_singlescale"]
+                                          "* 1 A into vco_p and out of vco_n, then 0.5 A into each",
+                                          "iac vco_n vco_p dc 0 ac 1",
+                                          "icm_p 0 vco_p dc 0 ac 0", "icm_n 0 vco_n dc 0 ac 0",
+                                          ".control", "set wr_vecnames", "set wr_singlescale"]
     for code in CODES:
         lines += [f"alterparam bit{bit} = {(code >> bit) & 1}" for bit in range(3)]
         lines += ["reset", "op",
-                  f"let gm = {PAIR}[gm]", f"let itail = {TAIL}[id]",
+                  f"let gm = {PAIR}[gm]", f"let gds = {PAIR}[gds]", f"let itail = {TAIL}[id]",
                   "let level = (v(vco_p) + v(vco_n)) / 2",
-                  f"echo op{code}_gm = $&gm", f"echo op{code}_itail = $&itail", f"echo op{code}_level = $&level",
+                  f"echo op{code}_gm = $&gm", f"echo op{code}_gds = $&gds", f"echo op{code}_itail = $&itail",
+                  f"echo op{code}_level = $&level",
                   f"ac lin {AC_POINTS} {AC_START:g} {AC_STOP:g}",
                   "let zr = real(v(vco_p) - v(vco_n))", "let zi = imag(v(vco_p) - v(vco_n))",
-                  f"wrdata tank_ac_{code}.txt zr zi", "destroy all"]
+                  f"wrdata tank_ac_{code}.txt zr zi", "destroy all",
+                  "alter @iac[acmag] = 0", "alter @icm_p[acmag] = 0.5", "alter @icm_n[acmag] = 0.5",
+                  f"ac lin {CM_POINTS} {CM_START:g} {CM_STOP:g}",
+                  "let pre = real(v(vco_p))", "let pim = imag(v(vco_p))", "let nre = real(v(vco_n))",
+                  "let nim = imag(v(vco_n))", "let cre = real(v(vco_ct))", "let cim = imag(v(vco_ct))",
+                  f"wrdata tank_cm_{code}.txt pre pim nre nim cre cim", "destroy all"]
     lines += [".endc", ".end", ""]
     for code in CODES:
         (folder / f"tank_ac_{code}.txt").unlink(missing_ok=True)
+        (folder / f"tank_cm_{code}.txt").unlink(missing_ok=True)
     output = ngspice.run(folder, "tank_ac", "\n".join(lines))
-    names = [f"op{code}_{key}" for code in CODES for key in ("gm", "itail", "level")]
+    names = [f"op{code}_{key}" for code in CODES for key in ("gm", "gds", "itail", "level")]
     values = printed_values(output, names)
-    result = {"gm": values["op0_gm"], "itail": abs(values["op0_itail"]), "rest_level": values["op0_level"]}
-    result["impedance"] = {}
+    result = {"gm": values["op0_gm"], "gds": values["op0_gds"], "itail": abs(values["op0_itail"]),
+              "rest_level": values["op0_level"], "impedance": {}, "common": {}}
     for code in CODES:
         waves = read_wrdata(folder / f"tank_ac_{code}.txt")
         result["impedance"][code] = (waves["frequency"], waves["zr"] + 1j * waves["zi"])
+        waves = read_wrdata(folder / f"tank_cm_{code}.txt")
+        result["common"][code] = (waves["frequency"], waves["pre"] + 1j * waves["pim"],
+                                  waves["nre"] + 1j * waves["nim"], waves["cre"] + 1j * waves["cim"])
     return result
+
+
+def inductor_card(name):
+    """Subcircuit and parameters of one lo_ind instance in lo_rf, after its three nodes."""
+    text = (ngspice.ROOT / "cells" / "lo_rf.spice").read_text()
+    found = re.findall(rf"^{name}\s+\S+\s+\S+\s+\S+\s+(lo_ind\b.*)$", text, re.MULTILINE)
+    if len(found) != 1:
+        raise SimulationError(f"lo_rf holds {len(found)} inductors {name}, one expected")
+    return found[0]
 
 
 def inductor_run(folder):
     """Differential L and series R of the VCO inductor as lo_rf places it, from its AC impedance."""
-    text = (ngspice.ROOT / "cells" / "lo_rf.spice").read_text()
-    found = re.findall(r"^xvco_ind\s+\S+\s+\S+\s+\S+\s+(lo_ind\b.*)$", text, re.MULTILINE)
-    if len(found) != 1:
-        raise SimulationError(f"lo_rf holds {len(found)} VCO inductors, one expected")
     lines = ["* vco_model: inductor AC", f".include {ngspice.ROOT / 'models' / 'lo_ind.spice'}",
-             f"xind a b ct {found[0]}", "vct ct 0 0", "iac b a dc 0 ac 1",
+             f"xind a b ct {inductor_card('xvco_ind')}", "vct ct 0 0", "iac b a dc 0 ac 1",
              ".control", "set wr_vecnames", "set wr_singlescale",
              f"ac lin {AC_POINTS} {AC_START:g} {AC_STOP:g}",
              "let zr = real(v(a) - v(b))", "let zi = imag(v(a) - v(b))",
@@ -149,8 +179,32 @@ def inductor_run(folder):
     return ind, res
 
 
+def pair_run(folder, text):
+    """Drain current law of one VCO pair device of lo_core, fitted to its DC sweep."""
+    fields = device_line(text, "xvco_pair_p")
+    model, parameters = fields[4], " ".join(fields[5:])
+    gates = numpy.arange(0, IV_GATE + 1e-9, IV_PITCH)
+    drains = numpy.arange(IV_PITCH, IV_DRAIN + 1e-9, IV_PITCH)
+    lines = ["* vco_model: pair device DC sweep", f".include {os.environ['SIGNOFF_HEADER']}",
+             f"xpair drain gate 0 0 {model} {parameters}", "vgate gate 0 0", "vdrain drain 0 0",
+             ".control", "set wr_vecnames", "set wr_singlescale",
+             f"dc vgate 0 {IV_GATE:g} {IV_PITCH:g} vdrain {IV_PITCH:g} {IV_DRAIN:g} {IV_PITCH:g}",
+             "let id = -i(vdrain)", "wrdata pair_iv.txt id", ".endc", ".end", ""]
+    (folder / "pair_iv.txt").unlink(missing_ok=True)
+    ngspice.run(folder, "pair_iv", "\n".join(lines))
+    waves = read_wrdata(folder / "pair_iv.txt")
+    current = waves["id"]
+    if current.size != gates.size * drains.size:
+        raise MeasurementError(f"pair_iv.txt holds {current.size} points, {gates.size * drains.size} expected")
+    gate, drain = (grid.ravel() for grid in numpy.meshgrid(gates, drains))
+    if not numpy.allclose(waves["v-sweep"], gate, atol=1e-6):
+        raise MeasurementError("pair_iv.txt does not sweep the gate inside the drain")
+    inside = gate >= IV_FIT_GATE
+    return pair_law_fit(gate[inside], drain[inside], current[inside])
+
+
 def varactor_run(folder, netlist, text, well_level):
-    """Well-side capacitance of one varactor of lo_core against gate-to-well voltage."""
+    """Well-side admittance of one varactor of lo_core against gate-to-well voltage, at CV_HZ."""
     fields = device_line(text, "xvco_var_p")
     model, parameters = fields[3], " ".join(fields[4:])
     biases = numpy.linspace(CV_LOW, CV_HIGH, CV_POINTS)
@@ -159,14 +213,18 @@ def varactor_run(folder, netlist, text, well_level):
         lines += [f"xvar{index} gate{index} well{index} 0 {model} {parameters}",
                   f"vgate{index} gate{index} 0 dc {well_level + bias:.4f}",
                   f"vwell{index} well{index} 0 dc {well_level:.4f} ac 1"]
-    capacitances = " ".join(f"c{index}" for index in range(CV_POINTS))
+    columns = " ".join(f"g{index} b{index}" for index in range(CV_POINTS))
     lines += [".control", "set wr_vecnames", "set wr_singlescale", f"ac lin 1 {CV_HZ:g} {CV_HZ:g}"]
-    lines += [f"let c{index} = imag(-i(vwell{index})) / (2 * pi * {CV_HZ:g})" for index in range(CV_POINTS)]
-    lines += [f"wrdata varactor_cv.txt {capacitances}", ".endc", ".end", ""]
+    lines += [f"let g{index} = real(-i(vwell{index}))" for index in range(CV_POINTS)]
+    lines += [f"let b{index} = imag(-i(vwell{index}))" for index in range(CV_POINTS)]
+    lines += [f"wrdata varactor_cv.txt {columns}", ".endc", ".end", ""]
     (folder / "varactor_cv.txt").unlink(missing_ok=True)
     ngspice.run(folder, "varactor_cv", "\n".join(lines))
     waves = read_wrdata(folder / "varactor_cv.txt")
-    return biases, numpy.array([waves[f"c{index}"][0] for index in range(CV_POINTS)])
+    admittances = numpy.array([waves[f"g{index}"][0] + 1j * waves[f"b{index}"][0] for index in range(CV_POINTS)])
+    if not numpy.all(admittances.imag > 0):
+        raise MeasurementError("a varactor bias point reads no capacitance")
+    return biases, admittances
 
 
 def oscillator_run(folder, netlist, name, code, vctrl, stop, step):
@@ -207,7 +265,7 @@ def drive_run(folder, netlist, code, level, centre, peak, drive_hz):
               "xcore vdd 0 vctrl code0 code1 code2 buf_en pbias_vco pbias_buf vco_p vco_n vco_ct",
               "+ bank_p0 bank_n0 bank_p1 bank_n1 bank_p2 bank_n2 lo_p lo_n buf_ct lo_core",
               "xtank 0 vco_p vco_n vco_ct bank_p0 bank_n0 bank_p1 bank_n1 bank_p2 bank_n2 lo_p lo_n buf_ct lo_tank",
-              "xbuf_ind lo_p lo_n buf_ct lo_ind ind=6.5n q=8 fq=2.44g",
+              f"xbuf_ind lo_p lo_n buf_ct {inductor_card('xbuf_ind')}",
               "xclkin vdd 0 vco_p clk lo_clkin", "xclkin_dummy vdd 0 vco_n clk_dummy lo_clkin",
               "xpkdet vdd 0 vco_p vco_n vco_ct nbias pd_out pd_ref lo_pkdet",
               "rload lo_p lo_n 100", "cload lo_p lo_n 0.3p",
@@ -240,33 +298,46 @@ def transistor_frequency(folder, netlist, name, code, vctrl, step=TRANSISTOR_STE
     return frequency(time, positive - negative, WINDOW_START)
 
 
-def model_card(name, parameters, code, ilimit):
+def model_card(name, parameters, code, itail, vt):
     keys = {"ind": parameters["ind"], "rs": parameters["rs"], "cfix": parameters["cfix"][code],
-            "gp": parameters["gp"], "cmin": parameters["cmin"], "cstep": parameters["cstep"],
-            "vstep": parameters["vstep"], "vwidth": parameters["vwidth"], "level": parameters["level"][code],
-            "gm": parameters["gm"], "ilimit": ilimit}
+            "gp": parameters["gp"][code], "cside": parameters["cside"][code], "gside": parameters["gside"][code],
+            "cct": parameters["cct"][code], "gct": parameters["gct"][code], "cmin": parameters["cmin"],
+            "cstep": parameters["cstep"], "vstep": parameters["vstep"], "vwidth": parameters["vwidth"],
+            "level": parameters["level"][code], "itail": itail}
+    keys.update({name: parameters[name] for name in SERIES_NAMES})
+    keys.update({name: parameters["pair"][name] for name in PAIR_NAMES})
+    keys["vt"] = vt
     return f".model {name} lo_vco " + " ".join(f"{key}={value:.6g}" for key, value in keys.items())
 
 
 def model_runs(folder, name, parameters, tanks):
-    """Frequency and peak differential amplitude of the model for each (code, vctrl, ilimit) of tanks.
+    """Frequency, peak differential amplitude and level offset of the model for each (code, vctrl, itail,
+    vt) of tanks.
 
     Every tank is its own circuit in one transient, which costs less than a run each.
     """
     lines = [f"* vco_model: {name}", f".temp {os.environ['SIGNOFF_TEMP']}"]
-    for index, (code, vctrl, ilimit) in enumerate(tanks):
-        lines += [model_card(f"tank{index}", parameters, code, ilimit),
+    for index, (code, vctrl, itail, vt) in enumerate(tanks):
+        # The tank starts at the transistor VCO's swing. Held at its oscillating level, the pair
+        # has too little gain to start from rest, as the transistor pair would have there.
+        start = parameters["amplitude"][code] / 2
+        lines += [model_card(f"tank{index}", parameters, code, itail, vt),
                   f"vctrl{index} ctrl{index} 0 dc {vctrl:.4f}",
                   f"ntank{index} p{index} n{index} ctrl{index} tank{index}",
-                  f"ikick{index} p{index} n{index} pulse(0 200u 0.1n 50p 50p 0.3n 1)"]
+                  f".ic v(p{index})={start:.4f} v(n{index})={-start:.4f}"]
     differences = [f"d{index}" for index in range(len(tanks))]
+    commons = [f"c{index}" for index in range(len(tanks))]
     lines += [".control", "set wr_vecnames", "set wr_singlescale",
               "save " + " ".join(f"v(p{index}) v(n{index})" for index in range(len(tanks))),
-              f"tran {MODEL_STEP:g} {MODEL_STOP:g} 0 {MODEL_STEP:g}"]
+              f"tran {MODEL_STEP:g} {MODEL_STOP:g} 0 {MODEL_STEP:g} uic"]
     lines += [f"let d{index} = v(p{index}) - v(n{index})" for index in range(len(tanks))]
-    lines += [f"wrdata {name}.txt " + " ".join(differences), ".endc", ".end", ""]
+    lines += [f"let c{index} = (v(p{index}) + v(n{index})) / 2" for index in range(len(tanks))]
+    lines += [f"wrdata {name}.txt " + " ".join(differences + commons), ".endc", ".end", ""]
     (folder / f"{name}.txt").unlink(missing_ok=True)
-    ngspice.run(folder, name, "\n".join(lines))
+    output = ngspice.run(folder, name, "\n".join(lines))
+    # ngspice ignores a model parameter that the compiled model lacks, and only warns
+    if "unrecognized parameter" in output or "unrecognized parameter" in (folder / f"{name}.log").read_text():
+        raise SimulationError(f"{name}: the compiled model lacks a parameter, see {folder / (name + '.log')}")
     waves = read_wrdata(folder / f"{name}.txt")
     time = waves["time"]
     if time[-1] < 0.999 * MODEL_STOP:
@@ -274,25 +345,39 @@ def model_runs(folder, name, parameters, tanks):
     frequencies = numpy.array([frequency(time, waves[key], MODEL_WINDOW) for key in differences])
     amplitudes = numpy.array([amplitude(time, waves[key], MODEL_WINDOW, MODEL_STOP, interpolate=True)
                               for key in differences])
-    return frequencies, amplitudes
+    offsets = numpy.array([cycle_mean(time, waves[common], waves[difference], MODEL_WINDOW, MODEL_STOP)
+                           for common, difference in zip(commons, differences)])
+    return frequencies, amplitudes, offsets
 
 
-def calibrate_limits(folder, parameters, vctrls, amplitudes):
-    """Limit of the pair's law at each code that gives the model the transistor VCO's amplitude.
+def calibrate_tails(folder, parameters, vctrls, amplitudes):
+    """Tail current and pair threshold of the model at each code that give it the transistor VCO's
+    amplitude and oscillating level.
 
-    The pair's sources are grounded and its tail is decoupled, so its current comes in pulses
-    and its fundamental exceeds the 2 I / pi of a tail-limited pair. The amplitude scales nearly
-    as the limit, which a few model runs settle.
+    The pair limits the swing through its tail, so the amplitude follows the tail current nearly
+    in proportion, and the level follows the threshold nearly volt for volt. The first guesses
+    are the pair law's mean current at the measured level and swing, and the fitted threshold.
     """
-    limits = {code: parameters["itail"] / 2 for code in CODES}
-    for attempt in range(LIMIT_RUNS):
-        tanks = [(code, vctrls[code], limits[code]) for code in CODES]
-        _, reached = model_runs(folder, f"limit_{attempt}", parameters, tanks)
+    angle = numpy.linspace(0, 2 * math.pi, 360, endpoint=False)
+    law = [parameters["pair"][name] for name in PAIR_NAMES]
+    tails, thresholds = {}, {}
+    for code in CODES:
+        swing = 0.5 * amplitudes[code] * numpy.cos(angle)
+        tails[code] = 2 * float(numpy.mean(pair_law(parameters["level"][code] - swing,
+                                                    parameters["level"][code] + swing, *law)))
+        thresholds[code] = parameters["pair"]["vt"]
+    for attempt in range(TAIL_RUNS):
+        tanks = [(code, vctrls[code], tails[code], thresholds[code]) for code in CODES]
+        _, reached, offsets = model_runs(folder, f"tail_{attempt}", parameters, tanks)
         ratios = {code: amplitudes[code] / reached[index] for index, code in enumerate(CODES)}
-        limits = {code: limits[code] * ratios[code] for code in CODES}
-        if all(abs(ratio - 1) <= LIMIT_TOLERANCE for ratio in ratios.values()):
-            return limits
-    raise MeasurementError(f"the model's amplitude did not settle within {LIMIT_TOLERANCE:.1%} in {LIMIT_RUNS} runs")
+        if (all(abs(ratio - 1) <= TAIL_TOLERANCE for ratio in ratios.values())
+                and max(abs(offset) for offset in offsets) <= LEVEL_TOLERANCE):
+            return tails, thresholds
+        # The two interact, so each step goes part of the way.
+        tails = {code: tails[code] * ratios[code] ** TAIL_SHARE for code in CODES}
+        thresholds = {code: thresholds[code] - TAIL_SHARE * offsets[index] for index, code in enumerate(CODES)}
+    raise MeasurementError(f"the model's amplitude and level did not settle within {TAIL_TOLERANCE:.1%} and "
+                           f"{LEVEL_TOLERANCE * 1e3:g} mV in {TAIL_RUNS} runs")
 
 
 def main():
@@ -305,8 +390,14 @@ def main():
 
     # tank AC, operating point, pair and tail
     tank = tank_run(folder, netlist)
-    biases, capacitances = varactor_run(folder, netlist, text, tank["rest_level"])
-    law = charge_law_fit(biases, capacitances)
+    biases, admittances = varactor_run(folder, netlist, text, tank["rest_level"])
+    # The model holds each varactor as its charge law behind a series resistance, both taken
+    # from the admittance. Its capacitance as the tank sees it is the admittance's.
+    omega = 2 * math.pi * CV_HZ
+    capacitances = admittances.imag / omega
+    impedances = 1 / admittances
+    law = charge_law_fit(biases, -1 / (omega * impedances.imag))
+    loss = series_law_fit(biases, impedances.real, law["vstep"], law["vwidth"])
     varactor_ac = float(numpy.interp(AC_VCTRL - tank["rest_level"], biases, capacitances))
     # the inductor alone, then each code's capacitance and loss with it
     ind, res = inductor_run(folder)
@@ -314,15 +405,24 @@ def main():
     shunts = {code: tank_capacitance(*tank["impedance"][code], ind, res) for code in CODES}
 
     parameters = {key: law[key] for key in ("cmin", "cstep", "vstep", "vwidth")}
+    parameters.update({key: loss[key] for key in SERIES_NAMES})
     parameters["ind"] = ind
     parameters["rs"] = res / 2
-    # the pair's -gm/2 is in the AC run's conductance and in the model's limiting law
-    parameters["gp"] = float(numpy.mean([shunts[code][1] for code in CODES])) + tank["gm"] / 2
-    parameters["cfix"] = [shunts[code][0] - varactor_ac / 2 for code in CODES]
-    parameters["gm"] = tank["gm"]
-    parameters["itail"] = tank["itail"]
-    if parameters["gp"] < 0:
-        raise MeasurementError(f"tank loss of {parameters['gp']:.3g} S after the pair is taken out")
+    parameters["pair"] = pair_run(folder, text)
+    # Each node to ground, less its varactor and the pair, and the centre tap. A common-mode swing
+    # moves the gate and the drain of the pair device on a node, so the pair's gm + gds is in it.
+    commons = {code: common_mode(*tank["common"][code], ind, res) for code in CODES}
+    parameters["cside"] = [commons[code][0] - varactor_ac for code in CODES]
+    parameters["gside"] = [commons[code][1] - tank["gm"] - tank["gds"] for code in CODES]
+    parameters["cct"] = [commons[code][2] for code in CODES]
+    parameters["gct"] = [commons[code][3] for code in CODES]
+    if min(parameters["cside"]) <= 0 or min(parameters["cct"]) <= 0:
+        raise MeasurementError("a node or the centre tap reads no capacitance in common mode")
+    if min(parameters["gside"]) < 0 or min(parameters["gct"]) < 0:
+        raise MeasurementError("a node or the centre tap reads a negative loss in common mode")
+    # across the tank, less the pair's (gds - gm)/2 and the nodes' loss to ground
+    parameters["gp"] = [shunts[code][1] + (tank["gm"] - tank["gds"]) / 2 - parameters["gside"][code] / 2
+                        for code in CODES]
 
     # oscillating level at each code, then again at codes 0 and 7 around their steepest point
     levels, centres, amplitudes, level_vctrl = {}, {}, {}, {}
@@ -335,17 +435,21 @@ def main():
         levels[code], centres[code], amplitudes[code] = level_run(folder, netlist, code, level_vctrl[code])
         points[code] = steep_points(levels[code] + parameters["vstep"], low, high, POINTS, PITCH)
     parameters["level"] = [levels[code] for code in CODES]
+    parameters["amplitude"] = [amplitudes[code] for code in CODES]
 
     # fixed capacitance in oscillation, at the tank's own small-signal resonance
-    small_signal = parameters["cfix"]
-    drives = {}
+    # The nodes' capacitance to ground is in the model on its own, so it leaves the differential
+    # capacitance at half its value.
+    small_signal = [shunts[code][0] - varactor_ac / 2 - parameters["cside"][code] / 2 for code in CODES]
+    sines = {}
     for code in CODES:
         drive_hz = 1 / (2 * math.pi * math.sqrt(ind * shunts[code][0]))
         admittance = drive_run(folder, netlist, code, levels[code], centres[code], amplitudes[code], drive_hz)
         varactor = sine_capacitance(biases, capacitances, AC_VCTRL - levels[code], amplitudes[code] / 2)
-        drives[code] = (admittance.imag / (2 * math.pi * drive_hz) - varactor / 2, admittance.real)
-    parameters["cfix"] = [drives[code][0] for code in CODES]
-    limits = calibrate_limits(folder, parameters, level_vctrl, amplitudes)
+        sines[code] = (admittance.imag / (2 * math.pi * drive_hz) - varactor / 2 - parameters["cside"][code] / 2,
+                       admittance.real)
+    parameters["cfix"] = [sines[code][0] for code in CODES]
+    tails, thresholds = calibrate_tails(folder, parameters, level_vctrl, amplitudes)
 
     # transistor VCO at the compared points
     transistor = {code: numpy.array([transistor_frequency(folder, netlist, f"vco_{code}_{index}", code, vctrl)
@@ -365,9 +469,9 @@ def main():
 
     # model on the grid and at the compared points
     grid = numpy.linspace(low, high, CURVE_POINTS)
-    tanks = [(code, vctrl, limits[code]) for code in CODES for vctrl in grid]
-    tanks += [(code, vctrl, limits[code]) for code in COMPARED_CODES for vctrl in points[code]]
-    frequencies, reached = model_runs(folder, "model", parameters, tanks)
+    tanks = [(code, vctrl, tails[code], thresholds[code]) for code in CODES for vctrl in grid]
+    tanks += [(code, vctrl, tails[code], thresholds[code]) for code in COMPARED_CODES for vctrl in points[code]]
+    frequencies, reached, offsets = model_runs(folder, "model", parameters, tanks)
     curve = {code: frequencies[code * CURVE_POINTS:(code + 1) * CURVE_POINTS] for code in CODES}
     first = len(CODES) * CURVE_POINTS
     compared = {code: frequencies[first + rank * POINTS:first + (rank + 1) * POINTS]
@@ -385,23 +489,43 @@ def main():
     # parameters
     print(f"model_l_nh = {parameters['ind'] * 1e9:.5g}")
     print(f"model_rs_ohm = {parameters['rs']:.5g}")
-    print(f"model_gp_ms = {parameters['gp'] * 1e3:.5g}")
+
     for code in CODES:
         print(f"model_cfix{code}_ff = {parameters['cfix'][code] * 1e15:.5g}")
         print(f"small_signal_cfix{code}_ff = {small_signal[code] * 1e15:.5g}")
-        print(f"drive_g{code}_ms = {drives[code][1] * 1e3:.5g}")
+        print(f"sine_g{code}_ms = {sines[code][1] * 1e3:.5g}")
+        print(f"model_cside{code}_ff = {parameters['cside'][code] * 1e15:.5g}")
+        print(f"model_cct{code}_pf = {parameters['cct'][code] * 1e12:.5g}")
+        print(f"model_gp{code}_ms = {parameters['gp'][code] * 1e3:.5g}")
+        print(f"model_gside{code}_ms = {parameters['gside'][code] * 1e3:.5g}")
+        print(f"model_gct{code}_ms = {parameters['gct'][code] * 1e3:.5g}")
     for code in CODES:
         print(f"model_level{code}_v = {parameters['level'][code]:.5g}")
         print(f"amplitude{code}_v = {amplitudes[code]:.5g}")
-    print(f"model_gm_ms = {parameters['gm'] * 1e3:.5g}")
-    print(f"model_itail_ma = {parameters['itail'] * 1e3:.5g}")
-    for code in CODES:
-        print(f"model_ilimit{code}_ma = {limits[code] * 1e3:.5g}")
+        print(f"model_itail{code}_ma = {tails[code] * 1e3:.5g}")
+        print(f"model_vt{code}_v = {thresholds[code]:.5g}")
+    print(f"gm_ms = {tank['gm'] * 1e3:.5g}")
+    print(f"gds_ms = {tank['gds'] * 1e3:.5g}")
+    print(f"itail_ma = {tank['itail'] * 1e3:.5g}")
+    pair = parameters["pair"]
+    print(f"model_kp_ma_per_v2 = {pair['kp'] * 1e3:.5g}")
+    print(f"pair_vt_v = {pair['vt']:.5g}")
+    print(f"model_vs_mv = {pair['vs'] * 1e3:.5g}")
+    print(f"model_alpha = {pair['alpha']:.5g}")
+    print(f"model_lambda_per_v = {pair['lambda']:.5g}")
+    print(f"model_theta_per_v = {pair['theta']:.5g}")
+    print(f"pair_misfit_ua = {pair['rms'] * 1e6:.4g}")
     print(f"model_cmin_ff = {parameters['cmin'] * 1e15:.5g}")
     print(f"model_cstep_ff = {parameters['cstep'] * 1e15:.5g}")
     print(f"model_vstep_v = {parameters['vstep']:.5g}")
     print(f"model_vwidth_v = {parameters['vwidth']:.5g}")
     print(f"cv_misfit_ff = {law['rms'] * 1e15:.4g}")
+    print(f"model_rlow_ohm = {loss['rlow']:.5g}")
+    print(f"model_rhigh_ohm = {loss['rhigh']:.5g}")
+    print(f"model_rpeak_ohm = {loss['rpeak']:.5g}")
+    print(f"model_vpeak_v = {loss['vpeak']:.5g}")
+    print(f"model_wpeak_v = {loss['wpeak']:.5g}")
+    print(f"series_misfit_ohm = {loss['rms']:.4g}")
     print(f"tank_misfit_pct = {max(fit['misfit'] for fit in fits.values()) * 100:.4g}")
 
     # compared points and the model's curve

@@ -75,6 +75,32 @@ def tank_capacitance(frequency_hz, impedance, ind, res):
     return cap, cond
 
 
+def common_mode(frequency_hz, positive, negative, centre, ind, res, current=0.5):
+    """Node and centre-tap admittances of a centre-tapped tank driven in common mode.
+
+    current (A) flows into each tank node; positive, negative and centre are the complex node
+    voltages. Each inductor half, L/2 with series R/2, carries its node's voltage less the
+    centre tap's. Returns (C, G) of one node to ground and (C, G) of the centre tap, each the
+    mean over the frequency points.
+    """
+    f = np.asarray(frequency_hz, dtype=float)
+    nodes = [np.asarray(values, dtype=complex) for values in (positive, negative, centre)]
+    if not (f.ndim == 1 and f.size >= 1 and all(values.shape == f.shape for values in nodes)):
+        raise MeasurementError("frequency and voltages must be equal 1-D arrays")
+    if not (np.all(f > 0) and all(np.all(np.isfinite(values)) and np.all(values != 0) for values in nodes)):
+        raise MeasurementError("frequencies must be positive and voltages finite and non-zero")
+    if not (ind > 0 and res >= 0 and current > 0):
+        raise MeasurementError("L and the drive must be positive and R not negative")
+    omega = 2 * np.pi * f
+    positive, negative, centre = nodes
+    half = 0.5 * res + 0.5j * omega * ind
+    to_centre = [(node - centre) / half for node in (positive, negative)]
+    side = 0.5 * sum((current - flow) / node for flow, node in zip(to_centre, (positive, negative)))
+    tap = sum(to_centre) / centre
+    return (float(np.mean(side.imag / omega)), float(np.mean(side.real)),
+            float(np.mean(tap.imag / omega)), float(np.mean(tap.real)))
+
+
 def capacitance_law(v, cmin, cstep, vstep, vwidth):
     """C(v) = cmin + cstep (1 + tanh((v - vstep) / vwidth)) / 2."""
     return cmin + 0.5 * cstep * (1 + np.tanh((np.asarray(v, dtype=float) - vstep) / vwidth))
@@ -132,6 +158,117 @@ def charge_law_fit(v, c, widths=None, steps=None):
         raise MeasurementError(f"the fit gives cmin = {cmin:.3g} F and cstep = {cstep:.3g} F")
     return {"cmin": float(cmin), "cstep": float(cstep), "vstep": float(vstep), "vwidth": float(vwidth),
             "rms": error}
+
+
+def ramp(x, width):
+    """2 width ln(1 + exp(x / 2 width)), a smooth max(x, 0)."""
+    x = np.asarray(x, dtype=float)
+    return 0.5 * (x + np.abs(x)) + 2 * width * np.log1p(np.exp(-np.abs(x) / (2 * width)))
+
+
+def pair_law(gate, drain, kp, vt, vs, alpha, lambda_, theta):
+    """Drain current of one pair device, as the Verilog-A model has it."""
+    gate = np.asarray(gate, dtype=float)
+    drain = np.asarray(drain, dtype=float)
+    forward = ramp(gate - vt, vs)
+    reverse = ramp(gate - vt - alpha * drain, vs)
+    return kp * (forward ** 2 - reverse ** 2) * (1 + lambda_ * drain) / (1 + theta * forward)
+
+
+PAIR_START = (0.05, 0.6, 0.04, 1.0, 0.2, 1.0)
+PAIR_NAMES = ("kp", "vt", "vs", "alpha", "lambda", "theta")
+
+
+def _least_squares(residual, start, positive, iterations):
+    """Damped Gauss-Newton on residual(values), keeping the values at the indices positive > 0."""
+    values = np.array(start, dtype=float)
+
+    def finite(trial):
+        with np.errstate(over="ignore", invalid="ignore", divide="ignore"):
+            error = residual(trial)
+        return error if np.all(np.isfinite(error)) else None
+
+    error = finite(values)
+    if error is None:
+        raise MeasurementError("the starting point of the fit is not finite")
+    for _ in range(iterations):
+        columns = []
+        for index in range(values.size):
+            delta = np.zeros_like(values)
+            delta[index] = 1e-6 * max(abs(values[index]), 1e-3)
+            shifted = finite(values + delta)
+            if shifted is None:
+                raise MeasurementError("the fit left the region where its law is finite")
+            columns.append((shifted - error) / delta[index])
+        step = np.linalg.lstsq(np.stack(columns, axis=1), -error, rcond=None)[0]
+        share = 1.0
+        while share > 1e-4:
+            trial = values + share * step
+            if all(trial[index] > 0 for index in positive):
+                trial_error = finite(trial)
+                if trial_error is not None and np.sum(trial_error ** 2) < np.sum(error ** 2):
+                    break
+            share /= 2
+        else:
+            break
+        values = trial
+        error = trial_error
+    return values, float(np.sqrt(np.mean(error ** 2)))
+
+
+def pair_law_fit(gate, drain, current, start=PAIR_START, iterations=80):
+    """Parameters of pair_law fitted to a device's drain current by damped Gauss-Newton.
+
+    gate, drain and current are equal 1-D arrays of bias points. Returns a dict of the six
+    parameters and the rms misfit in A.
+    """
+    gate, drain, current = (np.asarray(values, dtype=float) for values in (gate, drain, current))
+    if not (gate.ndim == 1 and gate.shape == drain.shape == current.shape and gate.size >= 12):
+        raise MeasurementError("gate, drain and current must be equal 1-D arrays of twelve points or more")
+    if not (np.all(np.isfinite(gate)) and np.all(np.isfinite(drain)) and np.all(np.isfinite(current))):
+        raise MeasurementError("bias points and currents must be finite")
+    if not np.max(current) > 0:
+        raise MeasurementError("the device carries no current")
+    values, rms = _least_squares(lambda trial: pair_law(gate, drain, *trial) - current, start, (0, 2, 3),
+                                 iterations)
+    if rms > 0.1 * np.max(np.abs(current)):
+        raise MeasurementError(f"the pair law does not fit the device: rms misfit {rms:.3g} A")
+    result = dict(zip(PAIR_NAMES, (float(value) for value in values)))
+    result["rms"] = rms
+    return result
+
+
+SERIES_NAMES = ("rlow", "rhigh", "rpeak", "vpeak", "wpeak")
+
+
+def series_law(v, rlow, rhigh, rpeak, vpeak, wpeak, vstep, vwidth):
+    """Series resistance of a varactor: rlow below its C-V step, rhigh above it, with a peak.
+
+    R(v) = rlow + (rhigh - rlow) (1 + tanh((v - vstep) / vwidth)) / 2 + rpeak / cosh^2((v - vpeak) / wpeak),
+    with the step where the C-V law has it.
+    """
+    v = np.asarray(v, dtype=float)
+    step = 0.5 * (1 + np.tanh((v - vstep) / vwidth))
+    return rlow + (rhigh - rlow) * step + rpeak / np.cosh(np.clip((v - vpeak) / wpeak, -300, 300)) ** 2
+
+
+def series_law_fit(v, r, vstep, vwidth, iterations=100):
+    """rlow, rhigh, rpeak, vpeak and wpeak of series_law fitted to a varactor's series resistance."""
+    v = np.asarray(v, dtype=float)
+    r = np.asarray(r, dtype=float)
+    if v.ndim != 1 or v.shape != r.shape or v.size < 8:
+        raise MeasurementError("voltage and resistance must be equal 1-D arrays of eight points or more")
+    if not (np.all(np.isfinite(v)) and np.all(np.isfinite(r)) and np.all(r > 0)) or np.any(np.diff(v) <= 0):
+        raise MeasurementError("resistances must be finite and positive, with voltage rising")
+    peak = int(np.argmax(r))
+    start = (r[0], r[-1], max(r[peak] - 0.5 * (r[0] + r[-1]), 1e-3 * r[peak]), v[peak], 0.2)
+    values, rms = _least_squares(lambda trial: series_law(v, *trial, vstep, vwidth) - r, start, (0, 1, 4),
+                                 iterations)
+    if rms > 0.1 * np.max(r):
+        raise MeasurementError(f"the series law does not fit the varactor: rms misfit {rms:.3g} ohm")
+    result = dict(zip(SERIES_NAMES, (float(value) for value in values)))
+    result["rms"] = rms
+    return result
 
 
 def cycle_mean(t, v, reference, start, stop, level=0.0):

@@ -4,7 +4,8 @@ import math
 import numpy as np
 import pytest
 
-from measure.tank import (capacitance_law, charge_law, charge_law_fit, cycle_mean, phasor, printed_values,
+from measure.tank import (SERIES_NAMES, capacitance_law, charge_law, charge_law_fit, common_mode, cycle_mean,
+                          pair_law, pair_law_fit, phasor, printed_values, series_law, series_law_fit,
                           sine_capacitance, steep_points, tank_capacitance, tank_fit, worst_error)
 from measure.waveform import MeasurementError
 
@@ -205,3 +206,89 @@ def test_sine_capacitance_known():
         1 + 2 / math.pi * (math.pi / 3 - math.sqrt(3) / 4), rel=1e-2)
     with pytest.raises(MeasurementError):
         sine_capacitance(v, 1 + 0 * v, 1.5, 1.0)
+
+
+# common mode
+def test_common_mode_known():
+    f = np.linspace(4e9, 6e9, 5)
+    omega = 2 * np.pi * f
+    ind, res, side_c, side_g, tap_c, tap_g = 4e-9, 7.66, 150e-15, 12e-3, 2.1e-12, 0.2e-3
+    # both halves in parallel to the centre tap, which has its own admittance to ground
+    node = side_g + 1j * omega * side_c
+    tap = tap_g + 1j * omega * tap_c
+    halves = 2 / (0.5 * res + 0.5j * omega * ind)
+    # node voltage v, centre voltage vc: 2 * 0.5 = 2 v node + (v - vc) halves, (v - vc) halves = vc tap
+    centre_share = halves / (halves + tap)
+    v = 1.0 / (2 * node + halves * (1 - centre_share))
+    vc = v * centre_share
+    result = common_mode(f, v, v, vc, ind, res)
+    assert result[0] == pytest.approx(side_c, rel=1e-9)
+    assert result[1] == pytest.approx(side_g, rel=1e-9)
+    assert result[2] == pytest.approx(tap_c, rel=1e-9)
+    assert result[3] == pytest.approx(tap_g, rel=1e-9)
+
+
+def test_common_mode_bad_input():
+    f = np.linspace(4e9, 6e9, 3)
+    v = np.ones(3, dtype=complex)
+    with pytest.raises(MeasurementError):
+        common_mode(f, v, v, v[:2], 4e-9, 7.66)
+    with pytest.raises(MeasurementError):
+        common_mode(f, v, v, np.zeros(3, dtype=complex), 4e-9, 7.66)
+    with pytest.raises(MeasurementError):
+        common_mode(f, v, v, v, -4e-9, 7.66)
+
+
+# pair law
+def test_pair_law_fit_known():
+    gate, drain = (grid.ravel() for grid in np.meshgrid(np.linspace(0.3, 1.3, 26), np.linspace(0.1, 1.3, 13)))
+    truth = (0.09, 0.74, 0.044, 1.34, 0.4, 6.2)
+    fit = pair_law_fit(gate, drain, pair_law(gate, drain, *truth))
+    for name, value in zip(("kp", "vt", "vs", "alpha", "lambda", "theta"), truth):
+        assert fit[name] == pytest.approx(value, rel=1e-3)
+    assert fit["rms"] < 1e-9
+
+
+def test_pair_law_saturates_and_rectifies():
+    # no current without drain voltage, little below threshold, and more with more drain voltage
+    law = (0.09, 0.74, 0.044, 1.34, 0.4, 6.2)
+    assert pair_law(1.0, 0.0, *law) == pytest.approx(0.0, abs=1e-12)
+    assert pair_law(0.3, 1.0, *law) < 1e-3 * pair_law(1.2, 1.0, *law)
+    assert pair_law(1.0, 0.2, *law) < pair_law(1.0, 0.8, *law)
+
+
+def test_pair_law_fit_bad_input():
+    gate = np.linspace(0.3, 1.3, 20)
+    with pytest.raises(MeasurementError):
+        pair_law_fit(gate, gate, np.zeros(20))
+    with pytest.raises(MeasurementError):
+        pair_law_fit(gate[:5], gate[:5], gate[:5])
+    with pytest.raises(MeasurementError):
+        pair_law_fit(gate, gate, np.where(gate > 1, np.nan, gate))
+
+
+# varactor series resistance
+def test_series_law_fit_known():
+    v = np.linspace(-1.4, 1.8, 65)
+    truth = (6.5, 11.0, 32.0, 0.42, 0.18)
+    fit = series_law_fit(v, series_law(v, *truth, 0.39, 0.18), 0.39, 0.18)
+    for name, value in zip(SERIES_NAMES, truth):
+        assert fit[name] == pytest.approx(value, rel=1e-3)
+    assert fit["rms"] < 1e-6
+
+
+def test_series_law_shape():
+    law = (6.5, 11.0, 32.0, 0.42, 0.18, 0.39, 0.18)
+    assert series_law(-1.0, *law) == pytest.approx(6.5, rel=1e-3)
+    assert series_law(1.8, *law) == pytest.approx(11.0, rel=1e-3)
+    assert series_law(0.42, *law) > 32.0
+
+
+def test_series_law_fit_bad_input():
+    v = np.linspace(-1, 1, 21)
+    with pytest.raises(MeasurementError):
+        series_law_fit(v, np.where(v > 0, -1.0, 6.0), 0.3, 0.2)
+    with pytest.raises(MeasurementError):
+        series_law_fit(v[:5], np.ones(5), 0.3, 0.2)
+    with pytest.raises(MeasurementError):
+        series_law_fit(v[::-1], np.ones(21), 0.3, 0.2)
