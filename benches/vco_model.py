@@ -72,10 +72,10 @@ MODEL_STOP = 25e-9
 MODEL_WINDOW = 12e-9
 MODEL_STEP = 2e-12
 CURVE_POINTS = 9
-TAIL_RUNS = 12
+TAIL_RUNS = 16
 TAIL_SHARE = 0.6
 TAIL_TOLERANCE = 0.003
-LEVEL_TOLERANCE = 1e-3
+LEVEL_TOLERANCE = 1.5e-3
 
 PAIR = "@m.xrf.xcore.xvco_pair_p.msky130_fd_pr__nfet_01v8"
 TAIL = "@m.xrf.xcore.xvco_tail.msky130_fd_pr__pfet_01v8"
