@@ -506,9 +506,9 @@ def main():
         print(f"model_vt{code}_v = {thresholds[code]:.5g}")
     print(f"gm_ms = {tank['gm'] * 1e3:.5g}")
     # the pair law's gm at the operating point, against the transistor's
-    law = [parameters["pair"][name] for name in PAIR_NAMES]
+    device = [parameters["pair"][name] for name in PAIR_NAMES]
     rest, delta = tank["rest_level"], 1e-4
-    gm_law = float(pair_law(rest + delta, rest, *law) - pair_law(rest - delta, rest, *law)) / (2 * delta)
+    gm_law = float(pair_law(rest + delta, rest, *device) - pair_law(rest - delta, rest, *device)) / (2 * delta)
     print(f"model_gm_ms = {gm_law * 1e3:.5g}")
     print(f"gds_ms = {tank['gds'] * 1e3:.5g}")
     print(f"itail_ma = {tank['itail'] * 1e3:.5g}")
