@@ -459,3 +459,60 @@ Detector bench slow at ff_cold
    now a 7 fF capacitor, the charge that the stage's clock input takes on an edge at tt. At ff_cold
    on the extracted core the error read 0.760% with the stages and 0.726% with the capacitors, and
    the run took 2.5 minutes instead of 5.5.
+
+Tank model
+----------
+
+The model (model/lo_vco.va) is compared with the transistor VCO by vco_model at five vctrl points
+for codes 0 and 7. The five attempts below ran at the four corners on the extracted core; the
+figure is the row's worst error in the order tt, ss_cold, ss_hot, ff_cold.
+
+Tank model short of swing
+   The first model drove the tank through a tanh law of slope gm/2 limited to half the tail
+   current, with the fixed capacitance from the tank's small-signal AC fit. It swung 0.63 V against
+   the transistor VCO's 0.99 V at tt, code 0, and read 0.63% high at the low end of the curve. The
+   pair's sources are grounded and its tail is decoupled by 2 pF, so the pair draws its current in
+   pulses whose fundamental is near the tail current, not 2 I / pi. With the limit set per code to
+   the level runs' amplitude the error was 0.29, 0.48, 0.39 and 1.01%, the model low in the steep
+   middle of code 0.
+
+Fixed capacitance in oscillation
+   The transistor tank's fundamental current was split into its inductor, varactor and pair
+   currents at code 0, at tt and ff_cold. The fixed capacitance in oscillation is 3 to 5.5 fF below
+   the small-signal AC value, the AC fit's inductance was 0.27% above the inductor's 4.000 nH, and
+   the pair's channel current has a quadrature part of +3 to +9 fF at tt and -4 fF at ff_cold. The
+   bench now reads the inductor from its own AC run and takes the fixed capacitance from a sine
+   drive of the core without its inductor at each code's oscillating level and swing (811.3 fF
+   against 811.7 fF from the split at tt, code 0). The error was then 0.47, 0.88, 0.59 and 0.63%,
+   U-shaped over vctrl, since the quadrature part was missing from the model and varies with vctrl.
+
+Pair current from the common-mode swing
+   The pair's DC law driven by the transistor waveforms gives the same quadrature part, and none
+   once the common-mode swing is removed, so it comes from the common-mode second harmonic on the
+   pair's gates and drains (about 56 mV at tt, code 0). The model's pair is now two devices with a
+   drain-current law fitted to a DC sweep of the pair device, fed by a tail current through a
+   centre tap with its own capacitance, and each node has its capacitance and loss to ground from
+   a common-mode AC run. With an ideal centre tap at its oscillating level the model could not
+   start from rest and was bistable near the measured swing, so the tail is a current source and
+   each model run starts at the measured swing. The tail current and the law's threshold are set
+   per code to give the level runs' amplitude and level, never from a frequency. The error was
+   0.38, 0.22, 0.24 and 0.52%.
+
+Varactor loss damps the common mode
+   The varactor's series resistance is 2 to 8 ohm away from its C-V step and 17 to 33 ohm at it.
+   At the step it loads each node by about 1.7 mS in common mode at 2 f0, which the common-mode AC
+   run at vctrl 0.2 V, far from the step, does not see. Each varactor is now its charge law,
+   fitted to the intrinsic capacitance, behind a series-resistance law from the same AC run. The
+   error is 0.20, 0.12, 0.10 and 0.34%, worst at code 0 in the steep middle of the curve with the
+   model low (vco_model, one run a corner, commit 6209355 of the model's branch).
+
+Unknown model parameters ignored
+   ngspice ignores a model parameter that the compiled model lacks and only warns, and a run
+   against a stale OSDI gave errors near 2%. The bench now fails on that warning. signoff's
+   ``[spice] osdi`` reaches only its own decks, not a command bench's ngspice, so vco_model loads
+   build/model/lo_vco.osdi by its path, which ``make model`` builds.
+
+Model time step and run time
+   Halving the transistor runs' 4 ps step at tt moved their frequency by 0.024% at code 0 and
+   0.019% at code 7, under the 0.05% that a tenth of the row's margin allows, and the bench fails
+   if the halving moves it more. The model runs at 2 ps. The bench takes 138 to 151 CPU-s a corner.
