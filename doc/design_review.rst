@@ -156,8 +156,12 @@ Review of the first cut
      - A tank model biased at one level errs by 0.2 to 0.95%, because with the wells on the tank
        its level moves the frequency as vctrl does.
      - medium
-     - Open with the model, which takes the oscillating level per code from block transients.
-     - vco_model (pending)
+     - The model takes the oscillating level and amplitude of each code from short transistor
+       transients, its fixed capacitance from a sine drive at that level and swing, and its pair
+       law from a DC sweep. The level runs gave 0.693 V at code 0 and 0.739 V at code 7 at tt, and
+       0.652 to 0.798 V over the corners. The five compared points sit on the steepest part of each
+       curve. Worst error 0.34% at ff_cold, code 0, 0.20% at tt (vco_model, extracted core).
+     - vco_model error_pct
    * - R16
      - A bank bit switched off while running forward-biased its node junctions and settled in
        about 150 ns.
