@@ -33,7 +33,7 @@ oscillator through one pad.
 | lo_tspc2, lo_div64 | yes | no | | | |
 | lo_pkdet | yes | no | | | |
 | lo_testmux | yes | no | | | |
-| lo_fcount (RTL) | Icarus bench and reset test | no flow run | | | |
+| lo_fcount (RTL) | Icarus bench and reset test | routed by the stock OpenROAD flow (counter_flow) | no routing or antenna violation | | |
 
 lo_core is the one block drawn and extracted, and every bench simulates its extracted netlist. The other blocks are judged on their schematics, with estimated wire loads.
 
@@ -91,6 +91,8 @@ The last whole CI run (`.ci/run` on a clean clone, with an empty HOME) took 19 m
 | `make check` | the measurement tests, then `signoff run` on every configuration in signoff/, then the open items of signoff/pending |
 | `make layout` | draws build/gds/lo_core.gds from the sizes in cells/lo_core.spice |
 | `make extract` | extracts lo_core with `signoff extract` and merges its parallel fingers into build/merged/lo_core.spice, which the sign-off simulates |
+| `make model` | compiles the Verilog-A tank model model/lo_vco.va with OpenVAF into build/model |
+| `make flow` | the counter through the stock OpenROAD flow on sky130hd into build/flow; `make counter-plot` then draws doc/counter_layout.png |
 | `make corners-crossed` | the short bench of every block at four crossed corners, outside CI; doc/crossed_corners.rst has the last results |
 
 `make tables` writes the gm/ID tables that the sizing scripts in sizing/ read.
@@ -98,7 +100,8 @@ The last whole CI run (`.ci/run` on a clean clone, with an empty HOME) took 19 m
 ## Tools
 
 The project needs `signoff` (the sign-off command), ngspice 45 with d_cosim and Icarus Verilog's
-libvvp, Icarus Verilog 13, and Python 3 with numpy, pytest and gdstk; doc/plots.py and
+libvvp, Icarus Verilog 13, OpenVAF, the OpenROAD flow scripts under $FLOW_HOME with the sky130hd
+platform, and Python 3 with numpy, pytest and gdstk; doc/plots.py and
 doc/lo_core_plot.py also need matplotlib.
 `.ci/run` installs ngspice, Icarus Verilog and make from Debian's packages where they are missing,
 installs the Python packages, and calls `make check`.
@@ -112,6 +115,8 @@ the pending list in signoff/pending, which CI prints.
 |---|---|
 | cells/ | one SPICE subcircuit a block; lo_rf, lo_div64 and lo_top are the levels above |
 | models/ | the lumped inductor |
+| model/ | the Verilog-A tank model of the VCO |
+| flow/ | the counter's configuration, constraints and run script for the stock OpenROAD flow |
 | rtl/ | the frequency counter and its d_cosim wrapper |
 | layout/ | the gdstk script that draws lo_core, and the finger merge of its extraction |
 | sizing/ | gm/ID tables and the sizing scripts whose printed sizes are in the netlists |
