@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM := build/cosim/lo_fcount_cosim.vvp
 
-.PHONY: all cosim tables sim test check corners-crossed clean layout extract
+.PHONY: all cosim tables sim test check corners-crossed lock-range clean layout extract
 
 all: cosim
 
@@ -51,6 +51,11 @@ check: cosim extract test
 # short benches of every block at the four crossed corners, outside CI; figures in build/crossed
 corners-crossed: cosim
 	$(PYTHON) -m benches.crossed_corners -j 3
+
+# buffer lock over the whole tuned range and the detector at every code, at the four locked
+# corners, outside CI; writes doc/lock_range.csv and doc/detector_codes.csv (about an hour on 2 cores)
+lock-range:
+	$(PYTHON) -m benches.lock_range -j 2
 
 clean:
 	rm -rf build
