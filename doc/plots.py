@@ -1,6 +1,7 @@
-"""Makes the datasheet's plots from the run folders of a signoff run.
+"""Makes the datasheet's plots from the run folders of a signoff run and the sweeps' results files.
 
-python3 -m doc.plots build/signoff/bodkin_lo   writes doc/lo_top_tt.png and doc/tuning.png
+python3 -m doc.plots build/signoff   (the folder that holds bodkin_lo) writes doc/lo_top_tt.png,
+doc/lock_tt.png, doc/tuning.png, doc/frequency_vctrl.png and doc/detector_codes.png
 """
 import pathlib
 import sys
@@ -10,12 +11,23 @@ import numpy as np
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+from matplotlib.lines import Line2D  # noqa: E402
 
 from benches.tuning_post import band  # noqa: E402
-from measure.waveform import read_wrdata  # noqa: E402
+from doc import runs  # noqa: E402
+from measure.lock import cycle_phases  # noqa: E402
+from measure.waveform import MeasurementError, read_wrdata  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
+BAND = (2.380, 2.5035)
 OUT = pathlib.Path(__file__).parent
+LOCK_RANGE = OUT / "lock_range.csv"
+DETECTOR_CODES = OUT / "detector_codes.csv"
+DPI = 90
+
+# lo_top's timing (benches/lo_top_stimulus.sp)
+ENABLE = 150e-9
+LOCK_WINDOW = (140e-9, 220e-9)
 
 
 def envelope(t, v, width=1e-9):
@@ -28,8 +40,17 @@ def envelope(t, v, width=1e-9):
     return middle, top, bottom
 
 
-def lo_top(run):
-    data = read_wrdata(run / "spec" / "lo_top" / "tt" / "lo_top.txt")
+def save(figure, name):
+    figure.tight_layout()
+    figure.savefig(OUT / name, dpi=DPI)
+    plt.close(figure)
+
+
+def lo_top_waves(run):
+    return read_wrdata(run / "spec" / "lo_top" / "tt" / "lo_top.txt")
+
+
+def lo_top(data):
     t = data["time"]
     figure, axes = plt.subplots(3, 1, figsize=(7, 6), sharex=True)
     for axis, (name, wave) in zip(axes[:2], (
@@ -44,8 +65,40 @@ def lo_top(run):
     axes[2].legend(loc="upper left")
     axes[2].set_xlabel("time, ns")
     axes[0].set_title("lo_top at tt, extracted core: start-up, buffer enable at 150 ns, tsel 11 at 300 ns")
-    figure.tight_layout()
-    figure.savefig(OUT / "lo_top_tt.png", dpi=90)
+    save(figure, "lo_top_tt.png")
+
+
+def lock_phase(data):
+    """Buffer edges after enable and their phase against the VCO's cycles, unwrapped, in degrees."""
+    t = data["time"]
+    inside = (t >= LOCK_WINDOW[0]) & (t <= LOCK_WINDOW[1])
+    vco = (data["v(xlo.vco_p)"] - data["v(xlo.vco_n)"])[inside]
+    buffer = (data["v(lo_p)"] - data["v(lo_n)"])[inside]
+    # edges of a buffer still too small to switch are noise, so the phase starts at a tenth of its swing
+    swing = np.max(np.abs(buffer[t[inside] >= LOCK_WINDOW[1] - 10e-9]))
+    start = t[inside][np.argmax((t[inside] > ENABLE) & (np.abs(buffer) >= 0.1 * swing))]
+    edges, phase = cycle_phases(t[inside], vco, buffer, start)
+    return edges, np.degrees(np.unwrap(phase))
+
+
+def lock(data):
+    t = data["time"]
+    inside = (t >= LOCK_WINDOW[0]) & (t <= LOCK_WINDOW[1])
+    figure, axes = plt.subplots(2, 1, figsize=(7, 4.5), sharex=True)
+    for name, wave in (("VCO", data["v(xlo.vco_p)"] - data["v(xlo.vco_n)"]),
+                       ("buffer", data["v(lo_p)"] - data["v(lo_n)"])):
+        middle, top, bottom = envelope(t[inside], wave[inside], 0.5e-9)
+        axes[0].fill_between(middle * 1e9, bottom, top, linewidth=0, alpha=0.6, label=name)
+    axes[0].set_ylabel("differential, V")
+    axes[0].legend(loc="upper left", fontsize=8)
+    edges, phase = lock_phase(data)
+    axes[1].plot(edges * 1e9, phase - phase[-1], ".", markersize=2)
+    axes[1].set_ylabel("buffer edge in VCO cycle, degrees")
+    axes[1].set_xlabel("time, ns")
+    for axis in axes:
+        axis.axvline(ENABLE * 1e9, color="0.5", linewidth=0.8)
+    axes[0].set_title("lo_top at tt, extracted core: buffer lock after buf_en at 150 ns")
+    save(figure, "lock_tt.png")
 
 
 def tuning(run):
@@ -55,16 +108,117 @@ def tuning(run):
         for code, (top, bottom) in ranges.items():
             axis.plot([code + 0.18 * (offset - 1.5)] * 2, [bottom / 1e9, top / 1e9], linewidth=4,
                       color=f"C{offset}", label=corner if code == 0 else None)
-    axis.axhspan(2.380, 2.5035, color="0.85", zorder=0, label="band")
+    axis.axhspan(*BAND, color="0.85", zorder=0, label="band")
     axis.set_xlabel("code")
     axis.set_ylabel("frequency, GHz")
     axis.set_title("VCO range of each code, vctrl 0.2 V to vdd - 0.2 V, extracted core")
     axis.legend(ncol=5, fontsize=8)
-    figure.tight_layout()
-    figure.savefig(OUT / "tuning.png", dpi=90)
+    save(figure, "tuning.png")
+
+
+def model_curves(run):
+    """The vco_model bench's curves at each corner that has one, or an empty dict when it has not run."""
+    found = runs.pending_bench(run, "vco_model")
+    if found is None:
+        return {}
+    return {corner: runs.model_curve(run / "spec" / "vco_model" / corner / "model_curve.csv")
+            for corner in CORNERS if corner in found}
+
+
+def frequency_vctrl(run):
+    generated, rows = runs.lock_range(LOCK_RANGE)
+    models = model_curves(run)
+    figure, axes = plt.subplots(2, 2, figsize=(8, 6), sharex=True, sharey=True)
+    for axis, corner in zip(axes.flat, CORNERS):
+        points = [row for row in rows if row["corner"] == corner]
+        if not points:
+            raise runs.RunError(f"{LOCK_RANGE} has no points at {corner}")
+        for code in sorted({int(row["code"]) for row in points}):
+            line = sorted((row for row in points if row["code"] == code), key=lambda row: row["vctrl_v"])
+            vctrl = np.array([row["vctrl_v"] for row in line])
+            ghz = np.array([row["vco_ghz"] for row in line])
+            locked = np.array([row["locked"] == 1 for row in line])
+            color = f"C{code}"
+            axis.plot(vctrl, ghz, color=color, linewidth=1)
+            axis.plot(vctrl[locked], ghz[locked], "o", color=color, markersize=4)
+            axis.plot(vctrl[~locked], ghz[~locked], "o", color=color, markersize=4, markerfacecolor="none")
+            if corner in models:
+                curve = sorted((row for row in models[corner] if int(row["code"]) == code),
+                               key=lambda row: row["vctrl"])
+                axis.plot([row["vctrl"] for row in curve], [row["f_model_ghz"] for row in curve], "--",
+                          color=color, linewidth=1)
+                axis.plot([row["vctrl"] for row in curve], [row["f_transistor_ghz"] for row in curve], "x",
+                          color=color, markersize=4)
+        axis.axhspan(*BAND, color="0.88", zorder=0)
+        axis.set_title(corner, fontsize=9)
+    for axis in axes[1]:
+        axis.set_xlabel("vctrl, V")
+    for axis in axes[:, 0]:
+        axis.set_ylabel("VCO frequency, GHz")
+    handles = [Line2D([], [], color="0.3", marker="o", label="transistors, buffer locked (lock_range.csv)"),
+               Line2D([], [], color="0.3", marker="o", markerfacecolor="none", label="transistors, buffer free")]
+    if models:
+        handles += [Line2D([], [], color="0.3", linestyle="--", label=f"model, vco_model at {', '.join(models)}"),
+                    Line2D([], [], color="0.3", marker="x", linestyle="none", label="transistors, vco_model")]
+    else:
+        handles.append(Line2D([], [], color="none", label="model: vco_model not run"))
+    handles += [Line2D([], [], color=f"C{code}", label=f"code {code}") for code in range(8)]
+    figure.legend(handles=handles, loc="lower center", ncol=4, fontsize=7, frameon=False)
+    figure.suptitle(f"Frequency against vctrl, extracted core (lock sweep at revision {generated['revision']})",
+                    fontsize=10)
+    figure.tight_layout(rect=(0, 0.1, 1, 1))
+    figure.savefig(OUT / "frequency_vctrl.png", dpi=DPI)
+    plt.close(figure)
+
+
+def detector_codes():
+    generated, rows = runs.detector_codes(DETECTOR_CODES)
+    figure, axes = plt.subplots(1, 2, figsize=(8, 3.6))
+    for index, corner in enumerate(CORNERS):
+        points = sorted((row for row in rows if row["corner"] == corner), key=lambda row: row["code"])
+        if not points:
+            raise runs.RunError(f"{DETECTOR_CODES} has no codes at {corner}")
+        tank = [row["a_tank_v"] for row in points]
+        axes[0].plot(tank, [row["a_read_v"] for row in points], "o-", color=f"C{index}", markersize=3,
+                     linewidth=0.8, label=corner)
+        axes[1].plot(tank, [row["error_pct"] for row in points], "o-", color=f"C{index}", markersize=3,
+                     linewidth=0.8, label=corner)
+        for row in points:
+            if index == 0:
+                axes[1].annotate(f"{int(row['code'])}", (row["a_tank_v"], row["error_pct"]), fontsize=7,
+                                 textcoords="offset points", xytext=(0, 4), ha="center")
+    low, high = axes[0].get_xlim()
+    axes[0].plot([low, high], [low, high], color="0.6", linewidth=0.8, label="reading = amplitude")
+    axes[0].set_xlabel("tank amplitude, V peak differential")
+    axes[0].set_ylabel("reading A, V")
+    axes[0].legend(fontsize=7)
+    axes[1].axhline(0, color="0.6", linewidth=0.8)
+    axes[1].set_xlabel("tank amplitude, V peak differential")
+    axes[1].set_ylabel("reading error, %")
+    axes[1].set_title("codes marked at tt", fontsize=8)
+    figure.suptitle("Peak detector at the test pad, codes 0 to 7, vctrl vdd/2, extracted core", fontsize=10)
+    save(figure, "detector_codes.png")
+
+
+def main():
+    if len(sys.argv) != 2:
+        print("usage: python3 -m doc.plots RUNFOLDER", file=sys.stderr)
+        return 2
+    run = pathlib.Path(sys.argv[1]) / "bodkin_lo"
+    try:
+        if not run.is_dir():
+            raise runs.RunError(f"no run folder {run}")
+        data = lo_top_waves(run)
+        lo_top(data)
+        lock(data)
+        tuning(run)
+        frequency_vctrl(run)
+        detector_codes()
+    except (runs.RunError, MeasurementError, KeyError, OSError) as error:
+        print(f"plots not made: {error}", file=sys.stderr)
+        return 1
+    return 0
 
 
 if __name__ == "__main__":
-    folder = pathlib.Path(sys.argv[1])
-    lo_top(folder)
-    tuning(folder)
+    sys.exit(main())
