@@ -216,6 +216,8 @@ rtsel1 tsel1_src tsel1 100
 .control
 set wr_vecnames
 set wr_singlescale
+* wrdata's default 9 digits repeat a time where the steps shrink at a breakpoint late in the run
+set numdgt=12
 save v(vco_p) v(vco_n) v(tpad)
 tran {DETECTOR_STEP} {stop * 1e9:.1f}n 0 {DETECTOR_STEP}
 wrdata detector_codes.txt v(vco_p) v(vco_n) v(tpad)

@@ -195,8 +195,8 @@ def detector_codes():
     axes[1].axhline(0, color="0.6", linewidth=0.8)
     axes[1].set_xlabel("tank amplitude, V peak differential")
     axes[1].set_ylabel("reading error, %")
-    axes[1].set_title("codes marked at tt", fontsize=8)
-    figure.suptitle("Peak detector at the test pad, codes 0 to 7, vctrl vdd/2, extracted core", fontsize=10)
+    figure.suptitle("Peak detector at the test pad, codes 0 to 7 (marked at tt), vctrl vdd/2, extracted core",
+                    fontsize=10)
     save(figure, "detector_codes.png")
 
 
