@@ -122,8 +122,9 @@ def heading(text, rule="-"):
 
 
 def paragraph(*sentences):
-    """Sentences joined and wrapped at 100 characters."""
-    words = " ".join(sentences).split()
+    """Sentences joined and wrapped at 100 characters, never at the minus of "vdd - 0.2 V"."""
+    words = [word.replace("\u00a0", " ") for word in " ".join(sentences).replace(" - ", "\u00a0-\u00a0").split(" ")
+             if word]
     lines, line = [], ""
     for word in words:
         if line and len(line) + 1 + len(word) > 100:
@@ -538,8 +539,7 @@ def counter(sheet):
                         [[f"{code:02b}", str(lengths[code])] for code in sorted(lengths)])
     flow = runs.counter_flow(sheet.main)
     if flow is None:
-        lines += paragraph("The counter's flow (counter_flow) has not run, so its slack, violations and power are",
-                           "not run yet.")
+        lines += paragraph("The counter's flow (counter_flow) has not run yet.")
         rows = [[name, "not run"] for name in runs.FLOW_FIGURES]
     else:
         lines += paragraph("The counter's flow (counter_flow, stock OpenROAD flow, slow and fast corners with a 5%",
@@ -552,8 +552,8 @@ def model(sheet):
     table = runs.model_parameters(sheet.main, CORNERS)
     lines = heading("Model")
     if table is None:
-        return lines + paragraph("The Verilog-A tank model's bench (vco_model) has not run, so its parameters are",
-                                 "not run yet.")
+        return lines + paragraph("The Verilog-A tank model's bench (vco_model) has not run yet.") + list_table(
+            ("Parameter",) + CORNERS, [["every model parameter"] + ["not run"] * len(CORNERS)])
     names = list(table[CORNERS[0]])
     lines += paragraph("The vco_model bench prints the Verilog-A tank model's parameters at each corner, taken from",
                        "block runs at that corner; none is fitted to the frequency curve it is compared with.")
@@ -608,8 +608,8 @@ def layout(sheet):
 PLOTS = (
     ("lo_top_tt.png", "The whole circuit at tt: start-up from the supply ramp on seeded noise, the buffer enabled "
                       "at 150 ns, the pad switched to div_out at 300 ns and one counter reading."),
-    ("lock_tt.png", "The lock after buf_en in lo_top at tt: the buffer's swing and its frequency against the VCO's, "
-                    "cycle by cycle."),
+    ("lock_tt.png", "The lock after buf_en in lo_top at tt: the swings, and where each buffer edge falls in the VCO's "
+                    "cycle, against its final place."),
     ("tuning.png", "The range of each code from vctrl 0.2 V to vdd - 0.2 V at the four corners, against the band."),
     ("frequency_vctrl.png", "Frequency against vctrl for every code at each corner, from doc/lock_range.csv "
                             "(transistors, buffer locked or not) and from the vco_model bench where it has run."),

@@ -84,3 +84,10 @@ def test_list_table_checks_cells():
     assert datasheet.list_table(("A", "B"), [["1", "2"]])[-3:] == ["   * - 1", "     - 2", ""]
     with pytest.raises(RunError):
         datasheet.list_table(("A", "B"), [["1"]])
+
+
+def test_paragraph_keeps_the_minus():
+    for padding in range(30):
+        lines = datasheet.paragraph("word " * padding + "vctrl from 0.2 V to vdd - 0.2 V at every corner.")
+        assert not any(line.startswith("-") or line.endswith("-") for line in lines)
+        assert " ".join(lines).split() == ("word " * padding + "vctrl from 0.2 V to vdd - 0.2 V at every corner.").split()
