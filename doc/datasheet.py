@@ -453,10 +453,13 @@ def lock_range(sheet):
                        and span["lowest"] < row["vco_ghz"] < span["highest"])
         if inner:
             gaps.append(f"at {corner} it fails to lock at {listing(f'{ghz:.3f}' for ghz in inner)} GHz")
+    in_band = [row for row in rows if not row["locked"] and BAND[0] <= row["vco_ghz"] <= BAND[1]]
+    if gaps and in_band:
+        raise RunError(f"{path}: unlocked points inside the band, which the text does not describe")
     if gaps:
         lines += paragraph("Some points between the lowest and highest locked frequency do not lock: "
-                           + "; ".join(gaps) + ". Near the ends of its lock range the buffer takes longer than",
-                           "40 ns to pull in, so a point there may read locked or not.")
+                           + "; ".join(gaps) + ". Each point is one run, and why these points do not lock",
+                           "while points on either side do has not been examined. None of them lies in the band.")
     return lines
 
 
