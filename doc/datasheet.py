@@ -74,7 +74,8 @@ def _locks(flag, frequency):
 
 
 def _harmonics(figures, where):
-    return f"{number('{:.0f}', figure(figures, 'h2_dbc', where))} / {number('{:.1f}', figure(figures, 'h3_dbc', where))}"
+    second = number("{:.0f}", figure(figures, "h2_dbc", where))
+    return f"{second} / {number('{:.1f}', figure(figures, 'h3_dbc', where))}"
 
 
 def _lowest_bank_node(figures, where):
@@ -175,7 +176,8 @@ class Sheet:
         """Figures of a bench's log at one corner, and the log's path."""
         key = (bench, corner)
         if key not in self.corner_logs:
-            self.corner_logs[key] = runs.corner_figures(self.main, bench, corner), runs.bench_log(self.main, bench, corner)
+            log = runs.bench_log(self.main, bench, corner)
+            self.corner_logs[key] = runs.log_figures(log), log
         return self.corner_logs[key]
 
     def value(self, bench, corner, name):
@@ -327,7 +329,8 @@ def results(sheet):
     stretch = sheet.configurations[MAIN]["rows"]["phase_noise_stretch"]
     value, where, _ = runs.row_figure(report, sheet.values[MAIN], stretch)
     met = "met" if value <= stretch["max"] else "missed"
-    sentences = [f"The stretch row of {stretch['max']:g} dBc/Hz at {where} is {met} by the estimate ({number('{:.1f}', value)} dBc/Hz)."]
+    sentences = [f"The stretch row of {stretch['max']:g} dBc/Hz at {where} is {met} by the estimate"
+                 f" ({number('{:.1f}', value)} dBc/Hz)."]
 
     device = sheet.configurations[MAIN]["rows"]["max_device_v"]
     value, where, _ = runs.row_figure(report, sheet.values[MAIN], device)
@@ -338,7 +341,8 @@ def results(sheet):
         if not across:
             raise RunError(f"bank_bias at {where} names no device at {number('{:.4f}', value)} V")
         part = across[0].split(" across ")[1].split(",")[0]
-        sentences.append(f"The device-voltage row is missed by {number('{:.1f}', (value - device['max']) * 1e3)} mV at {where},"
+        margin = number("{:.1f}", (value - device["max"]) * 1e3)
+        sentences.append(f"The device-voltage row is missed by {margin} mV at {where},"
                          f" across {part}.")
         if part == "xbuf_inv_p":
             sentences.append("That is the buf_en inverter's PMOS, whose output rings a few mV below vss through the"
@@ -355,8 +359,9 @@ def crossed(sheet):
     corners = {corner["name"]: corner for corner in configuration["corners"]}
     items = runs.check_items(report, "spec")
     parts = []
-    for name, words, form, unit in (("band_low", "band_low is", "{:.3f}", "GHz"), ("band_high", "band_high", "{:.3f}", "GHz"),
-                              ("code_overlap", "the least overlap", "{:.1f}", "MHz")):
+    for name, words, form, unit in (("band_low", "band_low is", "{:.3f}", "GHz"),
+                                    ("band_high", "band_high", "{:.3f}", "GHz"),
+                                    ("code_overlap", "the least overlap", "{:.1f}", "MHz")):
         row = configuration["rows"][name]
         value, where, _ = runs.row_figure(report, sheet.values[CROSSED], row)
         if where not in corners:
@@ -583,10 +588,12 @@ def layout(sheet):
         raise RunError("lo_core's report has no LVS or extraction item")
     open_items = [f"{name} ({item['text'].split(':')[0]})" for name, item in drc.items() if item["status"] != "pass"]
     sentences = [
-        f"lo_core is drawn by layout/lo_core.py from the sizes in its schematic, {right - left:.1f} by {top - bottom:.1f} um.",
+        "lo_core is drawn by layout/lo_core.py from the sizes in its schematic,"
+        f" {right - left:.1f} by {top - bottom:.1f} um.",
         "The VCO pair, injection pair, buffer pair and the two varactor halves are common-centroid, every",
         "transistor row ends in dummies tied to its supply, and the ports sit on metal 3 at the top and",
-        f"bottom edges. In the run of signoff/{CORE}.toml (verdict {report['verdict']}) LVS {VERBS[lvs['lo_core']['status']]}",
+        f"bottom edges. In the run of signoff/{CORE}.toml (verdict {report['verdict']})",
+        f"LVS {VERBS[lvs['lo_core']['status']]}",
         f"({lvs['lo_core']['text']}) and the extraction {VERBS[pex['lo_core']['status']]}"
         f" ({pex['lo_core']['text'].split(' in ')[0]}).",
     ]

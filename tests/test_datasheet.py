@@ -88,6 +88,7 @@ def test_list_table_checks_cells():
 
 def test_paragraph_keeps_the_minus():
     for padding in range(30):
-        lines = datasheet.paragraph("word " * padding + "vctrl from 0.2 V to vdd - 0.2 V at every corner.")
+        text = "word " * padding + "vctrl from 0.2 V to vdd - 0.2 V at every corner."
+        lines = datasheet.paragraph(text)
         assert not any(line.startswith("-") or line.endswith("-") for line in lines)
-        assert " ".join(lines).split() == ("word " * padding + "vctrl from 0.2 V to vdd - 0.2 V at every corner.").split()
+        assert " ".join(lines).split() == text.split()

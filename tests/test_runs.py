@@ -1,6 +1,5 @@
 """Readers of sign-off run folders and results files, on small made-up runs."""
 import json
-import pathlib
 
 import pytest
 
