@@ -516,3 +516,28 @@ Model time step and run time
    Halving the transistor runs' 4 ps step at tt moved their frequency by 0.024% at code 0 and
    0.019% at code 7, under the 0.05% that a tenth of the row's margin allows, and the bench fails
    if the halving moves it more. The model runs at 2 ps. The bench takes 138 to 151 CPU-s a corner.
+
+Datasheet runs
+--------------
+
+Buffer lock over the whole tuned range
+   ``make lock-range`` stepped codes 0 to 7 at six vctrl points at the four locked corners and
+   judged each point as the lock_error row does (buffer enabled, then 200 VCO cycles from 40 ns
+   later, within 100 kHz). The band lies inside an unbroken locked span at every corner: tt 2.257
+   to 2.599 GHz, ss_cold 2.196 to 2.540, ss_hot 2.278 to 2.543, ff_cold 2.273 to 2.609. Single
+   points outside the band fail to lock between locked ones (tt 2.631 and 2.655 GHz, ss_hot 2.253,
+   ff_cold 2.627 and 2.654); each was one run, and the cause was not examined. At tt, code 0 with
+   vctrl at 0.2 V reads 87.8 kHz against the 100 kHz limit. The sweep took 8,984 CPU-s, 77 minutes
+   on 2 cores, and the detector at every code a further 1,061 CPU-s.
+
+Detector deck repeated a time
+   At ss_hot the first detector_codes run failed with "time does not increase". wrdata writes 9
+   significant digits by default, and near 1.74 us the steps shrank below 1e-14 s at an edge of the
+   divided-clock source, so three rows carried the same time. The deck sets numdgt=12 and all four
+   corners were rerun. The peak_detector deck and the command benches' transients carry the same
+   hazard and are unchanged, since none of their runs has met it.
+
+Layout not byte-reproducible
+   The datasheet's reader compares the input hashes that signoff records with the working copy,
+   and only build/gds/lo_core.gds differed, because gdstk stamps the GDS with the time of writing.
+   layout/lo_core.py now writes a fixed timestamp, and two builds give the same bytes.

@@ -7,6 +7,7 @@ and carry every port to the cell's top or bottom edge. Pairs are common-centroid
 transistor has a dummy finger at each end, following the layout notes. All coordinates are
 integer nanometres on the 5 nm grid.
 """
+import datetime
 import json
 import math
 import os
@@ -884,7 +885,8 @@ def main():
     library = gdstk.Library("bodkin_lo", unit=1e-6, precision=1e-9)
     library.add(canvas.cell)
     os.makedirs(os.path.dirname(GDS_PATH), exist_ok=True)
-    library.write_gds(GDS_PATH)
+    # fixed timestamp, so that the same netlist gives the same bytes
+    library.write_gds(GDS_PATH, timestamp=datetime.datetime(2026, 1, 1))
     # block outlines for the layout plot
     with open(os.path.join(os.path.dirname(GDS_PATH), "lo_core_blocks.json"), "w") as blocks:
         blocks.write("[\n" + ",\n".join(json.dumps([name, x0 / 1000, y0 / 1000, x1 / 1000, y1 / 1000])

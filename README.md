@@ -93,6 +93,7 @@ The last whole CI run (`.ci/run` on a clean clone, with an empty HOME) took 19 m
 | `make extract` | extracts lo_core with `signoff extract` and merges its parallel fingers into build/merged/lo_core.spice, which the sign-off simulates |
 | `make model` | compiles the Verilog-A tank model model/lo_vco.va with OpenVAF into build/model |
 | `make flow` | the counter through the stock OpenROAD flow on sky130hd into build/flow; `make counter-plot` then draws doc/counter_layout.png |
+| `make lock-range` | steps every code and vctrl with the buffer enabled at the four locked corners, and reads the detector at every code, outside CI; writes doc/lock_range.csv and doc/detector_codes.csv (77 minutes on 2 cores) |
 | `make corners-crossed` | the short bench of every block at four crossed corners, outside CI; doc/crossed_corners.rst has the last results |
 
 `make tables` writes the gm/ID tables that the sizing scripts in sizing/ read.
