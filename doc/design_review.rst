@@ -6,9 +6,10 @@ from the requirements and the plan alone. They worked concrete cases by hand, wi
 A second reading of the plan later added one case on the counter. The first cut was then reviewed
 by a reading of its netlists and benches, by an independent reading of its waveforms, and by
 single-bench runs at corners that the locked set does not hold (R10 to R20, R25 to R27), and the
-revised plan was read once more (R21 to R24). The runs on the extracted core added R28. The
-tables keep each finding, the change made and the run that covers it. Where the covering run is
-not met yet, the row says so and the figure stays on the pending list.
+revised plan was read once more (R21 to R24). The runs on the extracted core added R28, and the
+model, the counter's flow and the datasheet runs added R29 to R31. The tables keep each finding,
+the change made and the run that covers it. Where the covering run is not met yet, the row says so
+and the figure stays on the pending list.
 
 Findings
 --------
@@ -267,3 +268,46 @@ Review of the revised plan
      - The detector is read at codes 0 and 7 with vctrl at vdd/2, in one deck, and the worse
        reading is the figure.
      - peak_detector error_pct
+
+Findings of the model, the counter's flow and the datasheet runs
+----------------------------------------------------------------
+
+The model's comparison, the counter's flow and the sweep of the whole tuned range with the buffer
+enabled (``make lock-range``) added three findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R29
+     - The planned model, a tanh negative conductance with the fixed capacitance from the tank's
+       small-signal AC, reads 0.29 to 1.01% off the transistors even with its amplitude matched.
+       The pair draws its current in pulses, the fixed capacitance in oscillation is 3 to 5.5 fF
+       below the small-signal value, and the pair's channel current carries a quadrature part
+       (about -4 to +9 fF) from the tank's common-mode second harmonic, which the varactors'
+       series resistance damps.
+     - medium
+     - The model's pair is a drain-current law from a DC sweep, fed through a centre tap with its
+       common-mode network; its fixed capacitance comes from a sine drive at each code's level and
+       swing, and each varactor sits behind its series-resistance law. Worst error 0.34%.
+     - vco_model error_pct; doc/notes.rst, Tank model
+   * - R30
+     - The counter draws 0.27 mW at the slow corner and 0.40 mW at the fast one at the flow's
+       default switching activity, against the plan's 0.2 mW. The supply-power row reads the
+       transistors only, since the counter runs in d_cosim.
+     - low
+     - Stated in the datasheet beside the supply power, which stays far inside its 38 mW row.
+     - counter_flow power_mw
+   * - R31
+     - With the buffer enabled, single points outside the band fail to lock between locked ones
+       (tt 2.631 and 2.655 GHz, ss_hot 2.253 GHz, ff_cold 2.627 and 2.654 GHz), and code 0 at
+       vctrl 0.2 V at tt reads 87.8 kHz against the 100 kHz lock criterion.
+     - low
+     - The band lies inside an unbroken locked span at every corner. Stated in the datasheet; a
+       coarse search outside the band keeps buf_en low. The cause was not examined.
+     - doc/lock_range.csv
