@@ -72,16 +72,21 @@ def configuration(benches):
     return "\n".join(lines)
 
 
-def run(bench, corner):
-    folder = OUT / corner / bench
+def simulate(config, out, bench, corner):
+    """One bench at one corner through `signoff sim`, its log beside its run folder."""
     start = time.time()
     # one core a run, and no mismatch samples
-    command = ["signoff", "sim", str(OUT / "crossed.toml"), bench, "--corner", corner, "-j", "1",
-               "--samples", "0", "--out", str(folder)]
+    command = ["signoff", "sim", str(config), bench, "--corner", corner, "-j", "1",
+               "--samples", "0", "--out", str(out / corner / bench)]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    (OUT / corner).mkdir(parents=True, exist_ok=True)
-    (OUT / corner / f"{bench}.log").write_text(result.stdout + result.stderr)
-    return bench, corner, result.returncode, result.stdout, time.time() - start
+    (out / corner).mkdir(parents=True, exist_ok=True)
+    (out / corner / f"{bench}.log").write_text(result.stdout + result.stderr)
+    return result, time.time() - start
+
+
+def run(bench, corner):
+    result, seconds = simulate(OUT / "crossed.toml", OUT, bench, corner)
+    return bench, corner, result.returncode, result.stdout, seconds
 
 
 def parse(stdout):

@@ -25,7 +25,7 @@ import tomllib
 import numpy
 
 from benches import band_edges, ngspice
-from benches.crossed_corners import table, value
+from benches.crossed_corners import simulate, table, value
 from benches.ngspice import SimulationError
 from benches.peak_detector_post import G_PD, read_pair
 from measure.detector import settle_points
@@ -303,14 +303,8 @@ def configuration(codes, count):
 
 
 def run(bench, corner):
-    folder = OUT / corner / bench
-    start = time.time()
-    command = ["signoff", "sim", str(OUT / "lock_range.toml"), bench, "--corner", corner, "-j", "1",
-               "--samples", "0", "--out", str(folder)]
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    (OUT / corner).mkdir(parents=True, exist_ok=True)
-    (OUT / corner / f"{bench}.log").write_text(result.stdout + result.stderr)
-    return bench, corner, result.returncode, time.time() - start
+    result, seconds = simulate(OUT / "lock_range.toml", OUT, bench, corner)
+    return bench, corner, result.returncode, seconds
 
 
 def run_folder(bench, corner):
