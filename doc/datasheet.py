@@ -285,9 +285,6 @@ def result_row(sheet, label, name, row_names, limit_form, worst_form):
     if unit or limit not in (0, 1):
         limit_text += " max" if sense == "max" else " min"
 
-    if bench in runs.PENDING_BENCHES and runs.pending_bench(sheet.runs[name], bench) is None:
-        return [label, limit_text, "not run", "", "", name]
-
     report = sheet.reports[name]
     items = runs.check_items(report, "spec")
     figures, places, statuses = [], [], []
@@ -301,7 +298,9 @@ def result_row(sheet, label, name, row_names, limit_form, worst_form):
     index = figures.index(max(figures) if sense == "max" else min(figures))
     where, found = places[index]
     corners = {entry["where"].split(" sample")[0] for _, entries in places for entry in entries}
-    if "no_corners" in configuration["benches"].get(bench, {}):
+    if bench == "counter_flow":
+        place = "slow, fast"
+    elif "no_corners" in configuration["benches"].get(bench, {}):
         place = "RTL"
     elif len(row_names) > 1 and len(set(figures)) == 1 and len(corners) > 1:
         place = "all"
@@ -546,27 +545,71 @@ def counter(sheet):
     lines += list_table(("gate_sel", "Gate, reference cycles"),
                         [[f"{code:02b}", str(lengths[code])] for code in sorted(lengths)])
     flow = runs.counter_flow(sheet.main)
-    if flow is None:
-        lines += paragraph("The counter's flow (counter_flow) has not run yet.")
-        rows = [[name, "not run"] for name in runs.FLOW_FIGURES]
-    else:
-        lines += paragraph("The counter's flow (counter_flow, stock OpenROAD flow, slow and fast corners with a 5%",
-                           "derate) gives these figures.")
-        rows = [[name, f"{flow[name]:g}"] for name in runs.FLOW_FIGURES]
+    lines += paragraph("The counter's flow (counter_flow: the stock OpenROAD flow on sky130hd, slow and fast Liberty,",
+                       "both clocks at 50 MHz, 5% derate) gives these figures. The power is the flow's estimate at its",
+                       "default switching activity, not a simulation.")
+    rows = [["Worst setup slack, slow and fast", f"{flow['setup_slack_ns']:.2f} ns"],
+            ["Worst hold slack, slow and fast", f"{flow['hold_slack_ns']:.2f} ns"],
+            ["Routing DRC and antenna violations", f"{flow['violations']:g}"],
+            ["Power, slow and fast corner", f"{flow['power_slow_mw']:.2f} and {flow['power_fast_mw']:.2f} mW"],
+            ["Standard cells, without fill and taps", f"{flow['cells']:g}"],
+            ["Core area", f"{flow['core_area_um2']:,.0f} um2"]]
     return lines + list_table(("Flow figure", "Value"), rows)
+
+
+# parameters of the model that do not change with code, with their labels
+MODEL_SHARED = (
+    ("l_nh", "Inductance L, nH"),
+    ("rs_ohm", "Series loss of each half, ohm"),
+    ("gm_ms", "Pair law's gm at rest, mS"),
+    ("kp_ma_per_v2", "Pair law's k, mA/V2"),
+    ("alpha", "Pair law's drain factor alpha"),
+    ("lambda_per_v", "Pair law's lambda, 1/V"),
+    ("theta_per_v", "Pair law's theta, 1/V"),
+    ("vs_mv", "Pair law's subthreshold slope voltage, mV"),
+    ("cmin_ff", "Varactor C below the step, fF"),
+    ("cstep_ff", "Varactor C step, fF"),
+    ("vstep_v", "Varactor step voltage (gate to well), V"),
+    ("vwidth_v", "Varactor step width, V"),
+    ("rlow_ohm", "Varactor series R below the step, ohm"),
+    ("rhigh_ohm", "Varactor series R above the step, ohm"),
+    ("rpeak_ohm", "Varactor series R peak at the step, ohm"),
+)
+
+# parameters of each code, with their labels
+MODEL_CODES = (
+    ("cfix{}_ff", "Fixed capacitance, differential, fF"),
+    ("level{}_v", "Oscillating tank level, V"),
+    ("itail{}_ma", "Tail current, mA"),
+)
 
 
 def model(sheet):
     table = runs.model_parameters(sheet.main, CORNERS)
     lines = heading("Model")
-    if table is None:
-        return lines + paragraph("The Verilog-A tank model's bench (vco_model) has not run yet.") + list_table(
-            ("Parameter",) + CORNERS, [["every model parameter"] + ["not run"] * len(CORNERS)])
-    names = list(table[CORNERS[0]])
-    lines += paragraph("The vco_model bench prints the Verilog-A tank model's parameters at each corner, taken from",
-                       "block runs at that corner; none is fitted to the frequency curve it is compared with.")
-    return lines + list_table(("Parameter",) + CORNERS,
-                              [[name] + [f"{table[corner][name]:.5g}" for corner in CORNERS] for name in names])
+    lines += paragraph(
+        "model/lo_vco.va is a differential tank: two inductor halves with their series loss to a centre tap fed",
+        "by the tail current, a fixed capacitance and loss for each code, a capacitance and loss from each node to",
+        "ground, each varactor's charge law (a tanh step in C) behind its series resistance, and the pair as two",
+        "devices with a drain-current law. The vco_model bench takes every parameter from block runs at the",
+        "run's corner: the inductor's AC impedance, the varactor's C-V, a DC sweep of the pair device, a sine",
+        "drive of the core at each code's level and swing, and the level and amplitude of short transistor",
+        "transients. None is fitted to the frequency curve it is compared with. The tables give the main",
+        "parameters at each corner; each run's log has the rest.")
+    missing = [name for name, _ in MODEL_SHARED if name not in table[CORNERS[0]]]
+    missing += [form.format(code) for form, _ in MODEL_CODES for code in range(8)
+                if form.format(code) not in table[CORNERS[0]]]
+    if missing:
+        raise RunError(f"vco_model prints no {', '.join(missing)}")
+    lines += list_table(("Parameter",) + CORNERS,
+                        [[label] + [f"{table[corner][name]:.4g}" for corner in CORNERS]
+                         for name, label in MODEL_SHARED])
+    for form, label in MODEL_CODES:
+        lines += paragraph(f"{label}, by code:")
+        lines += list_table(("Code",) + CORNERS,
+                            [[str(code)] + [f"{table[corner][form.format(code)]:.4g}" for corner in CORNERS]
+                             for code in range(8)])
+    return lines
 
 
 VERBS = {"pass": "passes", "fail": "fails", "open": "is open"}
@@ -605,14 +648,10 @@ def layout(sheet):
     lines = heading("Layout") + paragraph(*sentences) + [".. image:: lo_core_layout.png", ""]
     if not (DOC / "lo_core_layout.png").exists():
         raise RunError("no doc/lo_core_layout.png")
-    counter_png = DOC / "counter_layout.png"
-    if counter_png.exists():
-        lines += paragraph("The counter after the stock flow:") + [".. image:: counter_layout.png", ""]
-    elif runs.pending_bench(sheet.main, "counter_flow") is not None:
-        raise RunError("counter_flow has run but doc/counter_layout.png is missing")
-    else:
-        lines += paragraph("The counter has not been through its flow yet, so it has no layout.")
-    return lines
+    if not (DOC / "counter_layout.png").exists():
+        raise RunError("no doc/counter_layout.png")
+    lines += paragraph("The counter after the stock flow, drawn by doc/counter_plot.py from its routed GDS:")
+    return lines + [".. image:: counter_layout.png", ""]
 
 
 PLOTS = (

@@ -117,12 +117,12 @@ def tuning(run):
 
 
 def model_curves(run):
-    """The vco_model bench's curves at each corner that has one, or an empty dict when it has not run."""
-    found = runs.pending_bench(run, "vco_model")
-    if found is None:
-        return {}
-    return {corner: runs.model_curve(run / "spec" / "vco_model" / corner / "model_curve.csv")
-            for corner in CORNERS if corner in found}
+    """The vco_model bench's curves at each corner."""
+    found = runs.bench_corners(run, "vco_model")
+    missing = [corner for corner in CORNERS if corner not in found]
+    if missing:
+        raise runs.RunError(f"vco_model has no run at {', '.join(missing)}")
+    return {corner: runs.model_curve(run / "spec" / "vco_model" / corner / "model_curve.csv") for corner in CORNERS}
 
 
 def frequency_vctrl(run):
@@ -147,7 +147,8 @@ def frequency_vctrl(run):
                                key=lambda row: row["vctrl"])
                 axis.plot([row["vctrl"] for row in curve], [row["f_model_ghz"] for row in curve], "--",
                           color=color, linewidth=1)
-                axis.plot([row["vctrl"] for row in curve], [row["f_transistor_ghz"] for row in curve], "x",
+                compared = [row for row in curve if np.isfinite(row["f_transistor_ghz"])]
+                axis.plot([row["vctrl"] for row in compared], [row["f_transistor_ghz"] for row in compared], "x",
                           color=color, markersize=4)
         axis.axhspan(*BAND, color="0.88", zorder=0)
         axis.set_title(corner, fontsize=9)
@@ -157,11 +158,8 @@ def frequency_vctrl(run):
         axis.set_ylabel("VCO frequency, GHz")
     handles = [Line2D([], [], color="0.3", marker="o", label="transistors, buffer locked (lock_range.csv)"),
                Line2D([], [], color="0.3", marker="o", markerfacecolor="none", label="transistors, buffer free")]
-    if models:
-        handles += [Line2D([], [], color="0.3", linestyle="--", label=f"model, vco_model at {', '.join(models)}"),
-                    Line2D([], [], color="0.3", marker="x", linestyle="none", label="transistors, vco_model")]
-    else:
-        handles.append(Line2D([], [], color="none", label="model: vco_model not run"))
+    handles += [Line2D([], [], color="0.3", linestyle="--", label="model (vco_model)"),
+                Line2D([], [], color="0.3", marker="x", linestyle="none", label="transistors, buffer off (vco_model)")]
     handles += [Line2D([], [], color=f"C{code}", label=f"code {code}") for code in range(8)]
     figure.legend(handles=handles, loc="lower center", ncol=4, fontsize=7, frameon=False)
     figure.suptitle(f"Frequency against vctrl, extracted core (lock sweep at revision {generated['revision']})",

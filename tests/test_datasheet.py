@@ -48,15 +48,17 @@ def test_result_row_worst_either_order(tmp_path):
         assert row == ["Buffer output", "-6 dBm min", "+0.36 dBm", "ss_cold", "extracted core", "bodkin_lo"]
 
 
-def test_result_row_missed_and_not_run(tmp_path):
+def test_result_row_missed(tmp_path):
     sheet = fake_sheet(tmp_path / "a", {"tt": -7.0, "ss_cold": 0.4}, {"pout": "fail"})
     row = datasheet.result_row(sheet, "Buffer output", "bodkin_lo", ("pout",), "{:g}", "{:+.2f}")
     assert row[2:4] == ["-7.00 dBm, missed", "tt"]
-    row = datasheet.result_row(sheet, "Model", "bodkin_lo", ("model_agreement",), "{:g}", "{:.2f}")
-    assert row[1:3] == ["0.5% max", "not run"]
 
 
 def test_result_row_bad_input(tmp_path):
+    # a model bench that never ran
+    sheet = fake_sheet(tmp_path / "c", {"tt": 1.0})
+    with pytest.raises(RunError):
+        datasheet.result_row(sheet, "Model", "bodkin_lo", ("model_agreement",), "{:g}", "{:.2f}")
     # a model bench that ran but whose row has no value
     sheet = fake_sheet(tmp_path / "a", {"tt": 1.0}, model_ran=True)
     with pytest.raises(RunError):

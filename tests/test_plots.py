@@ -31,9 +31,14 @@ def test_lock_phase_settles():
 
 
 def test_model_curves_absent_and_garbled(tmp_path):
-    assert plots.model_curves(tmp_path) == {}
-    folder = tmp_path / "spec" / "vco_model" / "tt"
-    folder.mkdir(parents=True)
-    (folder / "model_curve.csv").write_text("code,vctrl\n0,0.5\n")
+    with pytest.raises(RunError):
+        plots.model_curves(tmp_path)
+    header = "code,vctrl,f_model_ghz,f_transistor_ghz\n"
+    for corner in plots.CORNERS:
+        folder = tmp_path / "spec" / "vco_model" / corner
+        folder.mkdir(parents=True)
+        (folder / "model_curve.csv").write_text(header + "0,0.5,2.6,\n")
+    assert set(plots.model_curves(tmp_path)) == set(plots.CORNERS)
+    (tmp_path / "spec" / "vco_model" / "tt" / "model_curve.csv").write_text("code,vctrl\n0,0.5\n")
     with pytest.raises(RunError):
         plots.model_curves(tmp_path)

@@ -1,5 +1,6 @@
 """Readers of sign-off run folders and results files, on small made-up runs."""
 import json
+import math
 
 import pytest
 
@@ -179,27 +180,37 @@ def test_results_file_garbled(tmp_path):
 def test_model_curve(tmp_path):
     path = write(tmp_path / "model_curve.csv", "code,vctrl,f_model_ghz,f_transistor_ghz\n0,0.5,2.61,2.60\n")
     assert runs.model_curve(path) == [{"code": 0, "vctrl": 0.5, "f_model_ghz": 2.61, "f_transistor_ghz": 2.60}]
+    # the transistor column is empty off the compared points
+    rows = runs.model_curve(write(tmp_path / "curve.csv", "code,vctrl,f_model_ghz,f_transistor_ghz\n7,1.1,2.2,\n"))
+    assert rows[0]["f_model_ghz"] == 2.2 and math.isnan(rows[0]["f_transistor_ghz"])
     with pytest.raises(RunError):
         runs.model_curve(write(tmp_path / "bad.csv", "code,vctrl,f_ghz\n0,0.5,2.6\n"))
+    with pytest.raises(RunError):
+        runs.model_curve(write(tmp_path / "empty_model.csv", "code,vctrl,f_model_ghz,f_transistor_ghz\n7,1.1,,2.2\n"))
 
 
-# benches still being written
-def test_pending_benches(tmp_path):
+# model and flow benches
+def test_model_and_flow_figures(tmp_path):
     corners = ("tt", "ss_cold")
-    assert runs.model_parameters(tmp_path, corners) is None
-    assert runs.counter_flow(tmp_path) is None
     for corner, inductance in (("tt", 2.0e-9), ("ss_cold", 2.1e-9)):
         write(tmp_path / "spec" / "vco_model" / corner / "command.log",
-              f"model_l_nh = {inductance * 1e9}\nmodel_rp_ohm = 490\nerror_pct = 0.3\n")
+              f"model_l_nh = {inductance * 1e9}\nmodel_rp_ohm = 490\nmodel_c0_v3_ghz = 2.5\nerror_pct = 0.3\n")
+    # curve points are left out of the parameters
     assert runs.model_parameters(tmp_path, corners) == {"tt": {"l_nh": 2.0, "rp_ohm": 490.0},
                                                         "ss_cold": {"l_nh": 2.1, "rp_ohm": 490.0}}
     write(tmp_path / "spec" / "counter_flow" / "tt" / "command.log",
-          "setup_slack_ns = 12.5\nhold_slack_ns = 0.11\nviolations = 0\npower_mw = 0.15\n")
+          "setup_slack_ns = 12.5\nhold_slack_ns = 0.11\nviolations = 0\npower_mw = 0.4\npower_slow_mw = 0.27\n"
+          "power_fast_mw = 0.4\ncells = 269\ncore_area_um2 = 7369.6\n")
     assert runs.counter_flow(tmp_path) == {"setup_slack_ns": 12.5, "hold_slack_ns": 0.11, "violations": 0,
-                                           "power_mw": 0.15}
+                                           "power_mw": 0.4, "power_slow_mw": 0.27, "power_fast_mw": 0.4,
+                                           "cells": 269, "core_area_um2": 7369.6}
 
 
-def test_pending_benches_incomplete(tmp_path):
+def test_model_and_flow_missing(tmp_path):
+    with pytest.raises(RunError):
+        runs.model_parameters(tmp_path, ("tt",))
+    with pytest.raises(RunError):
+        runs.counter_flow(tmp_path)
     write(tmp_path / "spec" / "vco_model" / "tt" / "command.log", "error_pct = 0.3\n")
     with pytest.raises(RunError):
         runs.model_parameters(tmp_path, ("tt",))
@@ -208,9 +219,9 @@ def test_pending_benches_incomplete(tmp_path):
     write(tmp_path / "spec" / "counter_flow" / "tt" / "command.log", "setup_slack_ns = 12.5\n")
     with pytest.raises(RunError):
         runs.counter_flow(tmp_path)
-    (tmp_path / "spec" / "empty_model").mkdir()
+    (tmp_path / "spec" / "empty").mkdir()
     with pytest.raises(RunError):
-        runs.pending_bench(tmp_path, "lo_top")
+        runs.bench_corners(tmp_path, "empty")
 
 
 # the counter's RTL
