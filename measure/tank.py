@@ -7,6 +7,17 @@ import numpy as np
 from measure.waveform import MeasurementError, _check, crossings
 
 
+def impedance_arrays(frequency_hz, impedance, least):
+    """Frequency and impedance as equal 1-D arrays of at least least points, checked."""
+    f = np.asarray(frequency_hz, dtype=float)
+    z = np.asarray(impedance, dtype=complex)
+    if f.ndim != 1 or f.shape != z.shape or f.size < least:
+        raise MeasurementError(f"frequency and impedance must be equal 1-D arrays of {least} points or more")
+    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(z)) and np.all(f > 0) and np.all(z != 0)):
+        raise MeasurementError("frequencies must be positive and impedances finite and non-zero")
+    return f, z
+
+
 def tank_fit(frequency_hz, impedance, iterations=30):
     """Differential L, series R, parallel C and parallel G of a tank from its impedance.
 
@@ -14,12 +25,7 @@ def tank_fit(frequency_hz, impedance, iterations=30):
     and a fit of Re(Y) to G + R/(wL)^2 start a Gauss-Newton fit of all four to the complex Y.
     Returns a dict with ind, res, cap, cond and the worst misfit of Y relative to its largest value.
     """
-    f = np.asarray(frequency_hz, dtype=float)
-    z = np.asarray(impedance, dtype=complex)
-    if f.ndim != 1 or f.shape != z.shape or f.size < 4:
-        raise MeasurementError("frequency and impedance must be equal 1-D arrays of four points or more")
-    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(z)) and np.all(f > 0) and np.all(z != 0)):
-        raise MeasurementError("frequencies must be positive and impedances finite and non-zero")
+    f, z = impedance_arrays(frequency_hz, impedance, 4)
     omega = 2 * np.pi * f
     y = 1 / z
     # start
@@ -58,12 +64,7 @@ def tank_capacitance(frequency_hz, impedance, ind, res):
 
     Y - 1 / (R + jwL) = G + jwC is fitted by least squares. Returns (C, G).
     """
-    f = np.asarray(frequency_hz, dtype=float)
-    z = np.asarray(impedance, dtype=complex)
-    if f.ndim != 1 or f.shape != z.shape or f.size < 2:
-        raise MeasurementError("frequency and impedance must be equal 1-D arrays of two points or more")
-    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(z)) and np.all(f > 0) and np.all(z != 0)):
-        raise MeasurementError("frequencies must be positive and impedances finite and non-zero")
+    f, z = impedance_arrays(frequency_hz, impedance, 2)
     if not (ind > 0 and res >= 0):
         raise MeasurementError("L must be positive and R not negative")
     omega = 2 * np.pi * f
