@@ -43,15 +43,20 @@ The table is spec/table.md of the sign-off run `signoff run signoff/bodkin_lo.to
 made on a clean clone of this revision. lo_core is simulated from its extracted netlist with its
 parallel fingers merged, and the other blocks from their schematics. signoff's table says "met on
 the schematic" for such rows, since not every block is drawn; here the status column says
-"extracted core" instead. The phase noise is a Leeson
-estimate. The run ended SIGNOFF OPEN: the rows that are not measured or missed are on the
-pending list, with the model and the counter's flow. The device-voltage row is the project's own
-and is missed by 6.5 mV at ff_cold (see the datasheet). signoff/bodkin_lo_crossed.toml holds the
-band rows at two crossed corners and ends SIGNOFF PASS (band_low 2.328 GHz, band_high 2.534 GHz,
-overlap 39.7 MHz). signoff/lo_core.toml passes LVS, extraction and core_pout (+0.56 dBm worst, at
-ss_cold) and ends SIGNOFF OPEN on Magic's licon.16 on the varactors, a fault of Magic's rules on
-the pending list. The faults check catches all three planted faults, the layout fault by
-band_high at ss_cold (2.4879 GHz). doc/datasheet.rst has the figures at each corner.
+"extracted core" instead. The phase noise is a Leeson estimate. The model row compares the
+Verilog-A tank model with the transistor VCO on the extracted core, and the counter's rows come
+from the stock OpenROAD flow at its slow and fast corners.
+
+The run ended SIGNOFF OPEN on one row, the project's own device-voltage row, missed by 6.5 mV at
+ff_cold across the buffer-enable inverter's PMOS; three recorded attempts (doc/attempts/) and the
+analysis in doc/notes.rst show it out of reach, and it stays on the pending list. The faults check
+catches all four planted faults: two circuit faults (pd_error, code_overlap), one layout fault
+(band_high at ss_cold) and one logic fault (counter_bench). signoff/bodkin_lo_crossed.toml holds
+the band rows at two crossed corners and ends SIGNOFF PASS (band_low 2.328 GHz, band_high
+2.534 GHz, overlap 39.7 MHz). signoff/lo_core.toml passes LVS, extraction and core_pout (+0.56 dBm
+worst, at ss_cold) and ends SIGNOFF OPEN on Magic's licon.16 on the varactors, a fault of Magic's
+rules on the pending list. doc/datasheet.rst has the figures at each corner, the lock range, the
+model's parameters and the counter's flow.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -72,15 +77,15 @@ band_high at ss_cold (2.4879 GHz). doc/datasheet.rst has the figures at each cor
 | VCO frequency shift as the load steps from 100 to 50 ohm, worse band edge | at most 1 | 0.27842 | MHz | ff_cold | 0.10703 | 0.27842 | met, extracted core |
 | Peak-detector reading at the test pad against the tank amplitude, untrimmed | at most 10 | 1.764 | % | ss_hot | 0.303 | 1.764 | met, extracted core |
 | Peak-detector error in every mismatch sample, at the corners where the reading sits nearest its limit | at most 10 | 4.039 | % | ss_hot sample 6 | 0.575 | 4.039 | met, extracted core |
-| Verilog-A model frequency against Vctrl, worst point against the transistors | at most 0.5 |  | % |  |  |  | not measured |
+| Verilog-A model frequency against Vctrl, worst point against the transistors | at most 0.5 | 0.3358 | % | ff_cold | 0.0977 | 0.3358 | met, model against extracted core |
 | Counter self-checking bench failures (Icarus) | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Counter outputs unknown after reset (Icarus) | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Counter worst setup slack, slow and fast corners with 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Counter worst hold slack, slow and fast corners with 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Counter routing and DRC violations after the stock flow | at most 0 |  |  |  |  |  | not measured |
-| Largest voltage across any two terminals of a core device | at most 1.98 | 1.9865 | V | ff_cold | 1.6227 | 1.9865 | missed, extracted core |
+| Counter worst setup slack, slow and fast corners with 5% derate | at least 0 | 13.61 | ns | tt | 13.61 | 13.61 | met |
+| Counter worst hold slack, slow and fast corners with 5% derate | at least 0 | 0.11 | ns | tt | 0.11 | 0.11 | met |
+| Counter routing and DRC violations after the stock flow | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Largest voltage across any two terminals of a core device | at most 1.98 | 1.9865 | V | ff_cold | 1.6227 | 1.9865 | missed, extracted core, out of reach |
 
-The last whole CI run (`.ci/run` on a clean clone, with an empty HOME) took 19 minutes (1166 s) on
+The last whole CI run (`.ci/run` on a clean clone, with an empty HOME) took 27 minutes (1643 s) on
 8 cores, nearly all of it in the `signoff run`s, against an aim of 30 minutes.
 
 ## Use
@@ -124,4 +129,4 @@ the pending list in signoff/pending, which CI prints.
 | benches/ | ngspice decks and command benches, with their post scripts |
 | measure/ | measurement code (crossings, frequency, amplitude, harmonics, lock time, settling, device voltages, noise, Leeson estimate) |
 | tests/ | tests of the measurement code, the counter bench, planted faults |
-| doc/ | datasheet, design review, design notes, crossed-corner results |
+| doc/ | datasheet and its generator (doc/datasheet.py) and plots (doc/plots.py), design review, design notes, the device-voltage row's attempts, crossed-corner, lock-range and detector results |
