@@ -173,20 +173,26 @@ def lock_run(folder, name, code, vctrl):
         raise MeasurementError(f"{name}: {error}") from error
 
 
-def lock_figures(waves, vdd):
-    """Lock, output power, enable step and pulling of one lock run."""
+def enabled_run(waves, vdd):
+    """Time, tank and output differences, and the one rising edge of buf_en, of a lock run."""
     time = waves["time"]
     tank = waves["v(vco_p)"] - waves["v(vco_n)"]
     output = waves["v(lo_p)"] - waves["v(lo_n)"]
     enabled = crossings(time, waves["v(buf_en)"], vdd / 2, "rise")
     if enabled.size != 1:
         raise MeasurementError(f"buf_en rises {enabled.size} times")
+    return time, tank, output, enabled[0]
+
+
+def lock_figures(waves, vdd):
+    """Lock, output power, enable step and pulling of one lock run."""
+    time, tank, output, enable = enabled_run(waves, vdd)
     # lock
     before = time < STEP
-    locked = lock_time(time[before], tank[before], output[before], enabled[0], TOLERANCE)
+    locked = lock_time(time[before], tank[before], output[before], enable, TOLERANCE)
 
     # 200 cycles and output power
-    start = enabled[0] + SETTLE
+    start = enable + SETTLE
     first, last, vco = whole_cycles(time, tank, start, CYCLES)
     buffer = frequency(time, output, start, CYCLES)
     pout, h2, h3 = line_power(time, output, tank, start, CYCLES, LOAD)

@@ -29,7 +29,7 @@ from benches.crossed_corners import simulate, table, value
 from benches.ngspice import SimulationError
 from benches.peak_detector_post import G_PD, read_pair
 from measure.detector import settle_points
-from measure.waveform import (MeasurementError, crossings, frequency, line_power, read_wrdata,
+from measure.waveform import (MeasurementError, frequency, line_power, read_wrdata,
                               whole_cycles)
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -79,13 +79,8 @@ def lock_limit_khz():
 # lock bench
 def point_figures(waves, vdd, limit_khz):
     """VCO and buffer frequency, lock and output power of one point, as the lock_error row judges them."""
-    time_s = waves["time"]
-    tank = waves["v(vco_p)"] - waves["v(vco_n)"]
-    output = waves["v(lo_p)"] - waves["v(lo_n)"]
-    enabled = crossings(time_s, waves["v(buf_en)"], vdd / 2, "rise")
-    if enabled.size != 1:
-        raise MeasurementError(f"buf_en rises {enabled.size} times")
-    start = enabled[0] + SETTLE
+    time_s, tank, output, enable = band_edges.enabled_run(waves, vdd)
+    start = enable + SETTLE
     _, _, vco = whole_cycles(time_s, tank, start, CYCLES)
     buffer = frequency(time_s, output, start, CYCLES)
     error_khz = abs(buffer - vco) / 1e3
