@@ -85,7 +85,7 @@ model's parameters and the counter's flow.
 | Counter routing and DRC violations after the stock flow | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Largest voltage across any two terminals of a core device | at most 1.98 | 1.9865 | V | ff_cold | 1.6227 | 1.9865 | missed, extracted core, out of reach |
 
-The last whole CI run (`.ci/run` on a clean clone, with an empty HOME) took 27 minutes (1643 s) on
+The last whole CI run (`.ci/run` on a clean clone, with an empty HOME) took 26 minutes (1548 s) on
 8 cores, nearly all of it in the `signoff run`s, against an aim of 30 minutes.
 
 ## Use
