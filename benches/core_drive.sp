@@ -19,9 +19,10 @@ rcode1 code1_src code1 1k
 rcode2 code2_src code2 1k
 ven en_src 0 {vdd}
 ren en_src buf_en 100
+rlo_en vdd lo_en 100
 
-xbias vdd 0 ibias pbias_vco pbias_buf nbias lo_bias
-xrf vdd 0 vctrl code0 code1 code2 buf_en pbias_vco pbias_buf vco_p vco_n vco_ct lo_p lo_n lo_rf
+xbias vdd 0 ibias lo_en lo_en_b pbias_vco pbias_buf nbias ready lo_bias
+xrf vdd 0 vctrl code0 code1 code2 buf_en lo_en lo_en_b ready pbias_vco pbias_buf vco_p vco_n vco_ct lo_p lo_n lo_rf
 
 * mixer input
 rload lo_p lo_n 100

@@ -188,20 +188,21 @@ vctrl vctrl_src 0 {{vdd/2}}
 rctrl vctrl_src vctrl 10
 {code_lines}
 ren vdd buf_en 100
+rlo_en vdd lo_en 100
 ikick vco_p vco_n pwl(0 0 1n 0 1.1n 1m 1.3n 1m 1.4n 0)
-xbias vdd 0 ibias pbias_vco pbias_buf nbias lo_bias
-xrf vdd 0 vctrl code0 code1 code2 buf_en pbias_vco pbias_buf vco_p vco_n vco_ct lo_p lo_n lo_rf
+xbias vdd 0 ibias lo_en lo_en_b pbias_vco pbias_buf nbias ready lo_bias
+xrf vdd 0 vctrl code0 code1 code2 buf_en lo_en lo_en_b ready pbias_vco pbias_buf vco_p vco_n vco_ct lo_p lo_n lo_rf
 rload lo_p lo_n 100
 cload lo_p lo_n 0.3p
 * clock inputs loaded by a divider stage's clock charge, as in the peak_detector bench
-xclkin vdd 0 vco_p clk lo_clkin
-xclkin_dummy vdd 0 vco_n clk_dummy lo_clkin
+xclkin vdd 0 lo_en_b vco_p clk clock_supply lo_clkin
+xclkin_dummy vdd 0 lo_en_b vco_n clk_dummy dummy_supply lo_clkin
 cclock_load clk 0 7f
 cdummy_load clk_dummy 0 7f
 vdiv div_src 0 pulse(0 {{vdd}} 3n 0.3n 0.3n 12.2n 25n)
 rdiv div_src div_out 100
-xpkdet vdd 0 vco_p vco_n vco_ct nbias pd_out pd_ref lo_pkdet
-xmux vdd 0 tsel0 tsel1 pd_out pd_ref div_out tpad lo_testmux
+xpkdet vdd 0 vco_p vco_n vco_ct nbias lo_en lo_en_b pd_out pd_ref lo_pkdet
+xmux vdd 0 lo_en tsel0 tsel1 pd_out pd_ref div_out tpad lo_testmux
 cpad tpad 0 5p
 rpad tpad 0 1meg
 vtsel0 tsel0_src 0 pwl({' '.join(select0)})

@@ -17,12 +17,13 @@ rcode0 code_src code0 1k
 rcode1 code_src code1 1k
 rcode2 code_src code2 1k
 ren vdd_rf buf_en 100
+rlo_en vdd_rf lo_en 100
 
 * start-up kick into the tank
 ikick vco_p vco_n pwl(0 0 1n 0 1.1n 1m 1.3n 1m 1.4n 0)
 
-xbias vdd_rf 0 ibias pbias_vco pbias_buf nbias lo_bias
-xrf vdd_rf 0 vctrl code0 code1 code2 buf_en pbias_vco pbias_buf vco_p vco_n vco_ct lo_p lo_n lo_rf
+xbias vdd_rf 0 ibias lo_en lo_en_b pbias_vco pbias_buf nbias ready lo_bias
+xrf vdd_rf 0 vctrl code0 code1 code2 buf_en lo_en lo_en_b ready pbias_vco pbias_buf vco_p vco_n vco_ct lo_p lo_n lo_rf
 
 * buffer load
 rload lo_p lo_n 100
@@ -32,8 +33,8 @@ cload lo_p lo_n 0.3p
 * The stage is a 7 fF capacitor here, the charge its clock input takes on an edge at tt. The
 * switching stage itself doubled the Newton iterations at ff_cold, and only the tank's load
 * matters to the detector; lo_top and band_edges keep the divider.
-xclkin vdd_clock 0 vco_p clk lo_clkin
-xclkin_dummy vdd_clock 0 vco_n clk_dummy lo_clkin
+xclkin vdd_clock 0 lo_en_b vco_p clk clock_supply lo_clkin
+xclkin_dummy vdd_clock 0 lo_en_b vco_n clk_dummy dummy_supply lo_clkin
 cclock_load clk 0 7f
 cdummy_load clk_dummy 0 7f
 
@@ -41,8 +42,8 @@ cdummy_load clk_dummy 0 7f
 vdiv div_src 0 pulse(0 {vdd} 3n 0.3n 0.3n 12.2n 25n)
 rdiv div_src div_out 100
 
-xpkdet vdd_detector 0 vco_p vco_n vco_ct nbias pd_out pd_ref lo_pkdet
-xmux vdd_mux 0 tsel0 tsel1 pd_out pd_ref div_out tpad lo_testmux
+xpkdet vdd_detector 0 vco_p vco_n vco_ct nbias lo_en lo_en_b pd_out pd_ref lo_pkdet
+xmux vdd_mux 0 lo_en tsel0 tsel1 pd_out pd_ref div_out tpad lo_testmux
 
 * pad
 cpad tpad 0 5p

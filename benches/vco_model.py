@@ -260,14 +260,16 @@ def drive_run(folder, netlist, code, level, centre, peak, drive_hz):
         f"vctrl vctrl 0 {AC_VCTRL}"]
     lines += [f"vcode{bit} code{bit} 0 {value}" for bit, value in enumerate(bits)]
     # as in lo_rf, less the VCO inductor
-    lines += [f"ven buf_en 0 {ENABLE}",
-              "xbias vdd 0 ibias pbias_vco pbias_buf nbias lo_bias",
-              "xcore vdd 0 vctrl code0 code1 code2 buf_en pbias_vco pbias_buf vco_p vco_n vco_ct",
-              "+ bank_p0 bank_n0 bank_p1 bank_n1 bank_p2 bank_n2 lo_p lo_n buf_ct lo_core",
-              "xtank 0 vco_p vco_n vco_ct bank_p0 bank_n0 bank_p1 bank_n1 bank_p2 bank_n2 lo_p lo_n buf_ct lo_tank",
+    lines += [f"ven buf_en 0 {ENABLE}", "vlo_en lo_en 0 {vdd}",
+              "xbias vdd 0 ibias lo_en lo_en_b pbias_vco pbias_buf nbias ready lo_bias",
+              "xcore vdd 0 vctrl code0 code1 code2 buf_en lo_en lo_en_b ready pbias_vco pbias_buf vco_p vco_n",
+              "+ vco_ct bank_p0 bank_n0 bank_p1 bank_n1 bank_p2 bank_n2 lo_p lo_n buf_ct enable_low lo_core",
+              "xtank 0 vco_p vco_n vco_ct bank_p0 bank_n0 bank_p1 bank_n1 bank_p2 bank_n2 lo_p lo_n buf_ct",
+              "+ enable_low lo_tank",
               f"xbuf_ind lo_p lo_n buf_ct {inductor_card('xbuf_ind')}",
-              "xclkin vdd 0 vco_p clk lo_clkin", "xclkin_dummy vdd 0 vco_n clk_dummy lo_clkin",
-              "xpkdet vdd 0 vco_p vco_n vco_ct nbias pd_out pd_ref lo_pkdet",
+              "xclkin vdd 0 lo_en_b vco_p clk clock_supply lo_clkin",
+              "xclkin_dummy vdd 0 lo_en_b vco_n clk_dummy dummy_supply lo_clkin",
+              "xpkdet vdd 0 vco_p vco_n vco_ct nbias lo_en lo_en_b pd_out pd_ref lo_pkdet",
               "rload lo_p lo_n 100", "cload lo_p lo_n 0.3p",
               "* drive",
               f"vdrive_p vco_p 0 sin({level:.5f} {peak / 2:.5f} {drive_hz:.6g})",

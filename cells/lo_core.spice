@@ -1,7 +1,7 @@
 * lo_core: VCO and injection-locked buffer active devices (the drawn core)
-.subckt lo_core vdd vss vctrl code0 code1 code2 buf_en pbias_vco pbias_buf
+.subckt lo_core vdd vss vctrl code0 code1 code2 buf_en lo_en lo_en_b ready pbias_vco pbias_buf
 + vco_p vco_n vco_ct bank_p0 bank_n0 bank_p1 bank_n1 bank_p2 bank_n2
-+ lo_p lo_n buf_ct
++ lo_p lo_n buf_ct enable_low
 
 * vco
 * cross-coupled pair, 1.25 mA each at gm/ID 9.5, from sizing/size_vco.py
@@ -25,42 +25,68 @@ xvco_bank2 bank_p2 code2 bank_n2 vss sky130_fd_pr__nfet_01v8 l=0.15 w=140 nf=28 
 * bank node bias, from sizing/size_vco.py
 * Each bank node has its own unfiltered divider of two 48 kohm poly resistors, so an off switch's
 * nodes sit at vdd/2 through 24 kohm and the tank swing on them stays within 1.98 V of every
-* other terminal. An on switch's pull-downs short the lower resistor, 37 uA a node.
-* bank_p0: divider, pull-down under 0.5 kohm
-xvco_up_p0 vdd bank_p0 vss sky130_fd_pr__res_high_po w=0.35 l=57
+* other terminal. An on switch's pull-downs reach vss through 2 kohm of poly, so the on nodes
+* rest about 70 mV up, above the ripple that the tank current leaves on them, and the code
+* gates at vdd never see more than the supply across them.
+* header, opens every divider in power-down, from sizing/size_power_down.py
+xvco_header vdd_bank lo_en_b vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=0.58 ps=11.16
+* bank_p0: divider, pull-down
+xvco_up_p0 vdd_bank bank_p0 vss sky130_fd_pr__res_high_po w=0.35 l=57
 xvco_bias_p0 bank_p0 vss vss sky130_fd_pr__res_high_po w=0.35 l=57
-xvco_down_p0 bank_p0 code0 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2.2 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
-* bank_n0: divider, pull-down under 0.5 kohm
-xvco_up_n0 vdd bank_n0 vss sky130_fd_pr__res_high_po w=0.35 l=57
+xvco_down_p0 bank_p0 code0 lift_p0 vss sky130_fd_pr__nfet_01v8 l=0.15 w=2.2 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
+xvco_lift_p0 lift_p0 vss vss sky130_fd_pr__res_high_po w=0.35 l=1
+* bank_n0: divider, pull-down
+xvco_up_n0 vdd_bank bank_n0 vss sky130_fd_pr__res_high_po w=0.35 l=57
 xvco_bias_n0 bank_n0 vss vss sky130_fd_pr__res_high_po w=0.35 l=57
-xvco_down_n0 bank_n0 code0 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2.2 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
+xvco_down_n0 bank_n0 code0 lift_n0 vss sky130_fd_pr__nfet_01v8 l=0.15 w=2.2 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
+xvco_lift_n0 lift_n0 vss vss sky130_fd_pr__res_high_po w=0.35 l=1
 
-* bank_p1: divider, pull-down under 0.5 kohm
-xvco_up_p1 vdd bank_p1 vss sky130_fd_pr__res_high_po w=0.35 l=57
+* bank_p1: divider, pull-down
+xvco_up_p1 vdd_bank bank_p1 vss sky130_fd_pr__res_high_po w=0.35 l=57
 xvco_bias_p1 bank_p1 vss vss sky130_fd_pr__res_high_po w=0.35 l=57
-xvco_down_p1 bank_p1 code1 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2.2 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
-* bank_n1: divider, pull-down under 0.5 kohm
-xvco_up_n1 vdd bank_n1 vss sky130_fd_pr__res_high_po w=0.35 l=57
+xvco_down_p1 bank_p1 code1 lift_p1 vss sky130_fd_pr__nfet_01v8 l=0.15 w=2.2 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
+xvco_lift_p1 lift_p1 vss vss sky130_fd_pr__res_high_po w=0.35 l=1
+* bank_n1: divider, pull-down
+xvco_up_n1 vdd_bank bank_n1 vss sky130_fd_pr__res_high_po w=0.35 l=57
 xvco_bias_n1 bank_n1 vss vss sky130_fd_pr__res_high_po w=0.35 l=57
-xvco_down_n1 bank_n1 code1 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2.2 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
+xvco_down_n1 bank_n1 code1 lift_n1 vss sky130_fd_pr__nfet_01v8 l=0.15 w=2.2 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
+xvco_lift_n1 lift_n1 vss vss sky130_fd_pr__res_high_po w=0.35 l=1
 
-* bank_p2: divider, pull-down under 0.5 kohm
-xvco_up_p2 vdd bank_p2 vss sky130_fd_pr__res_high_po w=0.35 l=57
+* bank_p2: divider, pull-down
+xvco_up_p2 vdd_bank bank_p2 vss sky130_fd_pr__res_high_po w=0.35 l=57
 xvco_bias_p2 bank_p2 vss vss sky130_fd_pr__res_high_po w=0.35 l=57
-xvco_down_p2 bank_p2 code2 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2.2 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
-* bank_n2: divider, pull-down under 0.5 kohm
-xvco_up_n2 vdd bank_n2 vss sky130_fd_pr__res_high_po w=0.35 l=57
+xvco_down_p2 bank_p2 code2 lift_p2 vss sky130_fd_pr__nfet_01v8 l=0.15 w=2.2 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
+xvco_lift_p2 lift_p2 vss vss sky130_fd_pr__res_high_po w=0.35 l=1
+* bank_n2: divider, pull-down
+xvco_up_n2 vdd_bank bank_n2 vss sky130_fd_pr__res_high_po w=0.35 l=57
 xvco_bias_n2 bank_n2 vss vss sky130_fd_pr__res_high_po w=0.35 l=57
-xvco_down_n2 bank_n2 code2 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2.2 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
+xvco_down_n2 bank_n2 code2 lift_n2 vss sky130_fd_pr__nfet_01v8 l=0.15 w=2.2 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
+xvco_lift_n2 lift_n2 vss vss sky130_fd_pr__res_high_po w=0.35 l=1
 
 * buffer
 * 10 mA, 100x the pbias_buf diode, from sizing/size_buffer.py
 xbuf_tail buf_tail pbias_buf vdd vdd sky130_fd_pr__pfet_01v8 w=2000 l=0.5 nf=400 ad=290 as=291.4 pd=116 ps=126.6
 * enable switch, 0.3 V drop at ss_cold, from sizing/size_buffer.py
 xbuf_switch buf_ct buf_en_b buf_tail vdd sky130_fd_pr__pfet_01v8 w=1370 l=0.15 nf=274 ad=198.6 as=200.1 pd=79.46 ps=90.04
-* switch gate driver
-xbuf_inv_n buf_en_b buf_en vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xbuf_inv_p buf_en_b buf_en vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=0.58 ps=11.16
+
+* internal enable: buf_en and lo_en and ready
+xbuf_nand_pa enable_b buf_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbuf_nand_pb enable_b lo_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbuf_nand_pc enable_b ready vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbuf_nand_na enable_b buf_en nand_a vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbuf_nand_nb nand_a lo_en nand_b vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbuf_nand_nc nand_b ready vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbuf_and_p enable enable_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbuf_and_n enable enable_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* switch gate driver, its low rail lifted, from sizing/size_power_down.py
+* The switch's gate couples the tail's 2 f0 ripple into the driver, which rang a few mV below
+* vss and put more than the supply across the driver. Its source sits on enable_low, held
+* about 55 mV up by 20 kohm from enable over 0.6 kohm, and decoupled by a MIM in lo_tank.
+xbuf_inv_n buf_en_b enable enable_low vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xbuf_inv_p buf_en_b enable vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=0.58 ps=11.16
+xbuf_lift enable enable_low vss sky130_fd_pr__res_high_po w=0.35 l=19
+xbuf_sink enable_low vss vss sky130_fd_pr__res_high_po w=1.41 l=1.6
 
 * pair, gm R_e / 2 of 2.0 at ss_hot, from sizing/size_buffer.py
 xbuf_pair_p lo_p lo_n vss vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.45 pd=11.6 ps=22.18

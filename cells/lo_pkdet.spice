@@ -1,5 +1,5 @@
 * lo_pkdet: tank peak and trough detector with replica references, G_pd = 1.56
-.subckt lo_pkdet vdd vss vco_p vco_n vco_ct nbias pd_out pd_ref
+.subckt lo_pkdet vdd vss vco_p vco_n vco_ct nbias lo_en lo_en_b pd_out pd_ref
 * NMOS followers hold the tank's peak on pd_out and PMOS followers its trough on node trough,
 * which an NMOS replica follower copies to pd_ref. The tank's common-mode second harmonic moves
 * peak and trough alike, so it cancels in pd_out - pd_ref. Each follower type has a replica

@@ -1,5 +1,5 @@
 * lo_tank: MIM bank, fixed and shunt capacitors of both tanks
-.subckt lo_tank vss vco_p vco_n vco_ct bank_p0 bank_n0 bank_p1 bank_n1 bank_p2 bank_n2 lo_p lo_n buf_ct
+.subckt lo_tank vss vco_p vco_n vco_ct bank_p0 bank_n0 bank_p1 bank_n1 bank_p2 bank_n2 lo_p lo_n buf_ct enable_low
 
 * vco fixed capacitance
 * Two MIMs antiparallel across the tank, so that each side sees one top and one bottom plate.
@@ -32,5 +32,8 @@ xbuf_neutral_n vco_n lo_n sky130_fd_pr__cap_mim_m3_1 w=1.07 l=1.07
 
 * buffer tail shunt, 4 pF, from sizing/size_buffer.py
 xbuf_shunt buf_ct vss sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
+
+* enable driver's low rail, 2 pF, 1.2 ns with the core's 0.6 kohm, from sizing/size_power_down.py
+xbuf_low enable_low vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 
 .ends lo_tank

@@ -1,5 +1,5 @@
 * lo_testmux: break-before-make test pad select
-.subckt lo_testmux vdd vss tsel0 tsel1 pd_out pd_ref div_in tpad
+.subckt lo_testmux vdd vss lo_en tsel0 tsel1 pd_out pd_ref div_in tpad
 
 * select inverters
 XMP0 tsel0_b tsel0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
