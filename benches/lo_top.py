@@ -24,7 +24,7 @@ from measure.waveform import MeasurementError, read_wrdata
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 NOISE_STEP = 20e-12
 NOISE_SPAN = 40e-9
-STOP = 620e-9
+STOP = 370e-9
 
 # At this step the VCO reads about 0.2% slow (halved to 6 ps, f_vco_ghz rose 3.9 MHz at tt). No row
 # rests on f_vco_ghz or f_div_mhz, and every check compares frequencies from this one run. The
@@ -72,10 +72,10 @@ inoise xlo.vco_p xlo.vco_n pwl(
 vref ref_src 0 pulse(0 {{vdd}} 3n 0.5n 0.5n 9.5n 20n)
 rref ref_src ref_clk 50
 cref ref_clk 0 0.2p
-vrst rst_src 0 pwl(0 0 50n 0 50.5n {{vdd}})
+vrst rst_src 0 pwl(0 0 40n 0 40.5n {{vdd}})
 rrst rst_src rst_n 50
 crst rst_n 0 0.2p
-vstart start_src 0 pwl(0 0 310n 0 310.5n {{vdd}} 370n {{vdd}} 370.5n 0)
+vstart start_src 0 pwl(0 0 90n 0 90.5n {{vdd}} 150n {{vdd}} 150.5n 0)
 rstart start_src cnt_start 50
 cstart cnt_start 0 0.2p
 rgate1 gate_sel1 0 50
@@ -96,11 +96,11 @@ bcount count_value 0 v = v(a0) + 2*v(a1) + 4*v(a2) + 8*v(a3) + 16*v(a4) + 32*v(a
 + + 16384*v(a14) + 32768*v(a15)
 
 .control
-save v(xlo.vco_p) v(xlo.vco_n) v(lo_p) v(lo_n) v(div_out) v(tpad) i(vsup) v(vdd) v(count_value) v(count_done)
+save v(xlo.vco_p) v(xlo.vco_n) v(lo_p) v(lo_n) v(buf_en) v(xlo.ready) v(div_out) v(tpad) i(vsup) v(vdd) v(count_value) v(count_done)
 tran 10p {STOP:.4g} 0 {MAX_STEP}
 set wr_vecnames
 set wr_singlescale
-wrdata lo_top.txt v(xlo.vco_p) v(xlo.vco_n) v(lo_p) v(lo_n) v(div_out) v(tpad) i(vsup) v(vdd) v(count_value) v(count_done)
+wrdata lo_top.txt v(xlo.vco_p) v(xlo.vco_n) v(lo_p) v(lo_n) v(buf_en) v(xlo.ready) v(div_out) v(tpad) i(vsup) v(vdd) v(count_value) v(count_done)
 .endc
 .end
 """

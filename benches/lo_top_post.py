@@ -1,18 +1,29 @@
 """Figures of the lo_top bench from its waveforms."""
 import numpy as np
 
-from measure.waveform import MeasurementError, amplitude, frequency, growth_time, line_power
+from measure.waveform import MeasurementError, amplitude, crossings, frequency, growth_time, line_power
 
-# bench timing (benches/lo_top.py and benches/lo_top_stimulus.sp)
-ENABLE = 150e-9
-BEFORE_ENABLE = (100e-9, 145e-9)
-LOCKED = (200e-9, 300e-9)
-POWER_WINDOW = (250e-9, 300e-9)
-COUNT_READ = 600e-9
-PAD_WINDOW = (420e-9, 600e-9)
+# bench timing (benches/lo_top.py and benches/lo_top_stimulus.sp), windows from the internal enable
+BEFORE_ENABLE = (-30e-9, -2e-9)
+LOCKED = (40e-9, 120e-9)
+POWER_WINDOW = (40e-9, 90e-9)
+MATCH_START = 40e-9
+COUNT_READ = 365e-9
+PAD_WINDOW = (200e-9, 365e-9)
 GATE = 4 * 20e-9
 LOAD_OHM = 100.0
 MATCH_CYCLES = 200
+
+
+def internal_enable(t, data, supply):
+    """The buffer's internal enable: the later of buf_en and ready, each rising once."""
+    edges = []
+    for name in ("v(buf_en)", "v(xlo.ready)"):
+        rising = crossings(t, data[name], supply / 2, "rise")
+        if rising.size != 1:
+            raise MeasurementError(f"{name} rises {rising.size} times")
+        edges.append(float(rising[0]))
+    return max(edges)
 
 
 def figures(data):
@@ -23,6 +34,11 @@ def figures(data):
     vdd = data["v(vdd)"]
     supply = float(vdd[-1])
     result, checks, errors = {}, {}, []
+    enable = internal_enable(t, data, supply)
+    result["enable_ns"] = enable * 1e9
+
+    def window(span):
+        return enable + span[0], enable + span[1]
 
     def attempt(step):
         try:
@@ -31,38 +47,41 @@ def figures(data):
             errors.append(f"{step.__name__}: {error}")
 
     def vco_swing():
-        swing_before = amplitude(t, vco, *BEFORE_ENABLE)
+        swing_before = amplitude(t, vco, *window(BEFORE_ENABLE))
         result["startup_ns"] = growth_time(t, vco, swing_before) * 1e9
-        swing = amplitude(t, vco, *LOCKED)
+        swing = amplitude(t, vco, *window(LOCKED))
         result["vco_amplitude_v"] = swing
         checks["vco swings 0.3 V"] = swing >= 0.3
-        window = (t >= LOCKED[0]) & (t <= LOCKED[1])
-        result["trough_v"] = float(min(data["v(xlo.vco_p)"][window].min(),
-                                       data["v(xlo.vco_n)"][window].min()))
+        first, last = window(LOCKED)
+        inside = (t >= first) & (t <= last)
+        result["trough_v"] = float(min(data["v(xlo.vco_p)"][inside].min(),
+                                       data["v(xlo.vco_n)"][inside].min()))
 
     def vco_frequency():
-        result["f_vco_ghz"] = frequency(t, vco, LOCKED[0], stop=LOCKED[1]) * 1e-9
+        first, last = window(LOCKED)
+        result["f_vco_ghz"] = frequency(t, vco, first, stop=last) * 1e-9
 
     def buffer_match():
-        start = ENABLE + 50e-9
+        start = enable + MATCH_START
         f_out = frequency(t, out, start, MATCH_CYCLES)
         f_ref = frequency(t, vco, start, MATCH_CYCLES)
         result["buffer_error_khz"] = (f_out - f_ref) * 1e-3
         checks["buffer within 100 kHz"] = abs(f_out - f_ref) <= 100e3
 
     def output_power():
-        pout, h2, h3 = line_power(t, out, vco, LOCKED[0], MATCH_CYCLES, LOAD_OHM)
+        pout, h2, h3 = line_power(t, out, vco, window(LOCKED)[0], MATCH_CYCLES, LOAD_OHM)
         result.update(pout_dbm=pout, h2_dbc=h2, h3_dbc=h3)
         checks["pout -6 dBm"] = pout >= -6.0
 
     def supply_power():
-        window = (t >= POWER_WINDOW[0]) & (t <= POWER_WINDOW[1])
-        power = -np.trapezoid(data["i(vsup)"][window] * vdd[window], t[window]) / np.ptp(t[window])
+        first, last = window(POWER_WINDOW)
+        inside = (t >= first) & (t <= last)
+        power = -np.trapezoid(data["i(vsup)"][inside] * vdd[inside], t[inside]) / np.ptp(t[inside])
         result["power_mw"] = power * 1e3
 
     def divider_counter_pad():
-        f_div = frequency(t, data["v(div_out)"], ENABLE, None, level=supply / 2)
-        f_vco = frequency(t, vco, ENABLE, None)
+        f_div = frequency(t, data["v(div_out)"], enable, None, level=supply / 2)
+        f_vco = frequency(t, vco, enable, None)
         result["f_div_mhz"] = f_div * 1e-6
         checks["divide by 64"] = abs(f_div * 64 / f_vco - 1) <= 1e-3
         index = np.searchsorted(t, COUNT_READ)

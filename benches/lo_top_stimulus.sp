@@ -7,14 +7,16 @@ rctrl vctrl_src vctrl 10
 rcode0 code0 vdd 1k
 rcode1 code1 vdd 1k
 rcode2 code2 0 1k
-ven en_src 0 pwl(0 0 150n 0 150.2n {vdd})
+* buf_en before ready, so that the buffer turns on when the VCO is ready
+ven en_src 0 pwl(0 0 100n 0 100.2n {vdd})
 ren en_src buf_en 100
-vtsel1 tsel1_src 0 pwl(0 0 300n 0 300.2n {vdd})
-vtsel0 tsel0_src 0 pwl(0 0 301n 0 301.2n {vdd})
+rlo_en vdd lo_en 100
+vtsel1 tsel1_src 0 pwl(0 0 150n 0 150.2n {vdd})
+vtsel0 tsel0_src 0 pwl(0 0 151n 0 151.2n {vdd})
 rtsel1 tsel1_src tsel1 100
 rtsel0 tsel0_src tsel0 100
 
-xlo vdd 0 ibias vctrl code0 code1 code2 buf_en tsel0 tsel1 lo_p lo_n div_out tpad lo_top
+xlo vdd 0 ibias lo_en vctrl code0 code1 code2 buf_en tsel0 tsel1 lo_p lo_n div_out tpad lo_top
 
 * mixer input and test pad
 rload lo_p lo_n 100

@@ -4,7 +4,7 @@ import pathlib
 import re
 import subprocess
 
-from measure.waveform import read_wrdata
+from measure.waveform import read_raw, read_wrdata
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
@@ -42,31 +42,34 @@ def signoff_netlist(leaf_cells):
     return netlist, text
 
 
-def transient(folder, bench, name, netlist, body, saves, stop, max_step):
-    """Runs body with the sign-off header, netlist and lo_rf over stop s and returns the saved waves."""
+def transient(folder, bench, name, netlist, body, saves, stop, max_step, levels=("lo_rf",), raw=False):
+    """Runs body with the sign-off header, netlist and levels over stop s and returns the saved waves.
+
+    With raw, every node is saved and written as a binary raw file, and saves are left out.
+    """
+    includes = [f".include {ROOT / 'cells' / (level + '.spice')}" for level in levels]
+    output = pathlib.Path(folder) / f"{name}.{'raw' if raw else 'txt'}"
+    write = [f"write {output.name}"] if raw else ["set wr_vecnames", "set wr_singlescale"]
     deck = "\n".join([
         f"* {bench}: {name}",
         f".include {os.environ['SIGNOFF_HEADER']}",
         f".include {netlist}",
-        f".include {ROOT / 'cells' / 'lo_rf.spice'}",
+        *includes,
         body,
         ".control",
-        "set wr_vecnames",
-        "set wr_singlescale",
-        "save " + " ".join(saves),
+        "save all" if raw else "save " + " ".join(saves),
         f"tran {max_step} {stop:g} 0 {max_step}",
-        f"wrdata {name}.txt " + " ".join(saves),
+        *(write if raw else write + [f"wrdata {output.name} " + " ".join(saves)]),
         ".endc",
         ".end",
         "",
     ])
-    output = pathlib.Path(folder) / f"{name}.txt"
     if output.exists():
         output.unlink()
     run(folder, name, deck)
     if not output.exists():
         raise SimulationError(f"{name}: ngspice wrote no waveforms, see {pathlib.Path(folder) / (name + '.log')}")
-    waves = read_wrdata(output)
+    waves = read_raw(output) if raw else read_wrdata(output)
     if waves["time"][-1] < 0.999 * stop:
         raise SimulationError(f"{name}: stopped at {waves['time'][-1]:.3g} s of {stop:.3g} s")
     return waves

@@ -1,9 +1,13 @@
 * lo_bias: reference mirrors, power-down control and the VCO-ready timer
 .subckt lo_bias vdd vss ibias lo_en lo_en_b pbias_vco pbias_buf nbias ready
 
-* power-down control for every block
-xpd_inv_p lo_en_b lo_en vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpd_inv_n lo_en_b lo_en vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* power-down control for every block, from sizing/size_power_down.py
+* lo_en_b drives the headers of the clock inputs, whose drains carry the clock's supply ripple.
+* A 20 kohm pull-up holds its low level about 60 mV up, so that the ripple coupled back never
+* takes it below vss, where the headers would see more than the supply from gate to source.
+xpd_inv_p lo_en_b lo_en vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpd_inv_n lo_en_b lo_en vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpd_lift vdd lo_en_b vss sky130_fd_pr__res_high_po w=0.35 l=19
 
 * ibias pin switch, from sizing/size_power_down.py
 * A transmission gate opens the pin in power-down, so that the bias source's current stops

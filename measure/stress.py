@@ -14,14 +14,22 @@ GROUNDS = ("0", "gnd")
 MOS_TERMINALS = 4
 GATE, BULK = 1, 3
 
+# poly resistors (r1 r2 body) and MIMs (top bottom), whose body is the substrate
+PASSIVE = re.compile(r"res_\w+_po|cap_mim")
+MIM = re.compile(r"cap_mim")
+
 
 def terminal_pairs(model, count):
     """Index pairs of terminals whose voltage a device's rating bounds.
 
     Every pair counts, except a MOSFET's gate to bulk: an inverter on the supply sees the
     whole supply there at every corner, and in inversion the channel, not the bulk, faces
-    the gate, so the rating is read between gate and channel ends instead.
+    the gate, so the rating is read between gate and channel ends instead. A poly resistor or
+    a MIM stresses no oxide end to end, so only each terminal to its body (the last terminal)
+    counts.
     """
+    if PASSIVE.search(model):
+        return [(index, count - 1) for index in range(count - 1)]
     pairs = list(itertools.combinations(range(count), 2))
     if re.search(r"[np]fet", model) and count == MOS_TERMINALS:
         pairs.remove((GATE, BULK))
@@ -135,11 +143,34 @@ def devices(subcircuits, cell):
 
 
 def components(subcircuits, cell):
-    """The devices of a cell without its plain capacitors, which an extraction adds as wiring."""
-    result = [device for device in devices(subcircuits, cell) if not device[0].split(".")[-1].startswith("c")]
+    """The devices of a cell without its plain capacitors, which an extraction adds as wiring.
+
+    A MIM gets the substrate (ground) as a last terminal, its body.
+    """
+    result = [(name, nodes + ["0"] if MIM.search(model) else nodes, model)
+              for name, nodes, model in devices(subcircuits, cell) if not name.split(".")[-1].startswith("c")]
     if not result:
         raise MeasurementError(f"subcircuit {cell} holds nothing but capacitors")
     return result
+
+
+def block_of(subcircuits, cell, device, blocks, skip=()):
+    """The first cell of blocks that a device's instance path passes through, from cell down.
+
+    A device inside a cell of skip, whose elements carry no rating, gives None.
+    """
+    for instance in device.split(".")[:-1]:
+        found = [element for element in subcircuits[cell][1] if element[0] == instance]
+        if len(found) != 1:
+            raise MeasurementError(f"instance {instance} of {device} not found once in {cell}")
+        cell = found[0][2]
+        if cell in skip:
+            return None
+        if cell in blocks:
+            return cell
+    if cell in blocks:
+        return cell
+    raise MeasurementError(f"{device} lies in no block of {', '.join(blocks)}")
 
 
 def flat_names(subcircuits, top, path):

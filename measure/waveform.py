@@ -1,5 +1,6 @@
 """Reading ngspice wrdata files, crossings, frequency, amplitude and harmonics."""
 import math
+import pathlib
 
 import numpy as np
 
@@ -42,6 +43,39 @@ def read_wrdata(path):
     if not np.all(np.isfinite(data)):
         raise MeasurementError(f"{path}: values that are not finite")
     return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def read_raw(path):
+    """Columns of a real binary ngspice raw file (one transient plot), keyed as wrdata keys them."""
+    try:
+        content = pathlib.Path(path).read_bytes()
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path}: {error}") from error
+    marker = content.find(b"Binary:\n")
+    if marker < 0:
+        raise MeasurementError(f"{path}: no binary section")
+    header = content[:marker].decode("ascii", "replace").splitlines()
+    fields = {}
+    names = []
+    for index, line in enumerate(header):
+        if line.startswith("Variables:"):
+            names = [entry.split()[1].lower() for entry in header[index + 1:] if entry.strip()]
+            break
+        key, _, value = line.partition(":")
+        fields[key.strip()] = value.strip()
+    try:
+        count, points = int(fields["No. Variables"]), int(fields["No. Points"])
+    except (KeyError, ValueError) as error:
+        raise MeasurementError(f"{path}: header without variable and point counts") from error
+    if fields.get("Flags") != "real" or len(names) != count or count < 2:
+        raise MeasurementError(f"{path}: not a real plot of {count} variables with their names")
+    data = np.frombuffer(content, dtype="<f8", offset=marker + len(b"Binary:\n"))
+    if data.size != count * points:
+        raise MeasurementError(f"{path}: {data.size} values, {count * points} expected")
+    data = data.reshape(points, count)
+    if not np.all(np.isfinite(data)):
+        raise MeasurementError(f"{path}: values that are not finite")
+    return {name: data[:, index].copy() for index, name in enumerate(names)}
 
 
 def _check(t, v):

@@ -7,7 +7,7 @@ import pytest
 from measure.leeson import phase_noise_dbc
 from measure.lock import lock_time
 from measure.waveform import (MeasurementError, amplitude, crossings, frequency, growth_time, harmonics,
-                              line_power, power_dbm, read_wrdata, uniform_steps, whole_cycles, worst)
+                              line_power, power_dbm, read_raw, read_wrdata, uniform_steps, whole_cycles, worst)
 
 
 def sine(frequency_hz, peak, duration, points_per_cycle=64, phase=0.0):
@@ -333,3 +333,35 @@ def test_read_wrdata_garbled(tmp_path):
         read_wrdata(path)
     with pytest.raises(MeasurementError):
         read_wrdata(tmp_path / "missing.txt")
+
+
+def write_raw(path, names, rows, flags="real", points=None):
+    header = ["Title: test", "Plotname: Transient Analysis", f"Flags: {flags}",
+              f"No. Variables: {len(names)}", f"No. Points: {len(rows) if points is None else points}",
+              "Variables:"] + [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    body = np.asarray(rows, dtype="<f8").tobytes()
+    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + body)
+
+
+def test_read_raw_known_columns(tmp_path):
+    path = tmp_path / "run.raw"
+    write_raw(path, ["time", "v(XLO.A)", "v(b)"], [[0, 1.5, -2], [1e-9, 0.25, 3]])
+    data = read_raw(path)
+    assert data["time"] == pytest.approx([0, 1e-9])
+    assert data["v(xlo.a)"] == pytest.approx([1.5, 0.25])
+    assert data["v(b)"] == pytest.approx([-2, 3])
+
+
+def test_read_raw_bad_files_fail(tmp_path):
+    path = tmp_path / "run.raw"
+    with pytest.raises(MeasurementError):
+        read_raw(path)
+    write_raw(path, ["time", "v(a)"], [[0, 1], [1e-9, 2]], points=3)
+    with pytest.raises(MeasurementError):
+        read_raw(path)
+    write_raw(path, ["time", "v(a)"], [[0, 1], [1e-9, 2]], flags="complex")
+    with pytest.raises(MeasurementError):
+        read_raw(path)
+    path.write_bytes(b"Title: test\nNo. Variables: 2\n")
+    with pytest.raises(MeasurementError):
+        read_raw(path)

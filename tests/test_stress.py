@@ -3,7 +3,7 @@ import numpy as np
 import pytest
 
 from measure.settling import settling_time, window_frequencies
-from measure.stress import components, devices, flat_names, largest_voltage, parse
+from measure.stress import block_of, components, devices, flat_names, largest_voltage, parse
 from measure.waveform import MeasurementError
 
 NETLIST = """* two levels
@@ -17,6 +17,7 @@ xn out in vss vss sky130_fd_pr__nfet_01v8 w=1
 xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
 xr vdd mid vss sky130_fd_pr__res_high_po w=0.35 l=8
 xi mid out inner
+xc out mid sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 .ends cell
 .subckt wrap vdd vss in out
 xcell vdd vss in out cell
@@ -35,7 +36,7 @@ def test_parse_reads_ports_and_continuations():
     subcircuits, top = parse(NETLIST)
     assert subcircuits["cell"][0] == ["vdd", "vss", "in", "out"]
     names = [element[0] for element in subcircuits["cell"][1]]
-    assert names == ["xn", "xp", "xr", "xi"]
+    assert names == ["xn", "xp", "xr", "xi", "xc"]
     assert subcircuits["cell"][1][0][1] == ["out", "in", "vss", "vss"]
     assert [element[0] for element in top] == ["vsup", "vin", "xtop"]
 
@@ -51,8 +52,10 @@ def test_devices_open_inner_instances():
 
 def test_components_leave_out_wiring_capacitors():
     subcircuits, _ = parse(NETLIST)
-    names = [name for name, _, _ in components(subcircuits, "cell")]
-    assert names == ["xn", "xp", "xr", "xi.xm"]
+    found = {name: nodes for name, nodes, _ in components(subcircuits, "cell")}
+    assert list(found) == ["xn", "xp", "xr", "xi.xm", "xc"]
+    # a MIM's body is the substrate
+    assert found["xc"] == ["out", "mid", "0"]
     only_wiring, _ = parse(".subckt wires a b\ncw a b 1f\n.ends wires\n")
     with pytest.raises(MeasurementError):
         components(only_wiring, "wires")
@@ -194,3 +197,26 @@ def test_settling_time_unsettled_or_bad_fails():
         settling_time(t, v, 10e-9, 0, 20e-9)
     with pytest.raises(MeasurementError):
         settling_time(t, np.zeros_like(t), 10e-9, 1e6, 20e-9)
+
+
+def test_passives_count_only_terminal_to_body():
+    # 1.9 V end to end, at most 1.2 V from either end to the body
+    waves = _waves({"a": lambda t: 1.2 + 0 * t, "b": lambda t: -0.7 + 0 * t})
+    for model in ("sky130_fd_pr__res_high_po", "sky130_fd_pr__cap_mim_m3_1"):
+        value, _, first, second = largest_voltage([("xr", ["a", "b", "0"], model)], waves, 0, 10e-9)
+        assert value == pytest.approx(1.2)
+        assert (first, second) == (0, 2)
+        value, _, first, second = largest_voltage([("xr", ["b", "a", "0"], model)], waves, 0, 10e-9)
+        assert value == pytest.approx(1.2)
+        assert (first, second) == (1, 2)
+
+
+def test_block_of_takes_the_first_listed_cell():
+    subcircuits, _ = parse(NETLIST)
+    assert block_of(subcircuits, "wrap", "xcell.xi.xm", ("cell", "inner")) == "cell"
+    assert block_of(subcircuits, "wrap", "xcell.xi.xm", ("inner",)) == "inner"
+    assert block_of(subcircuits, "wrap", "xcell.xi.xm", ("other",), skip=("inner",)) is None
+    with pytest.raises(MeasurementError):
+        block_of(subcircuits, "wrap", "xcell.xi.xm", ("other",))
+    with pytest.raises(MeasurementError):
+        block_of(subcircuits, "wrap", "xcell.xmissing.xm", ("inner",))
