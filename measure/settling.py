@@ -39,15 +39,29 @@ def settling_time(t, v, step, tolerance, final, cycles=8):
     if edges.size < 2:
         raise MeasurementError("fewer than two cycles in the final span")
     settled = (edges.size - 1) / (edges[-1] - edges[0])
-    last_windows = values[ends - cycles / settled >= stop - final]
+    last = last_outside(ends - cycles / settled, ends, values, settled, tolerance, stop - final)
+    return (0.0 if last is None else last - step), float(settled)
+
+
+def last_outside(begins, ends, values, settled, tolerance, final_begins, quantity="frequency",
+                 unit=(1e6, "MHz")):
+    """End of the last window whose value lies beyond tolerance of settled, or None.
+
+    Windows that begin at or after final_begins must spread by at most a fifth of the tolerance,
+    and the last window outside it must end before final_begins; otherwise the record has not
+    settled, which is an error. unit is the scale and name that messages print values in.
+    """
+    scale, name = unit
+    values = np.asarray(values, dtype=float)
+    last_windows = values[np.asarray(begins) >= final_begins]
     if last_windows.size and np.ptp(last_windows) > tolerance / 5:
-        raise MeasurementError(f"frequency still drifting by {np.ptp(last_windows) / 1e6:.2f} MHz "
+        raise MeasurementError(f"{quantity} still drifting by {np.ptp(last_windows) / scale:.2f} {name} "
                                "within the final span")
     outside = np.nonzero(np.abs(values - settled) > tolerance)[0]
     if outside.size == 0:
-        return 0.0, float(settled)
+        return None
     last = ends[outside[-1]]
-    if last >= stop - final:
-        raise MeasurementError(f"still {abs(values[outside[-1]] - settled) / 1e6:.2f} MHz from the final "
-                               f"frequency at {last:g} s, within the final span")
-    return float(last - step), float(settled)
+    if last >= final_begins:
+        raise MeasurementError(f"still {abs(values[outside[-1]] - settled) / scale:.2f} {name} from the final "
+                               f"{quantity} at {last:g} s, within the final span")
+    return float(last)

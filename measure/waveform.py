@@ -207,17 +207,31 @@ def uniform_steps(t, start, stop, step, tolerance=0.01):
                                f"{stop:g} s differ from {step:g} s (from {steps.min():.3g} to {steps.max():.3g} s)")
 
 
+def cycle_swings(t, v, start=None):
+    """Half peak-to-peak of each whole cycle between rising zero crossings (after start).
+
+    Returns the crossings and the swings, one fewer.
+    """
+    t, v = _check(t, v)
+    edges = crossings(t, v, 0.0, "rise")
+    if start is not None:
+        edges = edges[edges >= start]
+    first = np.searchsorted(t, edges[:-1], side="left")
+    last = np.searchsorted(t, edges[1:], side="right")
+    swings = np.array([0.5 * np.ptp(v[low:high]) for low, high in zip(first, last)])
+    return edges, swings
+
+
 def growth_time(t, v, final, share=0.9):
     """Start of the first cycle whose half peak-to-peak reaches share of the final swing."""
     t, v = _check(t, v)
     if not final > 0:
         raise MeasurementError("final swing must be positive")
-    edges = crossings(t, v, 0.0, "rise")
-    for first, last in zip(edges[:-1], edges[1:]):
-        inside = (t >= first) & (t <= last)
-        if 0.5 * np.ptp(v[inside]) >= share * final:
-            return float(first)
-    raise MeasurementError("the oscillation never reaches its final swing")
+    edges, swings = cycle_swings(t, v)
+    reached = np.nonzero(swings >= share * final)[0]
+    if reached.size == 0:
+        raise MeasurementError("the oscillation never reaches its final swing")
+    return float(edges[reached[0]])
 
 
 def power_dbm(peak_differential, load_ohm):

@@ -6,8 +6,8 @@ import pytest
 
 from measure.leeson import phase_noise_dbc
 from measure.lock import lock_time
-from measure.waveform import (MeasurementError, amplitude, crossings, frequency, growth_time, harmonics,
-                              line_power, power_dbm, read_wrdata, uniform_steps, whole_cycles, worst)
+from measure.waveform import (MeasurementError, amplitude, crossings, cycle_swings, frequency, growth_time,
+                              harmonics, line_power, power_dbm, read_wrdata, uniform_steps, whole_cycles, worst)
 
 
 def sine(frequency_hz, peak, duration, points_per_cycle=64, phase=0.0):
@@ -205,6 +205,21 @@ def test_growth_time_known():
     v = v * (1 - np.exp(-t / 10e-9))
     assert growth_time(t, v, 1.0) == pytest.approx(10e-9 * math.log(10), abs=1.1e-9)
     assert growth_time(t, v, 0.5, share=0.9) == pytest.approx(-10e-9 * math.log(1 - 0.45), abs=1.1e-9)
+
+
+def test_cycle_swings_known():
+    # 0.5 V then 0.2 V from 5 ns, on a 0.1 V offset, so that a peak is not read as the swing
+    t, v = sine(1e9, 1.0, 10e-9)
+    v = np.where(t < 5e-9, 0.5, 0.2) * v + 0.1 * np.where(t < 5e-9, 1, 0.4)
+    edges, swings = cycle_swings(t, v)
+    assert edges.size == swings.size + 1
+    assert swings[:3] == pytest.approx(0.5, rel=1e-3)
+    assert swings[-3:] == pytest.approx(0.2, rel=1e-3)
+    edges, swings = cycle_swings(t, v, start=5.5e-9)
+    assert edges[0] > 5.5e-9
+    assert swings == pytest.approx(0.2, rel=1e-3)
+    with pytest.raises(MeasurementError):
+        cycle_swings(t, v[:-1])
 
 
 def test_growth_time_never():

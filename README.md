@@ -86,7 +86,9 @@ model's parameters and the counter's flow.
 | Largest voltage across any two terminals of a core device | at most 1.98 | 1.9865 | V | ff_cold | 1.6227 | 1.9865 | missed, extracted core, out of reach |
 
 The last whole CI run (`.ci/run` on a clean clone, with an empty HOME) took 26 minutes (1548 s) on
-8 cores, nearly all of it in the `signoff run`s, against an aim of 30 minutes.
+8 cores, nearly all of it in the `signoff run`s, against an aim of 30 minutes. `.ci/run` also prints
+the user and system CPU time of `make check` and all its children, the figure that CI's budget is
+counted in.
 
 ## Use
 
@@ -107,10 +109,11 @@ The last whole CI run (`.ci/run` on a clean clone, with an empty HOME) took 26 m
 
 The project needs `signoff` (the sign-off command), ngspice 45 with d_cosim and Icarus Verilog's
 libvvp, Icarus Verilog 13, OpenVAF, the OpenROAD flow scripts under $FLOW_HOME with the sky130hd
-platform, and Python 3 with numpy, pytest and gdstk; doc/plots.py and
-doc/lo_core_plot.py also need matplotlib.
-`.ci/run` installs ngspice, Icarus Verilog and make from Debian's packages where they are missing,
-installs the Python packages, and calls `make check`.
+platform, and Python 3.
+The Python packages that any part of the project imports are listed in requirements.txt.
+`.ci/run` installs ngspice, Icarus Verilog, make and Python's venv from Debian's packages where they
+are missing, installs requirements.txt into a fresh Python environment of its own (build/ci-python)
+that it puts first on PATH, and calls `make check`.
 
 Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on
 the pending list in signoff/pending, which CI prints.
@@ -127,6 +130,6 @@ the pending list in signoff/pending, which CI prints.
 | layout/ | the gdstk script that draws lo_core, and the finger merge of its extraction |
 | sizing/ | gm/ID tables and the sizing scripts whose printed sizes are in the netlists |
 | benches/ | ngspice decks and command benches, with their post scripts |
-| measure/ | measurement code (crossings, frequency, amplitude, harmonics, lock time, settling, device voltages, noise, Leeson estimate) |
+| measure/ | measurement code (crossings, frequency, amplitude, harmonics, lock time, settling, wake-up, device voltages, noise, Leeson estimate) |
 | tests/ | tests of the measurement code, the counter bench, planted faults |
 | doc/ | datasheet and its generator (doc/datasheet.py) and plots (doc/plots.py), design review, design notes, the device-voltage row's attempts, crossed-corner, lock-range and detector results |
