@@ -15,7 +15,7 @@ from measure.waveform import MeasurementError
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 BANK_NODES = [f"bank_{side}{bit}" for bit in range(3) for side in "pn"]
-TANK = ("v(xlo.vco_p)", "v(xlo.vco_n)")
+TANK = ("v(vco_p)", "v(vco_n)")
 
 # static runs at codes 0 and 7, settled after 10 ns (tuning bench)
 STATIC_STOP = 20e-9
@@ -33,10 +33,13 @@ BUDGET = 100e-9
 ENABLE = 10e-9
 ENABLE_STOP = 50e-9
 
-# power-down cycle: lo_en low from 10 to 110 ns, then the wake, ready and the buffer's lock
-DOWN = 10e-9
-UP = 110e-9
+# power-down cycle of the whole macro, divider and test mux included: from power-down, whose
+# operating point holds every divider node, lo_en rises at 10 ns; the wake, ready and the
+# buffer's lock follow, and lo_en falls again at 280 ns
+UP = 10e-9
+DOWN = 280e-9
 CYCLE_STOP = 330e-9
+KICK = 60e-9
 
 MAX_STEP = "4p"
 # The cycle spends most of its time waking; at 8 ps a 2.4 GHz peak is read within 0.2% of its
@@ -45,30 +48,34 @@ CYCLE_STEP = "8p"
 
 
 def terminals(source, body):
-    """Every device of lo_top with its terminals in simulator names and its block."""
+    """Every device of the blocks in body, with its terminals in simulator names and its block."""
     levels = "\n".join((ROOT / "cells" / f"{level}.spice").read_text() for level in macro.LEVELS)
     subcircuits, top = parse("\n".join([source, levels, body]))
-    cell, name = flat_names(subcircuits, top, macro.PATH)
-    if cell != "lo_top":
-        raise MeasurementError(f"{'.'.join(macro.PATH)} is {cell}, not lo_top")
     result = []
-    for device, nodes, model in components(subcircuits, cell):
-        # the lumped inductors lie off the macro and carry no rating
-        if model == "lo_ind":
+    for instance, _, cell in top:
+        if cell not in subcircuits or cell not in macro.LEAF_CELLS + macro.LEVELS:
             continue
-        block = block_of(subcircuits, cell, device, macro.LEAF_CELLS, skip=("lo_ind",))
-        if block is not None:
-            result.append((device, [name(node) for node in nodes], model, block))
+        _, name = flat_names(subcircuits, top, [instance])
+        for device, nodes, model in components(subcircuits, cell):
+            # the lumped inductors lie off the macro and carry no rating
+            if model == "lo_ind":
+                continue
+            block = cell if cell in macro.LEAF_CELLS else block_of(subcircuits, cell, device, macro.LEAF_CELLS,
+                                                                    skip=("lo_ind",))
+            if block is not None:
+                result.append((f"{instance}.{device}", [name(node) for node in nodes], model, block))
+    if not result:
+        raise MeasurementError("no devices of any block")
     return result
 
 
 def worst_by_block(devices, waves, start, stop):
-    """Largest device voltage of each block within [start, stop]: {block: (volts, device, a, b)}."""
+    """Largest device voltage of each block present within [start, stop]: {block: (volts, device, a, b)}."""
     result = {}
     for block in macro.LEAF_CELLS:
         members = [(device, nodes, model) for device, nodes, model, owner in devices if owner == block]
         if not members:
-            raise MeasurementError(f"no devices of {block}")
+            continue
         value, device, first, second = largest_voltage(members, waves, start, stop)
         nodes = next(nodes for name, nodes, _ in members if name == device)
         result[block] = (value, device, nodes[first], nodes[second])
@@ -87,7 +94,7 @@ def static_runs(folder, netlist, source, vdd):
     for code in (0, 7):
         bits = ["{vdd}" if (code >> bit) & 1 else "0" for bit in range(3)]
         for end, vctrl in (("low", 0.2), ("high", vdd - 0.2)):
-            body = macro.circuit(f"{vctrl:.4f}", bits, "{vdd}")
+            body = macro.oscillator(f"{vctrl:.4f}", bits, "{vdd}")
             devices = terminals(source, body)
             waves = simulate(folder, f"code{code}_{end}", body, STATIC_STOP, netlist)
             runs[f"code {code}, vctrl {vctrl:.2f} V"] = worst_by_block(devices, waves, STATIC_START, STATIC_STOP)
@@ -107,12 +114,12 @@ def step_run(folder, netlist, source):
     off = f"pwl(0 {{vdd}} {STEP:g} {{vdd}} {STEP + EDGE:g} 0)"
     # The buffer is off, as it is while a coarse search runs: code 0 at vctrl 0.2 V lies above the
     # band, where an enabled buffer runs free and its beat pulls the VCO by about 0.1 MHz.
-    body = macro.circuit("0.2", [off, off, off], "0")
+    body = macro.oscillator("0.2", [off, off, off], "0")
     waves = simulate(folder, "step", body, STEP_STOP, netlist)
     time = waves["time"]
     settle, settled = settling_time(time, waves[TANK[0]] - waves[TANK[1]], STEP, TOLERANCE, FINAL)
     after = time >= STEP
-    minima = {node: float(numpy.min(waves[f"v(xlo.xrf.{node})"][after])) for node in BANK_NODES}
+    minima = {node: float(numpy.min(waves[f"v(xrf.{node})"][after])) for node in BANK_NODES}
     stress = worst_by_block(terminals(source, body), waves, 0, STEP_STOP)
     return settle, settled, minima, stress
 
@@ -121,12 +128,13 @@ def event_runs(folder, netlist, source):
     """The buffer enable while running, and a power-down cycle with its wake."""
     runs = {}
     enable = f"pwl(0 0 {ENABLE:g} 0 {ENABLE + EDGE:g} {{vdd}})"
-    body = macro.circuit("0.2", ["0", "0", "0"], enable)
+    body = macro.oscillator("0.2", ["0", "0", "0"], enable)
     waves = simulate(folder, "enable", body, ENABLE_STOP, netlist)
     runs["buffer enable"] = worst_by_block(terminals(source, body), waves, 0, ENABLE_STOP)
 
-    cycle = f"pwl(0 {{vdd}} {DOWN:g} {{vdd}} {DOWN + EDGE:g} 0 {UP:g} 0 {UP + EDGE:g} {{vdd}})"
-    body = macro.circuit("0.2", ["0", "0", "0"], "{vdd}", lo_en=cycle, tsel=("{vdd}", "{vdd}"))
+    cycle = f"pwl(0 0 {UP:g} 0 {UP + EDGE:g} {{vdd}} {DOWN:g} {{vdd}} {DOWN + EDGE:g} 0)"
+    body = macro.circuit("0.2", ["0", "0", "0"], "{vdd}", lo_en=cycle, tsel=("{vdd}", "{vdd}"),
+                         start=KICK)
     waves = simulate(folder, "cycle", body, CYCLE_STOP, netlist, CYCLE_STEP)
     runs["power-down and wake"] = worst_by_block(terminals(source, body), waves, 0, CYCLE_STOP)
     return runs

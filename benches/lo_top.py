@@ -48,14 +48,25 @@ def noise_deck(header, netlist):
             "setplot noise1\nlet density = mean(inoise_spectrum)\necho \"noise_density = $&density\"\n.endc\n.end\n")
 
 
-def noise_pwl(density, seed):
-    """Held gaussian samples whose low-frequency density matches density (A per root Hz)."""
+def noise_pwl(density, seed, start=0.0, span=NOISE_SPAN):
+    """Held gaussian samples from start over span, whose low-frequency density matches density (A per root Hz)."""
     sigma = density / np.sqrt(2 * NOISE_STEP)
-    samples = np.random.default_rng(seed).normal(0.0, sigma, int(NOISE_SPAN / NOISE_STEP))
-    times = np.arange(samples.size) * NOISE_STEP
-    points = [f"{time:.5e} {value:.5e}" for time, value in zip(times, samples)]
-    points.append(f"{NOISE_SPAN:.5e} 0")
+    samples = np.random.default_rng(seed).normal(0.0, sigma, int(round(span / NOISE_STEP)))
+    times = start + np.arange(samples.size) * NOISE_STEP
+    points = (["0 0"] if start > 0 else []) + [f"{time:.5e} {value:.5e}" for time, value in zip(times, samples)]
+    points.append(f"{start + span:.5e} 0")
     return "\n+ ".join(points)
+
+
+def noise_density(folder, header, netlist):
+    """Noise current density into the tank at the full-supply operating point, A per root Hz."""
+    found = re.findall(r"^noise_density = (\S+)$", ngspice.run(folder, "noise", noise_deck(header, netlist)), re.M)
+    if len(found) != 1:
+        raise MeasurementError("the noise run printed no density")
+    density = float(found[0])
+    if not (np.isfinite(density) and density > 0):
+        raise MeasurementError(f"noise density {density} is not positive")
+    return density
 
 
 def transient_deck(header, netlist, density, seed):
@@ -113,12 +124,7 @@ def main():
     seed = int(os.environ.get("SIGNOFF_SEED") or 1)
     ngspice.prepare(folder)
     try:
-        found = re.findall(r"^noise_density = (\S+)$", ngspice.run(folder, "noise", noise_deck(header, netlist)), re.M)
-        if len(found) != 1:
-            raise MeasurementError("the noise run printed no density")
-        density = float(found[0])
-        if not (np.isfinite(density) and density > 0):
-            raise MeasurementError(f"noise density {density} is not positive")
+        density = noise_density(folder, header, netlist)
         log = ngspice.run(folder, "transient", transient_deck(header, netlist, density, seed))
         if "already run" in log or "mismatched XSPICE/co-simulator" in log:
             raise MeasurementError("the counter RTL did not run under d_cosim")

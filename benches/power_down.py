@@ -7,8 +7,8 @@ import os
 import pathlib
 import sys
 
-
 from benches import macro, ngspice
+from benches.lo_top import noise_density, noise_pwl
 from benches.ngspice import SimulationError
 from measure.lock import lock_time
 from measure.wake import mean_current, quiet_db, wake_time
@@ -21,7 +21,7 @@ DOWN_STOP = 5e-6
 DOWN_WINDOW = (4e-6, 5e-6)
 DOWN_STEP = "2n"
 
-# wake runs start from the operating point of the state before the arrival, which then comes at
+# Wake runs start from the operating point of the state before the arrival, which then comes at
 # ARRIVAL: lo_en rising with ibias present, or ibias arriving with lo_en already high. The second
 # stands for ibias arriving 2 us or more after the supply, since nothing in the macro is timed
 # from the supply ramp.
@@ -35,37 +35,39 @@ MAX_STEP = "4p"
 
 LOAD = 100.0
 LOCK_TOLERANCE = 0.1
-QUIET_CYCLES = 40
+QUIET_CYCLES = 20
 LOCKED_CYCLES = 100
-SAVES = ["v(xlo.vco_p)", "v(xlo.vco_n)", "v(lo_p)", "v(lo_n)", "v(xlo.ready)"]
+SAVES = ["v(vco_p)", "v(vco_n)", "v(lo_p)", "v(lo_n)", "v(ready)"]
+# noise from the arrival over the bias's settling and the VCO's growth
+NOISE_SPAN = 150e-9
 
 
 def current(folder, netlist):
     body = macro.circuit("{vdd/2}", ["{vdd}"] * 3, "{vdd}", lo_en="0", tsel=("{vdd}", "{vdd}"),
-                         supply=f"pwl(0 0 {RAMP:g} {{vdd}})", kick=False)
+                         supply=f"pwl(0 0 {RAMP:g} {{vdd}})", start=None)
     waves = ngspice.transient(folder, "power_down", "current", netlist, body, ["i(vsup)"], DOWN_STOP,
                               DOWN_STEP, levels=macro.LEVELS)
     return {"pd_current_ua": mean_current(waves["time"], waves["i(vsup)"], *DOWN_WINDOW) * 1e6}
 
 
-def wake_case(folder, netlist, name, vdd):
+def wake_case(folder, netlist, name, density, seed):
     """Wake time, lock after the internal enable and the output before it, of one case."""
     step = f"pwl(0 0 {ARRIVAL:g} 0 {ARRIVAL + EDGE:g} {{vdd}})"
     # code 3 at vctrl vdd/2, mid-band at tt
     codes = ["{vdd}", "{vdd}", "0"]
     if name == "lo_en":
-        body = macro.circuit("{vdd/2}", codes, "{vdd}", lo_en=step, kick=False)
+        body = macro.oscillator("{vdd/2}", codes, "{vdd}", lo_en=step, start=None)
     else:
         reference = f"pwl(0 0 {ARRIVAL:g} 0 {ARRIVAL + IBIAS_RISE:g} 100u)"
-        body = macro.circuit("{vdd/2}", codes, "{vdd}", reference=reference, kick=False)
-    waves = ngspice.transient(folder, "power_down", f"wake_{name}", netlist, body, SAVES, WAKE_STOP,
-                              MAX_STEP, levels=macro.LEVELS)
+        body = macro.oscillator("{vdd/2}", codes, "{vdd}", reference=reference, start=None)
+    body += f"\n\n* seeded start-up noise into the tank\ninoise vco_p vco_n pwl(\n+ {noise_pwl(density, seed, ARRIVAL, NOISE_SPAN)})\n"
+    waves = ngspice.transient(folder, "power_down", f"wake_{name}", netlist, body, SAVES, WAKE_STOP, MAX_STEP)
     time = waves["time"]
-    tank = waves["v(xlo.vco_p)"] - waves["v(xlo.vco_n)"]
+    tank = waves["v(vco_p)"] - waves["v(vco_n)"]
     output = waves["v(lo_p)"] - waves["v(lo_n)"]
 
     # ready opens the bypass and enables the buffer, buf_en and lo_en being high by then
-    ready = crossings(time, waves["v(xlo.ready)"], vdd / 2, "rise")
+    ready = crossings(time, waves["v(ready)"], float(os.environ["SIGNOFF_VDD"]) / 2, "rise")
     if ready.size != 1:
         raise MeasurementError(f"ready rises {ready.size} times")
     enable = float(ready[0])
@@ -89,14 +91,16 @@ def main():
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     folder.mkdir(parents=True, exist_ok=True)
     ngspice.prepare(folder)
-    vdd = float(os.environ["SIGNOFF_VDD"])
+    seed = int(os.environ.get("SIGNOFF_SEED") or 1)
     try:
-        netlist, _ = ngspice.signoff_netlist(macro.LEAF_CELLS)
         if mode == "current":
+            netlist, _ = ngspice.signoff_netlist(macro.LEAF_CELLS)
             for name, value in current(folder, netlist).items():
                 print(f"{name} = {value:.4g}")
             return 0
-        cases = {name: wake_case(folder, netlist, name, vdd) for name in ("lo_en", "ibias")}
+        netlist, _ = ngspice.signoff_netlist(macro.OSCILLATOR_CELLS)
+        density = noise_density(folder, os.environ["SIGNOFF_HEADER"], netlist)
+        cases = {name: wake_case(folder, netlist, name, density, seed) for name in ("lo_en", "ibias")}
     except (MeasurementError, SimulationError, KeyError) as error:
         print(f"power_down: {error}", file=sys.stderr)
         return 1
