@@ -36,8 +36,9 @@ BLOCK_GROUPS = [
     ("bank", "bank\nswitches"), ("VCO pair", "VCO\npair"), ("injection", "inj."),
     ("buffer pair", "buffer pair"), ("varactor", "varactors (A B / B A)"),
     ("VCO tail", "VCO tail"), ("enable switch", "enable switch"), ("buffer tail", "buffer tail"),
-    ("divider", "divider resistors"), ("pull-downs", "pull-downs"), ("inverter n", "inv n"),
-    ("inverter p", "inv p"),
+    ("divider", "divider and lift resistors"), ("pull-down", "pull-downs"), ("header", "header"),
+    ("inverter n", "inv n"), ("inverter p", "inv p"), ("NAND n", "NAND\nand n"), ("AND n", "NAND\nand n"),
+    ("NAND p", "NAND and p"), ("AND p", "NAND and p"), ("enable resistors", "lift and sink"),
 ]
 
 

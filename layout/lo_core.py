@@ -142,7 +142,8 @@ class Segment:
     them. The gates of the top and bottom nets are joined by a poly bar above or below the
     fingers. A segment with dummies gets a dummy finger at each end on its own diffusion, with
     gate, drain and source on the row's supply, so that it loads no signal net. LVS and
-    layout.merge drop it."""
+    layout.merge drop it. Top and bottom may also be tuples, for a segment of several gates that
+    each take their own bar."""
 
     def __init__(self, name, length, contacts, gates, top=None, bottom=None, dummy=True,
                  finger_width=None, split=False):
@@ -153,12 +154,14 @@ class Segment:
         # Swap the bars in the second half of a split pair, so that each net has half its gates
         # on each side and both nodes of the pair see the same wiring.
         count = len(self.gates)
+        tops = set(top) if isinstance(top, tuple) else {top}
+        bottoms = set(bottom) if isinstance(bottom, tuple) else {bottom}
         self.sides = []
         for index, net in enumerate(self.gates):
             sides = set()
-            if net == top:
+            if net in tops:
                 sides.add("top")
-            if net == bottom:
+            if net in bottoms:
                 sides.add("bottom")
             if split and index >= count // 2 and top != bottom:
                 sides = {"bottom" if side == "top" else "top" for side in sides}
@@ -172,16 +175,19 @@ class Row:
 
     Up and down are the nets of the met2 tracks above and below, innermost first. The last down
     net is the row's supply, vss for "n" and "var" and vdd for "p", and its track lies over the
-    row's tap strip."""
+    row's tap strip. With fixed set, each up net takes its own lane in list order, empty or not,
+    so that two rows of the same finger width and up nets have their upper tracks level."""
 
     SEGMENT_GAP = 1200     # diffusion spacing, bars and dummy pads
 
-    def __init__(self, kind, finger_width, segments, up, down, track_widths=None, extend=None, name=""):
+    def __init__(self, kind, finger_width, segments, up, down, track_widths=None, extend=None, name="",
+                 fixed=False):
         self.kind, self.finger_width, self.segments = kind, nanometres(finger_width), segments
         self.up, self.down = list(up), list(down)
         self.track_widths = track_widths or {}
         self.extend = extend or {}
         self.name = name
+        self.fixed = fixed
         varactor = kind == "var"
         # licon plus gate clearance
         self.gate_clearance = 250 if varactor else 55
@@ -251,9 +257,11 @@ class Row:
                 if supply:
                     positions += [0, self.width]          # the whole tap strip
                 if not positions:
+                    if self.fixed and side == "up":
+                        lanes.append([])
                     continue
                 start, end = min(positions) - 300, max(positions) + 300
-                if supply:
+                if supply or (self.fixed and side == "up"):
                     lanes.append([(start, end, net)])
                     continue
                 for lane in lanes:
@@ -270,7 +278,7 @@ class Row:
         y = self.top_bar + 330 + 250
         self.lane_y = {"up": [], "down": []}      # (centre, width) of each lane
         for lane in self.lanes["up"]:
-            width = max(self.track_width(net) for _, _, net in lane)
+            width = max([self.track_width(net) for _, _, net in lane] or [500])
             self.lane_y["up"].append((y + width // 2, width))
             y += width + 300
         self.top = y - 300 + 100
@@ -493,43 +501,69 @@ def split_rows(fingers, rows):
 
 
 # resistors
-def draw_resistors(canvas, origin_x, origin_y, resistors, pitch=830):
-    """res_high_po of width 0.35, drawn horizontally one above the other.
+RESISTOR_SPACING = 480     # poly resistor to poly
 
-    Each head has a 2 um slot licon, as the kit's own cell draws it. Resistors are
-    (name, left net, right net, length in um). Returns the head positions by (name, side)."""
+
+def resistor_height(resistors):
+    """Height of a block of resistors (name, left net, right net, length, width) in nm"""
+    return sum(nanometres(resistor[4]) for resistor in resistors) + RESISTOR_SPACING * (len(resistors) - 1)
+
+
+def draw_resistors(canvas, origin_x, origin_y, resistors, block="divider resistors", align="centre"):
+    """res_high_po drawn horizontally one above the other, 0.48 apart.
+
+    Each head has 2 um slot licons across its width, as the kit's own cell draws it, one for
+    w = 0.35 and more at 0.71 pitch for wider ones. Resistors are (name, left net, right net,
+    length, width) in um, and their bodies are centred or aligned left. Returns the head
+    positions by (name, side)."""
     heads = {}
     longest = max(nanometres(resistor[3]) for resistor in resistors)
     head = 2080
     x0, x1 = origin_x, origin_x + longest + 2 * head
-    for index, (name, _, _, length) in enumerate(resistors):
-        y = origin_y + index * pitch + 175
+    y = origin_y
+    for name, _, _, length, width in resistors:
+        width = nanometres(width)
+        centre = y + width // 2
         body = nanometres(length)
-        body_x0 = origin_x + head + (longest - body) // 2
+        body_x0 = origin_x + head + ((longest - body) // 2 if align == "centre" else 0)
         body_x1 = body_x0 + body
-        canvas.rect(POLY, body_x0 - head, y - 175, body_x1 + head, y + 175)
-        canvas.rect(POLY_RESISTOR, body_x0, y - 175, body_x1, y + 175)
-        canvas.rect(NPC, body_x0 - head - 95, y - 270, body_x1 + head + 95, y + 270)
+        canvas.rect(POLY, body_x0 - head, y, body_x1 + head, y + width)
+        canvas.rect(POLY_RESISTOR, body_x0, y, body_x1, y + width)
+        canvas.rect(NPC, body_x0 - head - 95, y - 95, body_x1 + head + 95, y + width + 95)
+        # slot licons 0.19 x 2.0, 0.08 inside the poly
+        slots = cut_centres(y, y + width, 190, 520, 80)
         for side, (head_x0, head_x1) in (("left", (body_x0 - head, body_x0)), ("right", (body_x1, body_x1 + head))):
-            # slot licon 0.19 x 2.0, li1, mcons, met1
             if side == "left":
                 slot_x0, slot_x1 = head_x0 + 80, head_x0 + 2080
             else:
                 slot_x0, slot_x1 = head_x1 - 2080, head_x1 - 80
-            canvas.rect(LICON, slot_x0, y - 95, slot_x1, y + 95)
-            canvas.rect(LI1, slot_x0 - 80, y - 175, slot_x1 + 80, y + 175)
-            for x in cut_centres(slot_x0, slot_x1, MCON_WIDTH, MCON_SPACING, 0):
-                canvas.rect(MCON, x - 85, y - 85, x + 85, y + 85)
-            canvas.rect(MET1, slot_x0 - 55, y - 145, slot_x1 + 55, y + 145)
-            heads[(name, side)] = ((slot_x0 + 200) if side == "left" else (slot_x1 - 200), y)
-    top = origin_y + (len(resistors) - 1) * pitch + 350
-    canvas.rect(PSDM, x0 - 110, origin_y + 175 - 285, x1 + 110, top - 175 + 285)
-    canvas.rect(RPM, x0 - 460, origin_y + 175 - 635, x1 + 460, top - 175 + 635)
-    canvas.blocks.append(("divider resistors", x0, origin_y, x1, top))
+            for slot in slots:
+                canvas.rect(LICON, slot_x0, slot - 95, slot_x1, slot + 95)
+                for x in cut_centres(slot_x0, slot_x1, MCON_WIDTH, MCON_SPACING, 0):
+                    canvas.rect(MCON, x - 85, slot - 85, x + 85, slot + 85)
+            canvas.rect(LI1, slot_x0 - 80, slots[0] - 175, slot_x1 + 80, slots[-1] + 175)
+            canvas.rect(MET1, slot_x0 - 55, slots[0] - 145, slot_x1 + 55, slots[-1] + 145)
+            heads[(name, side)] = ((slot_x0 + 200) if side == "left" else (slot_x1 - 200), centre)
+        y += width + RESISTOR_SPACING
+    top = y - RESISTOR_SPACING
+    canvas.rect(PSDM, x0 - 110, origin_y - 110, x1 + 110, top + 110)
+    canvas.rect(RPM, x0 - 460, origin_y - 460, x1 + 460, top + 460)
+    canvas.blocks.append((block, x0, origin_y, x1, top))
     return heads
 
 
 # the cell
+def fingers_of(device, even=False):
+    """Drawn finger count and width of a device.
+
+    A lone finger is drawn as two halves, because it has no gate contact between its bars, and
+    with even set every odd count is doubled, so that the drawn fingers end on the same net."""
+    fingers, finger_width = device["nf"], device["w"] / device["nf"]
+    if fingers == 1 or (even and fingers % 2):
+        fingers, finger_width = fingers * 2, finger_width / 2
+    return fingers, finger_width
+
+
 def segments_of(devices):
     """Every device of the schematic as drawn segments, by block"""
     segments = {}
@@ -558,29 +592,61 @@ def segments_of(devices):
         contacts, gates = single_pattern(switch["nf"], "bank_p%d" % bit, "bank_n%d" % bit, "code%d" % bit)
         segments["bank%d" % bit] = Segment("bank%d" % bit, switch["l"], contacts, gates, top="code%d" % bit,
                                            bottom="code%d" % bit, finger_width=switch["w"] / switch["nf"])
-    # bank-node pull-downs
-    # Draw each bit's two pull-downs side by side, sharing the vss column between the p drains
-    # on the left and the n drains on the right, for any finger count.
+    # bank-node pull-downs, each on its own lift resistor
     for bit in range(3):
-        left, right = devices["xvco_down_p%d" % bit], devices["xvco_down_n%d" % bit]
-        left_contacts = ["vss" if (left["nf"] - index) % 2 == 0 else "bank_p%d" % bit
-                         for index in range(left["nf"] + 1)]
-        right_contacts = ["vss" if index % 2 == 0 else "bank_n%d" % bit for index in range(right["nf"] + 1)]
-        contacts = left_contacts + right_contacts[1:]
-        gates = ["code%d" % bit] * (left["nf"] + right["nf"])
-        assert left["w"] / left["nf"] == right["w"] / right["nf"], "pull-downs of different finger widths"
-        segments["pulldown%d" % bit] = Segment("pull-downs %d" % bit, left["l"], contacts, gates,
-                                               top="code%d" % bit, finger_width=left["w"] / left["nf"])
-    # enable inverter
-    for polarity, device, source in (("n", devices["xbuf_inv_n"], "vss"), ("p", devices["xbuf_inv_p"], "vdd")):
-        fingers, finger_width = device["nf"], device["w"] / device["nf"]
-        if fingers == 1:
-            # Draw one finger as two halves, because a lone finger has no gate contact between its bars.
-            fingers, finger_width = 2, finger_width / 2
-        # End on drains, so that a source column lies inside the bar for the gate contact.
-        contacts = ["buf_en_b" if index % 2 == 0 else source for index in range(fingers + 1)]
-        segments["inverter_" + polarity] = Segment("inverter " + polarity, device["l"], contacts,
-                                                   ["buf_en"] * fingers, top="buf_en", finger_width=finger_width)
+        for side in "pn":
+            device = devices["xvco_down_%s%d" % (side, bit)]
+            fingers, finger_width = fingers_of(device)
+            contacts, gates = single_pattern(fingers, "lift_%s%d" % (side, bit), "bank_%s%d" % (side, bit),
+                                             "code%d" % bit)
+            segments["pulldown_%s%d" % (side, bit)] = Segment("pull-down %s%d" % (side, bit), device["l"], contacts,
+                                                               gates, top="code%d" % bit, finger_width=finger_width)
+    # divider header
+    header = devices["xvco_header"]
+    fingers, finger_width = fingers_of(header)
+    contacts, gates = single_pattern(fingers, "vdd", "vdd_bank", "lo_en_b")
+    segments["header"] = Segment("header", header["l"], contacts, gates, top="lo_en_b", finger_width=finger_width)
+    # switch gate driver
+    # End on drains, so that a source column lies inside the bar for the gate contact.
+    for polarity, device, source in (("n", devices["xbuf_inv_n"], "enable_low"), ("p", devices["xbuf_inv_p"], "vdd")):
+        fingers, finger_width = fingers_of(device)
+        contacts, gates = single_pattern(fingers, source, "buf_en_b", "enable")
+        segments["inverter_" + polarity] = Segment("inverter " + polarity, device["l"], contacts, gates, top="enable",
+                                                   finger_width=finger_width)
+    # enable NAND, pull-ups in parallel on one diffusion, a bar for each input
+    inputs = ("buf_en", "lo_en", "ready")
+    pull_ups = [devices["xbuf_nand_p" + letter] for letter in "abc"]
+    contacts, gates, widths = ["enable_b"], [], set()
+    for device, net in zip(pull_ups, inputs):
+        fingers, finger_width = fingers_of(device, even=True)
+        widths.add(finger_width)
+        for index in range(fingers):
+            contacts.append("vdd" if index % 2 == 0 else "enable_b")
+            gates.append(net)
+    assert len(widths) == 1 and len({device["l"] for device in pull_ups}) == 1, "NAND pull-ups of different sizes"
+    segments["nand_p"] = Segment("NAND p", pull_ups[0]["l"], contacts, gates, top=inputs, finger_width=widths.pop())
+    # NAND stack, enable_b - buf_en - nand_a - lo_en - nand_b - ready - vss
+    # The last two share nand_b. The first sits apart, since an even finger count cannot end a
+    # diffusion on nand_a twice.
+    first, second, third = (devices["xbuf_nand_n" + letter] for letter in "abc")
+    fingers, finger_width = fingers_of(first, even=True)
+    contacts, gates = single_pattern(fingers, "nand_a", "enable_b", "buf_en")
+    segments["nand_n"] = Segment("NAND n", first["l"], contacts, gates, top="buf_en", finger_width=finger_width)
+    fingers, finger_width = fingers_of(second, even=True)
+    assert (fingers, finger_width, second["l"]) == fingers_of(third, even=True) + (third["l"],), \
+        "NAND stack devices of different sizes"
+    contacts = (single_pattern(fingers, "nand_a", "nand_b", "lo_en")[0]
+                + single_pattern(fingers, "vss", "nand_b", "ready")[0][1:])
+    gates = ["lo_en"] * fingers + ["ready"] * fingers
+    segments["nand_n_foot"] = Segment("NAND n foot", second["l"], contacts, gates, top=("lo_en", "ready"),
+                                      finger_width=finger_width)
+    # inverter to enable
+    for polarity, source in (("n", "vss"), ("p", "vdd")):
+        device = devices["xbuf_and_" + polarity]
+        fingers, finger_width = fingers_of(device, even=True)
+        contacts, gates = single_pattern(fingers, source, "enable", "enable_b")
+        segments["and_" + polarity] = Segment("AND " + polarity, device["l"], contacts, gates, top="enable_b",
+                                              finger_width=finger_width)
     # varactor halves, two wells each
     # Leave the varactors without dummies, because LVS does not drop a shorted varactor.
     for side, name in (("p", "xvco_var_p"), ("n", "xvco_var_n")):
@@ -616,7 +682,7 @@ def place_columns(places):
     A column joins its net's tracks in the rows it lists, and a port's column runs on to the
     top or bottom edge. The places follow the drawn rows, so that a resized device moves its
     columns with it. A column that comes within 0.5 um of another net's in the same rows is moved
-    right in 0.2 um steps."""
+    right in 0.2 um steps, and a lift node's within 1 um, since it runs beside the bank nodes."""
     planned = []
 
     def middle(name):
@@ -629,6 +695,16 @@ def place_columns(places):
         planned += [("bank_p%d" % bit, centre - half, 0.5, ["top", "pulldown", "resistors"], "top"),
                     ("code%d" % bit, centre, 0.5, ["top", "pulldown"], "top"),
                     ("bank_n%d" % bit, centre + half, 0.5, ["top", "pulldown", "resistors"], "top")]
+    # lift nodes over their pull-down sources, down to the lift resistors
+    for net, x in places["lift"]:
+        planned.append((net, x, 0.5, ["pulldown", "resistors"], None))
+    # Join the pull-downs' vss to varactor_b's, which the main vss column reaches, so that their
+    # track stops short of the header beside them.
+    planned.append(("vss", places["pulldown_width"] + 0.8, 0.5, ["varactor_b", "pulldown"], None))
+    # divider header
+    left_width = places["left_width"]
+    planned += [("vdd_bank", left_width - 6.25, 0.5, ["header", "resistors"], None),
+                ("lo_en_b", left_width - 5.25, 0.5, ["header"], "bottom")]
     # tank, vctrl and pbias_buf
     pair_centre = middle("VCO pair")
     planned += [("vco_p", pair_centre - 3.0, 1.0, ["top", "varactor_a", "varactor_b"], "top"),
@@ -638,20 +714,33 @@ def place_columns(places):
     # buffer outputs and vss
     buffer_x0, buffer_x1 = places["buffer pair"]
     buffer_centre = (buffer_x0 + buffer_x1) / 2
-    planned += [("vss", min(buffer_x0 + 0.25 * (buffer_x1 - buffer_x0), places["left_width"] - 3.5), 2.0,
-                 ["top", "varactor_a", "varactor_b", "pulldown", "resistors"], "bottom"),
+    planned += [("vss", min(buffer_x0 + 0.25 * (buffer_x1 - buffer_x0), left_width - 3.5), 2.0,
+                 ["top", "varactor_a", "varactor_b", "resistors"], "bottom"),
                 ("lo_p", buffer_centre - 2.0, 2.0, ["top"], "top"),
                 ("lo_n", buffer_centre + 2.0, 2.0, ["top"], "top"),
                 ("vss", buffer_x1 - 1.5, 2.0, ["top"], None),
-                ("vdd", places["left_width"] - 1.0, 1.5, ["resistors"] + places["buffer_tail_rows"], "bottom")]
-    # enable, switch and tails
+                ("vdd", left_width - 1.0, 1.5, ["header"] + places["buffer_tail_rows"], "bottom")]
+    # switch gate driver, enable logic and the lifted low rail
     right_x, inverter_end = places["right_x"], places["inverter n"][1]
     switch_rows, vco_tail_rows, buffer_tail_rows = (places["switch_rows"], places["vco_tail_rows"],
                                                     places["buffer_tail_rows"])
     switch_end = min(right_x + places["switch_width"], places["buffer_tail_width"]) - 2.0
     planned += [("buf_en_b", inverter_end + 0.6, 0.8, ["top"] + switch_rows, None),
-                ("buf_en", inverter_end + 2.4, 0.8, ["top", switch_rows[0]], "top"),
-                ("buf_ct", inverter_end + 5.6, 2.0, switch_rows, "top")]
+                ("enable", inverter_end + 2.4, 0.8, ["top", switch_rows[0]], None),
+                ("vss", inverter_end + 3.7, 0.5, ["top", "logic_n"], None),
+                ("buf_ct", inverter_end + 5.6, 2.0, switch_rows, "top"),
+                ("enable_low", inverter_end + 9.6, 2.0, ["top", "enable_resistors"], "top"),
+                ("vss", places["sink_head"] + 0.6, 0.5, ["enable_resistors", "logic_n"], None)]
+    gap = places["logic_n"][1] + 0.3
+    # shared logic nets between the two rows
+    for index, (net, rows, edge) in enumerate((("enable", ["logic_n", "logic_p", switch_rows[0], "enable_resistors"],
+                                                None),
+                                               ("buf_en", ["logic_n", "logic_p"], "top"),
+                                               ("lo_en", ["logic_n", "logic_p"], "top"),
+                                               ("ready", ["logic_n", "logic_p"], "top"),
+                                               ("enable_b", ["logic_n", "logic_p"], None))):
+        planned.append((net, gap + 0.55 + index, 0.5, rows, edge))
+    planned.append(("vdd", places["logic_p"][1] - 0.8, 0.8, ["logic_p", switch_rows[0]], None))
     for x in (right_x + 4.0, (right_x + 4.0 + switch_end) / 2, switch_end):
         planned.append(("buf_tail", x, 1.5, switch_rows + buffer_tail_rows, None))
     tail_width = places["vco_tail_width"]
@@ -659,8 +748,9 @@ def place_columns(places):
                 ("vco_ct", right_x + 0.55 * tail_width, 1.5, vco_tail_rows, "top"),
                 ("vdd", right_x + 0.8 * tail_width, 1.5, switch_rows + vco_tail_rows, "bottom"),
                 ("pbias_vco", right_x + tail_width - 1.0, 1.0, vco_tail_rows, "bottom")]
-    # row slots for the collision test
-    slot = {"top": 1, "varactor_a": 2, "varactor_b": 3, "pulldown": 4, "resistors": 5}
+    # row slots for the collision test, from the top
+    slot = {"top": 1, "varactor_a": 2, "varactor_b": 3, "pulldown": 4, "header": 4, "resistors": 5,
+            "enable_resistors": 0.5, "logic_n": 1, "logic_p": 1}
     for index, name in enumerate(switch_rows + vco_tail_rows):
         slot[name] = 2 + index
     for index, name in enumerate(buffer_tail_rows):
@@ -670,7 +760,8 @@ def place_columns(places):
     for net, x, width, rows, edge in planned:
         slots = [slot[row] for row in rows] + ([0] if edge == "top" else []) + ([99] if edge == "bottom" else [])
         low, high = min(slots), max(slots)
-        while any(other != net and x - width / 2 < other_x1 + 0.5 and other_x0 < x + width / 2 + 0.5
+        clearance = 1.0 if net.startswith("lift_") else 0.5
+        while any(other != net and x - width / 2 < other_x1 + clearance and other_x0 < x + width / 2 + clearance
                   and low <= other_high and other_low <= high
                   for other, other_x0, other_x1, other_low, other_high in taken):
             x += 0.2
@@ -680,16 +771,54 @@ def place_columns(places):
     return columns
 
 
+def stub_heads(canvas, resistors, heads, columns, width=400):
+    """Met2 stubs from resistor heads to the nearest column of their net.
+
+    Heads of one net in neighbouring rows at the same x are joined on met1 and share one stub, so
+    that stubs of different nets lie further apart."""
+    for side, index in (("left", 1), ("right", 2)):
+        runs = []
+        for resistor in resistors:
+            x, y = heads[(resistor[0], side)]
+            if runs and runs[-1][0] == resistor[index] and runs[-1][1][-1][0] == x:
+                runs[-1][1].append((x, y))
+            else:
+                runs.append((resistor[index], [(x, y)]))
+        for net, points in runs:
+            head_x = points[0][0]
+            y0, y1 = points[0][1], points[-1][1]
+            if len(points) > 1:
+                canvas.rect(MET1, head_x - 130, y0, head_x + 130, y1)
+            head_y = snap((y0 + y1) // 2)
+            column_x, column_width = min(columns[net], key=lambda column: abs(column[0] - head_x))
+            canvas.via1(head_x, head_y)
+            x0, x1 = min(head_x - 160, column_x - column_width // 2), max(head_x + 160, column_x + column_width // 2)
+            canvas.rect(MET2, x0, head_y - width // 2, x1, head_y + width // 2)
+            canvas.tracks.append((net, x0, x1, head_y, width))
+
+
+def check_tracks(canvas):
+    """Raises on met2 tracks of different nets closer than 0.14 um"""
+    tracks = sorted(canvas.tracks, key=lambda track: track[1])
+    for index, (net, x0, x1, y, width) in enumerate(tracks):
+        for other, other_x0, other_x1, other_y, other_width in tracks[index + 1:]:
+            if other_x0 >= x1 + 140:
+                break
+            if other != net and abs(y - other_y) < (width + other_width) // 2 + 140:
+                raise ValueError("met2 tracks of %s and %s collide at (%d, %d)" % (net, other, other_x0, other_y))
+
+
 def build(devices):
     """Draws lo_core, returning the canvas, the segments and the rows"""
     canvas = Canvas("lo_core")
     segments = segments_of(devices)
     # met2 track widths, 500 nm default
-    # Bank nodes and codes take 400, just over what a via2 needs.
-    track_widths = {"vss": 2000, "vdd": 1500, "lo_p": 700, "lo_n": 700,
+    # Bank nodes and codes take 400, just over what a via2 needs. enable_low takes the 700 of
+    # the top row's first lower lane, which it shares with the tank nodes.
+    track_widths = {"vss": 2000, "vdd": 1500, "lo_p": 700, "lo_n": 700, "enable_low": 700,
                     "buf_tail": 1000, "vco_ct": 1000, "buf_ct": 1000}
     track_widths.update({"%s%d" % (net, bit): 400 for net in ("bank_p", "bank_n", "code") for bit in range(3)})
-    row_offsets = {}     # x offsets of the right column's rows in nm
+    row_offsets = {}     # x offsets of the rows off the left edge in nm
     columns = []
 
     def extensions(row_name):
@@ -707,11 +836,13 @@ def build(devices):
 
     rows = {}
 
-    def add_row(name, kind, row_segments, up, down, supply=None):
+    def widest(row_segments):
+        return max(segment.finger_width / 1000 if segment.finger_width else 5.0 for segment in row_segments)
+
+    def add_row(name, kind, row_segments, up, down, supply=None, finger_width=None, fixed=False):
         widths = dict(track_widths, **({down[-1]: supply} if supply else {}))
-        widest = max(segment.finger_width / 1000 if segment.finger_width else 5.0 for segment in row_segments)
-        rows[name] = Row(kind, widest, row_segments, up=up, down=down, track_widths=widths,
-                         extend=extensions(name), name=name)
+        rows[name] = Row(kind, finger_width or widest(row_segments), row_segments, up=up, down=down,
+                         track_widths=widths, extend=extensions(name), name=name, fixed=fixed)
         return rows[name]
 
     switch = devices["xbuf_switch"]
@@ -726,9 +857,29 @@ def build(devices):
     switch_rows = ["switch%d" % index for index in range(len(switch_segments))]
     vco_tail_rows = ["vco_tail%d" % index for index in range(len(vco_tail_segments))]
     buffer_tail_rows = ["buffer_tail%d" % index for index in range(len(buffer_tail_segments))]
-    resistor_length = max(nanometres(device["l"]) for device in devices.values()
-                          if device["model"].startswith("res_high_po"))
+    # divider resistors, bank node on the left, under the lift resistors of the pull-downs
+    resistors = []
+    for bit in range(3):
+        for side in "pn":
+            name = "xvco_lift_%s%d" % (side, bit)
+            resistors.append((name, "lift_%s%d" % (side, bit), "vss", devices[name]["l"], devices[name]["w"]))
+    for bit in range(3):
+        for side in "pn":
+            for kind in ("up", "bias"):
+                name = "xvco_%s_%s%d" % (kind, side, bit)
+                node = "bank_%s%d" % (side, bit)
+                other = [net for net in devices[name]["nets"][:2] if net != node][0]
+                resistors.append((name, node, other, devices[name]["l"], devices[name]["w"]))
+    resistor_length = max(nanometres(resistor[3]) for resistor in resistors)
     resistor_width = 500 + resistor_length + 2 * 2080 + 460
+    # lifted low rail: sink under the lift, both from enable_low on the left
+    enable_resistors = []
+    for name in ("xbuf_sink", "xbuf_lift"):
+        device = devices[name]
+        assert "enable_low" in device["nets"][:2], "%s is not on enable_low" % name
+        other = [net for net in device["nets"][:2] if net != "enable_low"][0]
+        enable_resistors.append((name, "enable_low", other, device["l"], device["w"]))
+    enable_resistor_height = resistor_height(enable_resistors)
 
     def make_rows():
         """Every row, with the columns placed so far"""
@@ -740,13 +891,13 @@ def build(devices):
         add_row("top", "n", [segments[name] for name in ("bank0", "bank1", "bank2", "vco_pair", "inject",
                                                           "buffer_pair", "inverter_n")],
                 up=["vco_p", "vco_n", "lo_p", "lo_n", "bank_p0", "bank_p1", "bank_p2",
-                    "code0", "code1", "code2", "buf_en_b", "buf_en"],
-                down=["vco_n", "vco_p", "lo_p", "lo_n", "bank_n0", "bank_n1", "bank_n2", "vss"])
+                    "code0", "code1", "code2", "buf_en_b", "enable"],
+                down=["vco_n", "vco_p", "lo_p", "lo_n", "bank_n0", "bank_n1", "bank_n2", "enable_low", "vss"])
         # varactors in 2 x 2 wells
         # Interleave the halves well by well, A B over B A, because a well is one tank node. The
         # second row takes vco_n's track first, so that each tank node has the outer track once.
-        # Their vss track carries no current, so draw it narrow to add little to the tank tracks
-        # beside it.
+        # Their vss track carries only the pull-downs' 0.2 mA, so draw it narrow to add little to
+        # the tank tracks beside it.
         add_row("varactor_a", "var", [segments["varactor_p0"], segments["varactor_n0"]], up=["vctrl"],
                 down=["vco_p", "vco_n", "vss"], supply=600)
         add_row("varactor_b", "var", [segments["varactor_n1"], segments["varactor_p1"]], up=["vctrl"],
@@ -754,31 +905,60 @@ def build(devices):
         # pull-downs above the divider resistors
         # Place them under the varactors, so that the codes end there and the bank columns at the
         # dividers.
-        add_row("pulldown", "n", [segments["pulldown0"], segments["pulldown1"], segments["pulldown2"]],
+        lifts = ["lift_%s%d" % (side, bit) for bit in range(3) for side in "pn"]
+        add_row("pulldown", "n", [segments["pulldown_" + net[5:]] for net in lifts],
                 up=["bank_p0", "bank_n0", "bank_p1", "bank_n1", "bank_p2", "bank_n2", "code0", "code1", "code2"],
-                down=["vss"], supply=600)
+                down=lifts + ["vss"], supply=600)
+        # divider header beside the pull-downs, at the dividers' vdd end
+        add_row("header", "p", [segments["header"]], up=["vdd_bank", "lo_en_b"], down=["vdd"])
         # enable switch and VCO tail
         # They reach the tank only through the buf_ct and vco_ct ports, so keep them away from it.
         for index, segment in enumerate(switch_segments):
             row_segments = [segment] + ([segments["inverter_p"]] if index == 0 else [])
-            add_row(switch_rows[index], "p", row_segments, up=["buf_ct", "buf_en_b", "buf_en"],
+            add_row(switch_rows[index], "p", row_segments, up=["buf_ct", "buf_en_b", "enable"],
                     down=["buf_tail", "vdd"])
         for index, segment in enumerate(vco_tail_segments):
             add_row(vco_tail_rows[index], "p", [segment], up=["vco_ct", "pbias_vco"], down=["vdd"])
         # buffer tail across the bottom
         for index, segment in enumerate(buffer_tail_segments):
             add_row(buffer_tail_rows[index], "p", [segment], up=["buf_tail", "pbias_buf"], down=["vdd"])
+        # enable logic right of buf_ct, under the lifted rail's resistors
+        # The two rows stand side by side and meet at columns between them, so draw them with
+        # one finger height and their shared nets on the same upper lanes.
+        logic_n = [segments[name] for name in ("nand_n", "nand_n_foot", "and_n")]
+        logic_p = [segments[name] for name in ("nand_p", "and_p")]
+        shared = ["buf_en", "lo_en", "ready", "enable_b", "enable"]
+        height = widest(logic_n + logic_p)
+        add_row("logic_n", "n", logic_n, up=shared + ["nand_b"], down=["nand_a", "vss"], supply=600,
+                finger_width=height, fixed=True)
+        add_row("logic_p", "p", logic_p, up=shared, down=["vdd"], supply=600, finger_width=height, fixed=True)
 
     make_rows()     # first pass for row extents
     places = {segment.name: ((column_x[0] - 300) / 1000, (column_x[-1] + 300) / 1000)
               for segment, column_x, _ in rows["top"].placed}
-    left_width = max(rows["varactor_a"].width, rows["varactor_b"].width, rows["pulldown"].width, resistor_width)
+    left_width = max(rows["varactor_a"].width, rows["varactor_b"].width, resistor_width,
+                     rows["pulldown"].width + 2500 + rows["header"].width + 7000)
     right_x = left_width + 2500
-    places.update(left_width=left_width / 1000, right_x=right_x / 1000,
+    inverter_end = nanometres(places["inverter n"][1])
+    # Keep enable_low's column 2 um off buf_ct's, which it would otherwise load by 1 fF.
+    driver_x = inverter_end + 11300       # enable resistors and logic_n
+    row_offsets.update(header=left_width - 7000 - rows["header"].width, logic_n=driver_x)
+    row_offsets["logic_p"] = driver_x + rows["logic_n"].width + 300 + 5000 + 500     # past five columns
+    lifts = []     # (net, x) of each pull-down's middle source column
+    for segment, column_x, _ in rows["pulldown"].placed:
+        sources = [(net, column) for net, column in zip(segment.contacts, column_x) if net.startswith("lift_")]
+        net, column = sources[len(sources) // 2]
+        lifts.append((net, column / 1000))
+    places.update(left_width=left_width / 1000, right_x=right_x / 1000, lift=lifts,
+                  pulldown_width=rows["pulldown"].width / 1000,
                   switch_width=min(rows[name].width for name in switch_rows) / 1000,
                   vco_tail_width=min(rows[name].width for name in vco_tail_rows) / 1000,
                   buffer_tail_width=min(rows[name].width for name in buffer_tail_rows) / 1000,
-                  switch_rows=switch_rows, vco_tail_rows=vco_tail_rows, buffer_tail_rows=buffer_tail_rows)
+                  switch_rows=switch_rows, vco_tail_rows=vco_tail_rows, buffer_tail_rows=buffer_tail_rows,
+                  # the sink's right head, as draw_resistors places it
+                  sink_head=(driver_x + 2 * 2080 + nanometres(devices["xbuf_sink"]["l"]) - 280) / 1000)
+    for name in ("logic_n", "logic_p"):
+        places[name] = (row_offsets[name] / 1000, (row_offsets[name] + rows[name].width) / 1000)
     for name in switch_rows + vco_tail_rows:
         row_offsets[name] = right_x
     columns[:] = place_columns(places)
@@ -790,21 +970,17 @@ def build(devices):
     row = rows["top"]
     placement["top"] = (0, -row.top)
     left_y = right_y = -row.top + row.bottom - row_gap
-    for name in ("varactor_a", "varactor_b", "pulldown"):
+    for name in ("varactor_a", "varactor_b"):
         row = rows[name]
         placement[name] = (0, left_y - row.top)
         left_y = left_y - row.top + row.bottom - row_gap
-    # divider resistors, bank node on the left
-    resistors = []
-    for bit in range(3):
-        for side in "pn":
-            for kind in ("up", "bias"):
-                name = "xvco_%s_%s%d" % (kind, side, bit)
-                node = "bank_%s%d" % (side, bit)
-                other = [net for net in devices[name]["nets"][:2] if net != node][0]
-                resistors.append((name, node, other, devices[name]["l"]))
-    resistor_height = (len(resistors) - 1) * 830 + 350
-    resistor_y0 = left_y - 800 - resistor_height
+    band_bottom = left_y
+    for name in ("pulldown", "header"):
+        row = rows[name]
+        placement[name] = (row_offsets.get(name, 0), left_y - row.top)
+        band_bottom = min(band_bottom, left_y - row.top + row.bottom - row_gap)
+    left_y = band_bottom
+    resistor_y0 = left_y - 800 - resistor_height(resistors)
     heads = draw_resistors(canvas, 500, resistor_y0, resistors)
     resistor_box = (resistor_y0 - 800, left_y)
     left_y = resistor_y0 - 800 - row_gap
@@ -817,36 +993,36 @@ def build(devices):
         row = rows[name]
         placement[name] = (0, y - row.top)
         y = y - row.top + row.bottom - row_gap
+    # enable resistors at the top edge, logic under them
+    enable_y0 = -500 - enable_resistor_height
+    enable_heads = draw_resistors(canvas, driver_x, enable_y0, enable_resistors, block="enable resistors",
+                                  align="left")
+    enable_box = (enable_y0 - 460, -500 + 460)
+    logic_top = enable_y0 - 460 - 300
+    logic_bottom = placement[switch_rows[0]][1] + rows[switch_rows[0]].top + 600
+    origin_y = logic_top - max(rows["logic_n"].top, rows["logic_p"].top)
+    for name in ("logic_n", "logic_p"):
+        placement[name] = (row_offsets[name], origin_y)
+        assert origin_y + rows[name].bottom >= logic_bottom, \
+            "%s reaches the enable switch: give its devices more fingers" % name
     for name, (origin_x, origin_y) in placement.items():
         rows[name].draw(canvas, origin_x, origin_y)
     # stubs from the resistor heads
-    resistor_columns = {}
+    resistor_columns = {"resistors": {}, "enable_resistors": {}}
     for net, x, width, rows_crossed, _ in columns:
-        if "resistors" in rows_crossed:
-            resistor_columns.setdefault(net, []).append((nanometres(x), nanometres(width)))
-    # Join the two left heads of a bank node on met1 and give them one stub between them, so
-    # that stubs of different nodes lie two resistor pitches apart.
-    stubs = []
-    for name, _, other, _ in resistors:
-        stubs.append((other, heads[(name, "right")]))
-    for node in dict.fromkeys(resistor[1] for resistor in resistors):
-        node_heads = [heads[(name, "left")] for name, net, _, _ in resistors if net == node]
-        head_x = node_heads[0][0]
-        y0, y1 = min(head[1] for head in node_heads), max(head[1] for head in node_heads)
-        canvas.rect(MET1, head_x - 130, y0, head_x + 130, y1)
-        stubs.append((node, (head_x, snap((y0 + y1) // 2))))
-    for net, (head_x, head_y) in stubs:
-        column_x, column_width = min(resistor_columns[net], key=lambda column: abs(column[0] - head_x))
-        canvas.via1(head_x, head_y)
-        x0, x1 = min(head_x - 160, column_x - column_width // 2), max(head_x + 160, column_x + column_width // 2)
-        canvas.rect(MET2, x0, head_y - 200, x1, head_y + 200)
-        canvas.tracks.append((net, x0, x1, head_y, 400))
+        for block in resistor_columns:
+            if block in rows_crossed:
+                resistor_columns[block].setdefault(net, []).append((nanometres(x), nanometres(width)))
+    stub_heads(canvas, resistors, heads, resistor_columns["resistors"])
+    stub_heads(canvas, enable_resistors, enable_heads, resistor_columns["enable_resistors"], width=800)
+    check_tracks(canvas)
     # met3 columns
     top_edge = max(origin_y + rows[name].top for name, (_, origin_y) in placement.items()) + 1500
     bottom_edge = y + row_gap - 1500
     spans = {name: (origin_y + rows[name].bottom, origin_y + rows[name].top)
              for name, (_, origin_y) in placement.items()}
     spans["resistors"] = resistor_box
+    spans["enable_resistors"] = enable_box
     for net, x, width, rows_crossed, edge in columns:
         centre, half = nanometres(x), nanometres(width) // 2
         x0, x1 = centre - half, centre + half
@@ -856,6 +1032,8 @@ def build(devices):
                     if track_net == net and track_x0 <= x0 and track_x1 >= x1]
         inside = [(track_y, track_width) for track_y, track_width in crossing
                   if min(heights) <= track_y <= max(heights)]
+        if not inside:
+            raise ValueError("column %s at %.2f um meets none of its tracks" % (net, x))
         y0 = min(track_y - track_width // 2 for track_y, track_width in inside)
         y1 = max(track_y + track_width // 2 for track_y, track_width in inside)
         if edge == "top":
@@ -864,9 +1042,17 @@ def build(devices):
             y0 = bottom_edge
         canvas.rect(MET3, x0, y0, x1, y1)
         canvas.columns.append((net, x0, x1, y0, y1))
-        for track_y, track_width in crossing:
-            if y0 <= track_y - track_width // 2 and track_y + track_width // 2 <= y1:
-                canvas.via2_array(x0, x1, track_y - track_width // 2, track_y + track_width // 2)
+        # Fill overlapping tracks of the net as one band, since via2 cuts of two arrays would merge.
+        bands = []
+        for low, high in sorted((track_y - track_width // 2, track_y + track_width // 2)
+                                for track_y, track_width in crossing):
+            if y0 <= low and high <= y1:
+                if bands and low <= bands[-1][1]:
+                    bands[-1][1] = max(bands[-1][1], high)
+                else:
+                    bands.append([low, high])
+        for low, high in bands:
+            canvas.via2_array(x0, x1, low, high)
         if edge == "top":
             canvas.label(MET3, net, x0, top_edge - 1000, x1, top_edge)
         elif edge == "bottom":

@@ -5,7 +5,8 @@ Magic writes every finger and every varactor unit as its own device. Fingers of 
 their widths, junction areas and perimeters summed and nf counted. Varactor units on the same
 nets and of the same size become one instance with m counted. Capacitors, resistors and every
 other line pass through unchanged. Given the schematic, each merged instance takes the name of
-the schematic device on the same nets, so that probes and noise contributors keep their names.
+the schematic device on the same nets, so that probes and noise contributors keep their names,
+and so does a resistor that is alone on its nets in both netlists.
 
     python3 -m layout.merge EXTRACTED MERGED [SCHEMATIC]
 """
@@ -18,6 +19,8 @@ from measure.waveform import MeasurementError
 TRANSISTOR = re.compile(r"sky130_fd_pr__[np]fet_\w+$")
 VARACTOR = re.compile(r"sky130_fd_pr__cap_var_\w+$")
 PASSIVE = re.compile(r"sky130_fd_pr__(res|cap_mim)_\w+$")
+# Magic writes the width into a poly resistor's model name, the schematic gives it as w
+RESISTOR = re.compile(r"sky130_fd_pr__(res_\w+?)(?:_\d+p\d+)?$")
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[afpnumkg]?)$", re.IGNORECASE)
 SCALE = {"": 1.0, "a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3,
          "meg": 1e6, "g": 1e9}
@@ -119,9 +122,18 @@ def group_key(nets, model, parameters, line):
     raise MergeError(f"unknown device {model} in: {line}")
 
 
+def resistor_key(nets, model):
+    """Key of a resistor by kind, its two ends in either order and its body; None for others."""
+    match = RESISTOR.match(model)
+    if not match or len(nets) not in (2, 3):
+        return None
+    return ("res", match.group(1), frozenset(nets[:2]), tuple(nets[2:]))
+
+
 def schematic_names(text):
     """Group keys of the schematic's devices and their names."""
     names = {}
+    shared = set()
     for line in logical_lines(text):
         if line.startswith("x"):
             name, nets, model, parameters = device(line)
@@ -130,6 +142,14 @@ def schematic_names(text):
                 if key in names:
                     raise MergeError(f"{name} and {names[key]} are parallel in the schematic")
                 names[key] = name
+            elif resistor_key(nets, model):
+                key = resistor_key(nets, model)
+                if key in names:
+                    shared.add(key)
+                names[key] = name
+    # resistors that share their nets cannot be told apart
+    for key in shared:
+        del names[key]
     return names
 
 
@@ -148,6 +168,7 @@ def merge(text, names=None):
     out = []
     groups = {}
     order = []
+    resistors = {}      # key to the places of its lines in out
     before = 0
     inside = False
     for line in logical_lines(text):
@@ -161,6 +182,10 @@ def merge(text, names=None):
         if word == ".ends":
             if not inside:
                 raise MergeError(".ends with no .subckt")
+            for key, places in resistors.items():
+                if key in names and len(places) == 1:
+                    out[places[0]] = " ".join([names[key]] + out[places[0]].split()[1:])
+            resistors.clear()
             for key in order:
                 members = groups[key]
                 if key in names:
@@ -178,6 +203,7 @@ def merge(text, names=None):
                 continue  # all four terminals on one net, a dummy with no effect
             key = group_key(nets, model, parameters, line)
             if key is None:
+                resistors.setdefault(resistor_key(nets, model), []).append(len(out))
                 out.append(line)
                 continue
             if key not in groups:

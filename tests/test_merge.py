@@ -118,3 +118,40 @@ def test_parallel_schematic_devices_fail():
 def test_leading_continuation_fails():
     with pytest.raises(MergeError):
         merge("+ w=1\n" + EXTRACTED)
+
+
+RESISTOR_SCHEMATIC = """* schematic
+.subckt cell vdd vss a b
+xtop vdd a vss sky130_fd_pr__res_high_po w=0.35 l=57
+xleft a b vss sky130_fd_pr__res_high_po w=0.35 l=2
+xright b a vss sky130_fd_pr__res_high_po w=0.35 l=3
+.ends
+"""
+
+RESISTOR_EXTRACTED = """* extracted
+.subckt cell vdd vss a b
+X1 a vdd vss sky130_fd_pr__res_high_po_0p35 l=57
+X2 b vss vss sky130_fd_pr__res_high_po_1p41 l=1
+X3 a b vss sky130_fd_pr__res_high_po_0p35 l=2
+X4 b a vss sky130_fd_pr__res_high_po_0p35 l=3
+.ends
+"""
+
+
+def test_resistor_takes_schematic_name_with_ends_swapped():
+    names = schematic_names(RESISTOR_SCHEMATIC)
+    devices = lines(merge(RESISTOR_EXTRACTED, names)[0])
+    assert "xtop a vdd vss sky130_fd_pr__res_high_po_0p35 l=57" in devices
+    # on nets the schematic has no resistor on
+    assert "x2 b vss vss sky130_fd_pr__res_high_po_1p41 l=1" in devices
+    # two resistors between a and b in the schematic: neither name can be told
+    assert sum(line.startswith(("x3 ", "x4 ")) for line in devices) == 2
+    assert not any(line.startswith(("xleft", "xright")) for line in devices)
+
+
+def test_resistor_drawn_twice_keeps_its_names():
+    names = schematic_names(RESISTOR_SCHEMATIC)
+    doubled = RESISTOR_EXTRACTED.replace(".ends", "X5 vdd a vss sky130_fd_pr__res_high_po_0p35 l=57\n.ends")
+    devices = lines(merge(doubled, names)[0])
+    assert not any(line.startswith("xtop ") for line in devices)
+    assert sum(line.startswith(("x1 a vdd", "x5 vdd a")) for line in devices) == 2
