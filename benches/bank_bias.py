@@ -35,16 +35,16 @@ ENABLE_STOP = 50e-9
 
 # power-down cycle of the whole macro, divider and test mux included: from power-down, whose
 # operating point holds every divider node, lo_en rises at 10 ns; the wake, ready and the
-# buffer's lock follow, and lo_en falls again at 280 ns
+# buffer's lock follow, and lo_en falls again at 200 ns
 UP = 10e-9
-DOWN = 280e-9
-CYCLE_STOP = 330e-9
+DOWN = 200e-9
+CYCLE_STOP = 240e-9
 KICK = 60e-9
 
 MAX_STEP = "4p"
-# The cycle spends most of its time waking; at 8 ps a 2.4 GHz peak is read within 0.2% of its
+# The cycle runs the divider at lo_top's step; at 12 ps a 2.4 GHz peak is read within 0.4% of its
 # swing, which the device-voltage margins hold many times over.
-CYCLE_STEP = "8p"
+CYCLE_STEP = "12p"
 
 
 def terminals(source, body):
@@ -169,6 +169,8 @@ def main():
     print(f"step from code 7 to 0 at vctrl 0.2 V: {settled / 1e9:.4f} GHz after "
           f"{settle * 1e9:.1f} ns (budget {BUDGET * 1e9:.0f} ns)")
     print(f"max_device_v = {value:.4f}")
+    for block, (volts, device, first, second, run) in worst.items():
+        print(f"{block}: {volts:.4f} V across {device}, between {first} and {second}, in {run}")
     for block, entry in worst.items():
         print(f"device_v_{block} = {entry[0]:.4f}")
     print(f"gate_bulk_v = {max(row[0] for row in side_figures):.4f}")

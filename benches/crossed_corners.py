@@ -20,7 +20,7 @@ CORNERS = [
     {"name": "ff_1v98_cold_high", "process": "ff", "vdd": 1.98, "temp": -40, "res": "high", "cap": "high"},
     {"name": "ff_1v98_hot_high", "process": "ff", "vdd": 1.98, "temp": 85, "res": "high", "cap": "high"},
 ]
-BENCHES = ["tuning", "bank_bias", "phase_noise", "band_edges", "peak_detector", "lo_top"]
+BENCHES = ["tuning", "bank_bias", "power_down", "wake", "phase_noise", "band_edges", "peak_detector", "lo_top"]
 
 ROW = re.compile(r"^row (\S+), (met|missed)[^:]*: (\S+) .* at (\S+)$")
 FIGURES = re.compile(r"^(\S+) (\S+): (.*)$")

@@ -48,11 +48,11 @@ def noise_deck(header, netlist):
             "setplot noise1\nlet density = mean(inoise_spectrum)\necho \"noise_density = $&density\"\n.endc\n.end\n")
 
 
-def noise_pwl(density, seed, start=0.0, span=NOISE_SPAN):
-    """Held gaussian samples from start over span, whose low-frequency density matches density (A per root Hz)."""
-    sigma = density / np.sqrt(2 * NOISE_STEP)
-    samples = np.random.default_rng(seed).normal(0.0, sigma, int(round(span / NOISE_STEP)))
-    times = start + np.arange(samples.size) * NOISE_STEP
+def noise_pwl(density, seed, start=0.0, span=NOISE_SPAN, step=NOISE_STEP):
+    """Gaussian samples from start over span, whose low-frequency density matches density (A per root Hz)."""
+    sigma = density / np.sqrt(2 * step)
+    samples = np.random.default_rng(seed).normal(0.0, sigma, int(round(span / step)))
+    times = start + np.arange(samples.size) * step
     points = (["0 0"] if start > 0 else []) + [f"{time:.5e} {value:.5e}" for time, value in zip(times, samples)]
     points.append(f"{start + span:.5e} 0")
     return "\n+ ".join(points)

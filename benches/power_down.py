@@ -28,7 +28,7 @@ DOWN_STEP = "2n"
 ARRIVAL = 20e-9
 EDGE = 200e-12
 IBIAS_RISE = 5e-9
-WAKE_STOP = 520e-9
+WAKE_STOP = 470e-9
 FINAL_SPAN = 100e-9
 AFTER_BYPASS = 300e-9
 MAX_STEP = "4p"
@@ -38,8 +38,11 @@ LOCK_TOLERANCE = 0.1
 QUIET_CYCLES = 20
 LOCKED_CYCLES = 100
 SAVES = ["v(vco_p)", "v(vco_n)", "v(lo_p)", "v(lo_n)", "v(ready)"]
-# noise from the arrival over the bias's settling and the VCO's growth
+# Noise from the arrival over the bias's settling and the VCO's growth. Every sample is a
+# breakpoint, after which ngspice cuts its step to a tenth of the spacing, so the samples are
+# 50 ps apart (a 10 GHz band, beyond 2 f0), not lo_top's 20 ps.
 NOISE_SPAN = 150e-9
+NOISE_STEP = 50e-12
 
 
 def current(folder, netlist):
@@ -60,7 +63,7 @@ def wake_case(folder, netlist, name, density, seed):
     else:
         reference = f"pwl(0 0 {ARRIVAL:g} 0 {ARRIVAL + IBIAS_RISE:g} 100u)"
         body = macro.oscillator("{vdd/2}", codes, "{vdd}", reference=reference, start=None)
-    body += f"\n\n* seeded start-up noise into the tank\ninoise vco_p vco_n pwl(\n+ {noise_pwl(density, seed, ARRIVAL, NOISE_SPAN)})\n"
+    body += f"\n\n* seeded start-up noise into the tank\ninoise vco_p vco_n pwl(\n+ {noise_pwl(density, seed, ARRIVAL, NOISE_SPAN, NOISE_STEP)})\n"
     waves = ngspice.transient(folder, "power_down", f"wake_{name}", netlist, body, SAVES, WAKE_STOP, MAX_STEP)
     time = waves["time"]
     tank = waves["v(vco_p)"] - waves["v(vco_n)"]

@@ -3,7 +3,7 @@
 
 * power-down control for every block, from sizing/size_power_down.py
 * lo_en_b drives the headers of the clock inputs, whose drains carry the clock's supply ripple.
-* A 20 kohm pull-up holds its low level about 60 mV up, so that the ripple coupled back never
+* A 20 kohm pull-up holds its low level 30 to 55 mV up, so that the ripple coupled back never
 * takes it below vss, where the headers would see more than the supply from gate to source.
 xpd_inv_p lo_en_b lo_en vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpd_inv_n lo_en_b lo_en vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -67,10 +67,10 @@ xn_on_b bias_on lo_en_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.
 xp_on_inv bias_on_b bias_on vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xn_on_inv bias_on_b bias_on vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* ready timer, 290 kohm and 0.5 pF, about 100 ns at tt, from sizing/size_power_down.py
+* ready timer, 289 kohm and 0.5 pF, about 100 ns at tt, from sizing/size_power_down.py
 * The timer starts from bias_on, the last of supply, ibias and lo_en to arrive, and is
 * emptied as soon as bias_on falls, so that a short power-down restarts it from zero.
-xr_timer bias_on timer vss sky130_fd_pr__res_high_po w=0.35 l=289
+xr_timer bias_on timer vss sky130_fd_pr__res_high_po w=0.35 l=288
 xc_timer timer vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 xn_timer_reset timer bias_on_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xp_timer_inv timer_b timer vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -79,8 +79,11 @@ xp_ready ready timer_b vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2
 xn_ready ready timer_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * bypass while bias_on and not yet ready
-xp_bypass_a bypass_mid bias_on_b vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp_bypass_b bypass ready bypass_mid vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* ready sits at the top of the stack, so that bias_on_b, which falls with lo_en, turns off the
+* device whose other side is the grounded output; the other order lifted the middle node 0.26 V
+* above vdd at power-down.
+xp_bypass_a bypass_mid ready vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp_bypass_b bypass bias_on_b bypass_mid vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xn_bypass_a bypass bias_on_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xn_bypass_b bypass ready vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends lo_bias

@@ -2,8 +2,8 @@
 .subckt lo_clkin vdd vss lo_en_b in out supply
 
 * power-down header, also the divider's supply, from sizing/size_power_down.py
-* 2 mA of clock input and divider with about 30 mV across it at ss_cold
-xp_header supply lo_en_b vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=10.15 pd=3.48 ps=14.06
+* 2 mA of clock input and divider with at most 50 mV across it at ss_cold
+xp_header supply lo_en_b vdd vdd sky130_fd_pr__pfet_01v8 w=220 l=0.15 nf=44 ad=31.9 as=33.35 pd=12.76 ps=23.34
 
 * coupling, 40 fF
 XC1 gate in sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
@@ -20,8 +20,10 @@ XR1 gate amp vss sky130_fd_pr__res_high_po w=0.35 l=58
 XMP2 out amp supply vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMN2 out amp vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
-* power-down clamps: gate and clock low, so that no node floats
-xn_clamp_gate gate lo_en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* power-down clamps: amp and clock low, so that no node floats
+* amp, not gate, is clamped: the gate then follows through the feedback resistor in a few ns,
+* after the tank has rung down, while a clamp on the gate held the tank's last swing around vss.
+xn_clamp_amp amp lo_en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xn_clamp_out out lo_en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * estimated wire load

@@ -26,7 +26,7 @@ xvco_bank2 bank_p2 code2 bank_n2 vss sky130_fd_pr__nfet_01v8 l=0.15 w=140 nf=28 
 * Each bank node has its own unfiltered divider of two 48 kohm poly resistors, so an off switch's
 * nodes sit at vdd/2 through 24 kohm and the tank swing on them stays within 1.98 V of every
 * other terminal. An on switch's pull-downs reach vss through 2 kohm of poly, so the on nodes
-* rest about 70 mV up, above the ripple that the tank current leaves on them, and the code
+* rest 60 to 85 mV up, above the ripple that the tank current leaves on them, and the code
 * gates at vdd never see more than the supply across them.
 * header, opens every divider in power-down, from sizing/size_power_down.py
 xvco_header vdd_bank lo_en_b vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=0.58 ps=11.16

@@ -36,8 +36,8 @@ BANK_DOWN_WIDTH = 2.2
 # headers at ss_cold
 HEADER_CORNER = "ss_cold"
 CLKIN_CURRENT = 2e-3
-CLKIN_FINGERS = 12
-CLKIN_DROP = 0.03  # as the lo_clkin comment states
+CLKIN_FINGERS = 44
+CLKIN_DROP = 0.05
 VCO_HEADER_FINGERS = 2
 BANK_DIVIDERS = 6
 
