@@ -11,9 +11,10 @@ xpd_lift vdd lo_en_b vss sky130_fd_pr__res_high_po w=0.35 l=19
 
 * ibias pin switch, from sizing/size_power_down.py
 * A transmission gate opens the pin in power-down, so that the bias source's current stops
-* instead of being sunk. Both halves are needed at 1.62 V, where the pin sits near 0.8 V.
-xn_pin ibias lo_en mirror vss sky130_fd_pr__nfet_01v8 l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=0.58 ps=11.16
-xp_pin ibias lo_en_b mirror vdd sky130_fd_pr__pfet_01v8 l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=0.58 ps=11.16
+* instead of being sunk. Both halves are needed at 1.62 V, where the pin sits near 0.8 V, and
+* both are l=0.25, since at l=0.15 the open gate leaked 0.3 uA at ff, 1.98 V, 85 C.
+xn_pin ibias lo_en mirror vss sky130_fd_pr__nfet_01v8 l=0.25 w=20 nf=4 ad=2.9 as=4.35 pd=1.16 ps=11.74
+xp_pin ibias lo_en_b mirror vdd sky130_fd_pr__pfet_01v8 l=0.25 w=20 nf=4 ad=2.9 as=4.35 pd=1.16 ps=11.74
 xn_mirror_off mirror lo_en_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * input diode, gm/ID 10, from sizing/size_mirrors.py

@@ -2,8 +2,9 @@
 .subckt lo_clkin vdd vss lo_en_b in out supply
 
 * power-down header, also the divider's supply, from sizing/size_power_down.py
-* 2 mA of clock input and divider with at most 50 mV across it at ss_cold
-xp_header supply lo_en_b vdd vdd sky130_fd_pr__pfet_01v8 w=220 l=0.15 nf=44 ad=31.9 as=33.35 pd=12.76 ps=23.34
+* 2 mA of clock input and divider with at most 50 mV across it at ss_cold. High threshold, since
+* a pfet_01v8 of this width leaked 2 uA at ff, 1.98 V, 85 C, the whole power-down budget.
+xp_header supply lo_en_b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=260 l=0.15 nf=52 ad=37.7 as=39.15 pd=15.08 ps=25.66
 
 * coupling, 40 fF
 XC1 gate in sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3

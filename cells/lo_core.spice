@@ -29,7 +29,8 @@ xvco_bank2 bank_p2 code2 bank_n2 vss sky130_fd_pr__nfet_01v8 l=0.15 w=140 nf=28 
 * rest 60 to 85 mV up, above the ripple that the tank current leaves on them, and the code
 * gates at vdd never see more than the supply across them.
 * header, opens every divider in power-down, from sizing/size_power_down.py
-xvco_header vdd_bank lo_en_b vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=0.58 ps=11.16
+* l=0.25, since at l=0.15 it leaked 0.3 uA at ff, 1.98 V, 85 C
+xvco_header vdd_bank lo_en_b vdd vdd sky130_fd_pr__pfet_01v8 l=0.25 w=20 nf=4 ad=2.9 as=4.35 pd=1.16 ps=11.74
 * bank_p0: divider, pull-down
 xvco_up_p0 vdd_bank bank_p0 vss sky130_fd_pr__res_high_po w=0.35 l=57
 xvco_bias_p0 bank_p0 vss vss sky130_fd_pr__res_high_po w=0.35 l=57
