@@ -61,7 +61,9 @@ xn_sense sense mirror vss vss sky130_fd_pr__nfet_01v8 l=1 w=2 nf=1 ad=0.58 as=0.
 xp_sense sense vss vdd vdd sky130_fd_pr__pfet_01v8 l=10 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * bias_on: lo_en high and ibias present
-* lo_en_b at the top of the stack, for the reason given at the bypass below
+* The order of each PMOS stack keeps its middle node inside the rails: an edge that would couple
+* it beyond vdd or vss arrives while the node is tied to the other side. The other orders took this
+* middle node 0.13 V below vss at wake and the bypass's 0.26 V above vdd at power-down.
 xp_on_a on_mid lo_en_b vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xp_on_b bias_on sense on_mid vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xn_on_a bias_on sense vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -81,9 +83,6 @@ xp_ready ready timer_b vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2
 xn_ready ready timer_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * bypass while bias_on and not yet ready
-* The input that changes while the other holds its device off goes next to the output, so that
-* the middle node is driven when it turns off. In the other order the middle node floated and
-* its gate's edge lifted it 0.26 V above vdd at power-down.
 xp_bypass_a bypass_mid ready vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xp_bypass_b bypass bias_on_b bypass_mid vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xn_bypass_a bypass bias_on_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
