@@ -25,10 +25,10 @@ DOWN_STEP = "2n"
 # ARRIVAL: lo_en rising with ibias present, or ibias arriving with lo_en already high. The second
 # stands for ibias arriving 2 us or more after the supply, since nothing in the macro is timed
 # from the supply ramp.
-ARRIVAL = 20e-9
+ARRIVAL = 10e-9
 EDGE = 200e-12
 IBIAS_RISE = 5e-9
-WAKE_STOP = 470e-9
+WAKE_STOP = 440e-9
 FINAL_SPAN = 100e-9
 AFTER_BYPASS = 300e-9
 MAX_STEP = "4p"

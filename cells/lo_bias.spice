@@ -71,10 +71,10 @@ xn_on_b bias_on lo_en_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.
 xp_on_inv bias_on_b bias_on vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xn_on_inv bias_on_b bias_on vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* ready timer, 289 kohm and 0.5 pF, about 100 ns at tt, from sizing/size_power_down.py
+* ready timer, 231 kohm and 0.5 pF, about 80 ns at tt, from sizing/size_power_down.py
 * The timer starts from bias_on, the last of supply, ibias and lo_en to arrive, and is
 * emptied as soon as bias_on falls, so that a short power-down restarts it from zero.
-xr_timer bias_on timer vss sky130_fd_pr__res_high_po w=0.35 l=288
+xr_timer bias_on timer vss sky130_fd_pr__res_high_po w=0.35 l=230
 xc_timer timer vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 xn_timer_reset timer bias_on_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xp_timer_inv timer_b timer vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

@@ -12,7 +12,7 @@ SWITCH_LENGTH = 0.15
 ON_VDS = 0.3
 
 # ready timer, bias_on to ready, inverter tripping at vdd/2
-TIMER_SECONDS = 100e-9
+TIMER_SECONDS = 80e-9
 TIMER_FARAD = 0.5e-12
 
 # lo_en_b low level
