@@ -311,3 +311,116 @@ enabled (``make lock-range``) added three findings.
      - The band lies inside an unbroken locked span at every corner. Stated in the datasheet; a
        coarse search outside the band keeps buf_en low. The cause was not examined.
      - doc/lock_range.csv
+
+Review of the built specification and of the plan beyond it
+-----------------------------------------------------------
+
+A clean-clone CI run on a new machine, a reading of the netlists, the GDS and the merged
+extraction, single-bench runs at four crossings the project had not run and runs of the whole
+circuit under late bias, enable toggling and code steps found R32 to R39. A reading of the plan's
+sections on power-down, device voltages, the drawn macro, the drive setting and the CPU budget
+found R40 to R46. R36, R37, R39 and R43 belong to the drawing of every block and are open here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R32
+     - .ci/run installed numpy, pytest and gdstk by name while doc/plots.py imports matplotlib, so on
+       a machine without it no test was collected and no sign-off ran.
+     - high
+     - requirements.txt lists every package the project imports. .ci/run installs it into a fresh
+       environment of its own, first on PATH, so that nothing installed by hand is seen.
+     - .ci/run on a clean clone
+   * - R33
+     - The buf_en inverter's devices read 1.9865 V at ff_cold (1.9913 V at ff, 1.98 V, 85 C with
+       low passives), since the enable switch's gate couples the tail's ripple into a driver
+       output held at vss.
+     - medium
+     - The switch gate's driver now sits on enable_low, held 49 to 60 mV above vss by 20 kohm from
+       the internal enable over 0.62 kohm and decoupled by 2 pF in lo_tank. Its devices stay
+       inside the rails in the static runs; see R35 for the row.
+     - bank_bias device_v_lo_core
+   * - R34
+     - The detector's follower gates were biased at vdd and AC coupled to the tank, so they peaked
+       at 2.49 V at ff_cold.
+     - high
+     - See the detector entry below the table.
+     - bank_bias device_v_lo_pkdet
+   * - R35
+     - The device-voltage figure covered lo_core at code 0 in a static window only.
+     - medium
+     - bank_bias now reads every device of every block at codes 0 and 7 at both vctrl ends, over
+       the code step, the buffer enable and a whole-macro power-down and wake, with each leaf
+       block's worst device printed. Poly resistors and MIMs count from each terminal to the
+       substrate. The bank devices at code 7 stay under 1.98 V with the on nodes lifted 60 to
+       85 mV. The row stays open; see below.
+     - bank_bias max_device_v and device_v_BLOCK
+   * - R36
+     - Each pair's edge fingers belong to one device and the dummies sit on their own diffusion.
+     - medium
+     - Open: the next step, with every block drawn.
+     - a GDS read of the finger order
+   * - R37
+     - The divider is never judged at the top of the tuned range.
+     - medium
+     - Open: the next step, with the divider drawn.
+     - the divider's block row
+   * - R38
+     - ibias arriving 400 ns after the supply left the VCO off while the enabled buffer ran free,
+       since the filter bypass was timed from the supply ramp.
+     - high
+     - lo_bias keys the bypass to bias_on, the last of the supply, lo_en and a sensed ibias, and
+       holds it for the ready timer (about 80 ns at tt). The buffer's internal enable is buf_en
+       and lo_en and ready.
+     - wake, ibias case
+   * - R39
+     - The buffer's lock headroom is thin at tt, 1.62 V, -40 C.
+     - medium
+     - Open: the next step re-centres the buffer on the drawn tank and core.
+     - band_edges at the crossings
+   * - R40
+     - Sinking ibias in power-down keeps the bias source's 100 uA flowing.
+     - high
+     - A transmission gate opens the ibias pin, and the benches feed ibias from a PMOS mirror on the
+       macro's supply, whose current collapses when the pin opens.
+     - power_down pd_current
+   * - R41
+     - lo_en rising with buf_en high enabled the buffer while the VCO was still starting.
+     - medium
+     - The internal enable waits for ready. Both wake runs read the buffer's lock from ready and
+       its output before it.
+     - wake wake_lock and wake_quiet
+   * - R42
+     - In power-down the divider's nodes float and may drift to a half-on level.
+     - medium
+     - The divider runs on the clock input's switched supply, and every stage's output and the
+       clock input's amp and output are clamped low by NMOS devices in power-down. The divider
+       restarts in the power-down cycle of bank_bias.
+     - power_down pd_current; bank_bias power-down and wake
+   * - R43
+     - A block or macro row on a reused deck can't reach its cell by name.
+     - medium
+     - Open: the next step, with the block configurations.
+     - the block configurations
+   * - R44
+     - A 10,000 CPU-s cap is out of reach with the additions.
+     - medium
+     - lo_top is 370 ns (the counter's gate and both synchronisers need the divider running first),
+       the wake runs use the oscillator without the divider, and .ci/run prints the CPU time.
+     - the CPU time printed by .ci/run
+   * - R45
+     - With tsel 11 in power-down the pad driver could feed the tester's 1 Mohm.
+     - low
+     - lo_testmux forces its decoder to 00 while lo_en is low. The power-down run holds tsel at 11.
+     - power_down pd_current
+   * - R46
+     - The leakiest corner, ff at 1.98 V and 85 C, was in no configuration.
+     - low
+     - pd_current also runs there in signoff/bodkin_lo_crossed.toml.
+     - bodkin_lo_crossed pd_current

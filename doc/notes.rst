@@ -315,6 +315,53 @@ Enable step averaged over the whole run
    to the end of the run, so the step at buffer enable came out near zero. frequency() now takes a
    stop time, and the step compares 100 to 145 ns with 200 to 300 ns.
 
+Power-down and device voltages
+------------------------------
+
+Whole-macro operating point at code 7
+   The first device-voltage runs put the whole lo_top in each static run. At code 7 at ff_cold
+   the operating point failed (gmin and source stepping, then a transient operating point that ran
+   for minutes), because a TSPC stage with a still clock has floating dynamic nodes. The static,
+   code-step and enable runs now use the oscillator with its tank loads, and the divider and the
+   test mux are covered by a whole-macro power-down cycle that starts from power-down, where every
+   divider node is clamped and the operating point is plain.
+
+Power-down leakage at the leakiest corner
+   With lo_en low the macro drew 7.1 uA at ff, 1.98 V, 85 C with low passives (0.02 uA at
+   ff_cold). An operating point listing every device's current showed the clock inputs' headers
+   (2.15 uA each), the pad driver's last stage (1.4 uA), the bank-divider header and the ibias
+   switch (0.3 uA each). A pfet_01v8 of l=0.15 leaks 52 nA per um there, one of l=0.25 2.6 pA and a
+   pfet_01v8_hvt of l=0.15 66 pA. The clock-input header is now high-threshold, and the bank
+   header, the ibias switch and the pad driver's last stage are l=0.25.
+
+Clock-input header too narrow
+   The first header (w=60) dropped 160 mV at 2 mA at ss_cold in an operating point, where the
+   comment had planned 30 mV. It is sized by sizing/size_power_down.py for 50 mV.
+
+Middle nodes of PMOS stacks beyond the rails
+   In the bypass gate the middle node of the two PMOS floated at vdd when the upper device turned
+   off at power-down, and its gate's edge lifted it to 2.24 V at ff_cold. In the bias_on gate the
+   middle node was taken 0.13 V below vss at wake in the same way. Each stack is now ordered so that
+   the edge arrives while the middle node is tied to the other side.
+
+Clamp on the clock input's gate
+   At power-down the clamp pulled the clock input's AC-coupled gate to vss while the tank still
+   rang, so the gate went 0.39 V below vss with the clamp's gate at vdd. The clamp now sits on amp,
+   and the gate follows through the feedback resistor after the tank has rung down.
+
+lo_top shortened to 370 ns, not 310 ns
+   The counter's gate opens two reference cycles after cnt_start and closes four cycles later,
+   and done comes back through two synchronisers and a divided-clock edge, about 270 ns in all.
+   The divider runs only once the VCO has started (about 60 to 75 ns), and the divided-clock
+   domain leaves reset two divided-clock edges later, so cnt_start at 90 ns and a reading at 365 ns
+   is the shortest plan that counts a whole gate. lo_top took 244 s at tt, against about 390 s.
+
+Wake runs slowed by their noise source
+   The wake runs inject seeded noise into the tank from the arrival on, as lo_top does from the
+   supply ramp. Every PWL sample is a breakpoint after which ngspice cuts its step to a tenth of
+   the spacing, so samples 20 ps apart over 150 ns doubled the run. They are now 50 ps apart (a
+   10 GHz band). KLU was tried on the same run and saved 10%, and was not taken.
+
 Measurements
 ------------
 
