@@ -41,8 +41,8 @@ cdummy_load clk_dummy 0 7f
 vdiv div_src 0 pulse(0 {vdd} 3n 0.3n 0.3n 12.2n 25n)
 rdiv div_src div_out 100
 
-xpkdet vdd_detector 0 vco_p vco_n vco_ct nbias pd_out pd_ref lo_pkdet
-xmux vdd_mux 0 tsel0 tsel1 pd_out pd_ref div_out tpad lo_testmux
+xpkdet vdd_detector 0 vco_p vco_n vco_ct nbias vdd_detector 0 pd_out pd_ref lo_pkdet
+xmux vdd_mux 0 vdd_detector tsel0 tsel1 pd_out pd_ref div_out tpad lo_testmux
 
 * pad
 cpad tpad 0 5p

@@ -1,15 +1,27 @@
 * lo_testmux: break-before-make test pad select
-.subckt lo_testmux vdd vss tsel0 tsel1 pd_out pd_ref div_in tpad
+.subckt lo_testmux vdd vss lo_en tsel0 tsel1 pd_out pd_ref div_in tpad
+* While lo_en is low both selects read 0, so the decoder holds 00: the pad is pulled low and
+* no gate or the pad driver is on, whatever tsel is.
 
-* select inverters
+* select gates, nand with lo_en
 XMP0 tsel0_b tsel0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMN0 tsel0_b tsel0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMP0E tsel0_b lo_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMN0 tsel0_b tsel0 tsel0_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMN0E tsel0_mid lo_en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMP1 tsel1_b tsel1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMN1 tsel1_b tsel1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMP1E tsel1_b lo_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMN1 tsel1_b tsel1 tsel1_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMN1E tsel1_mid lo_en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* true selects, low in power-down
+XMP0T tsel0_t tsel0_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMN0T tsel0_t tsel0_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMP1T tsel1_t tsel1_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMN1T tsel1_t tsel1_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * decode, one per code
-XDEC01 vdd vss tsel0_b tsel1 enable01 enable01_b lo_testmux_select
-XDEC10 vdd vss tsel0 tsel1_b enable10 enable10_b lo_testmux_select
+XDEC01 vdd vss tsel0_b tsel1_t enable01 enable01_b lo_testmux_select
+XDEC10 vdd vss tsel0_t tsel1_b enable10 enable10_b lo_testmux_select
 XDEC11 vdd vss tsel0_b tsel1_b enable11 enable11_b lo_testmux_select
 
 * pad pull-down while no gate is closed

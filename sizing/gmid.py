@@ -11,8 +11,10 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 TABLES = ROOT / "build" / "gmid"
 LIBRARY = "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice"
 
-DEVICES = ("nfet_01v8", "nfet_01v8_lvt", "pfet_01v8")
+DEVICES = ("nfet_01v8", "nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_lvt")
 LENGTHS = (0.15, 0.18, 0.25, 0.5, 1.0)
+# the LVT PMOS has no bin below l=0.35
+DEVICE_LENGTHS = {"pfet_01v8_lvt": (0.35, 0.5, 1.0)}
 DRAIN_VOLTAGES = (0.3, 0.9)
 FINGER_WIDTH = 5.0
 QUANTITIES = ("id", "gm", "gds", "cgg", "vth")
@@ -45,7 +47,7 @@ def deck(corner):
     saves = []
     for device in DEVICES:
         gate, drain = ("gp", "dp") if device.startswith("p") else ("g", "d")
-        for length in LENGTHS:
+        for length in DEVICE_LENGTHS.get(device, LENGTHS):
             name = instance_name(device, length)
             lines.append(f"{name} {drain} {gate} 0 0 sky130_fd_pr__{device} w={FINGER_WIDTH} l={length} nf=1 "
                          f"ad={area:.4g} as={area:.4g} pd={perimeter:.4g} ps={perimeter:.4g}")
@@ -82,7 +84,7 @@ def sweep(corner):
         columns = read_columns(folder / f"sweep_{int(drain_voltage * 1000)}.txt")
         arrays[f"vgs/{drain_voltage}"] = columns["v-sweep"]
         for device in DEVICES:
-            for length in LENGTHS:
+            for length in DEVICE_LENGTHS.get(device, LENGTHS):
                 for quantity in QUANTITIES:
                     vector = columns[f"@m.{instance_name(device, length)}.msky130_fd_pr__{device}[{quantity}]"]
                     # per um of width, magnitudes so that the PMOS reads like the NMOS
@@ -171,7 +173,7 @@ def main():
     print("device          corner   L     ID/W at gm/ID 8 (uA/um)  VGS (V)  fT (GHz)")
     for device in DEVICES:
         for corner in CORNERS:
-            length = 0.15
+            length = DEVICE_LENGTHS.get(device, LENGTHS)[0]
             print(f"{device:15s} {corner:8s} {length:<5} {table.id_per_width(device, corner, length, 8) * 1e6:10.2f}"
                   f"  {table.vgs(device, corner, length, 8):17.3f}  {table.ft(device, corner, length, 8) / 1e9:8.1f}")
     return 0
