@@ -20,9 +20,9 @@ XMP1T tsel1_t tsel1_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0
 XMN1T tsel1_t tsel1_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * decode, one per code
-XDEC01 vdd vss tsel0_b tsel1_t enable01 enable01_b lo_testmux_select
-XDEC10 vdd vss tsel0_t tsel1_b enable10 enable10_b lo_testmux_select
-XDEC11 vdd vss tsel0_b tsel1_b enable11 enable11_b lo_testmux_select
+XDEC01 vdd vss tsel0_b tsel1_t tsel1_b enable01 enable01_b lo_testmux_select
+XDEC10 vdd vss tsel0_t tsel1_b tsel1_t enable10 enable10_b lo_testmux_select
+XDEC11 vdd vss tsel0_b tsel1_b tsel1_t enable11 enable11_b lo_testmux_select
 
 * pad pull-down while no gate is closed
 XMPD1 pull_a enable01 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
@@ -65,14 +65,17 @@ CWIRE tpad vss 50f
 .ends lo_testmux
 
 * One decoded select. enable rises about 5 ns after both inputs are low and falls as soon as
-* either rises, so a 1 ns select skew never closes a gate.
-.subckt lo_testmux_select vdd vss in_a in_b enable enable_b
+* either rises, so a 1 ns select skew never closes a gate. in_b_b is the complement of in_b.
+* Each PMOS stack's middle node is held at vdd while the lower device is off. Left floating, it
+* was kicked to 2.27 V by the upper gate's rising edge, 0.29 V above vdd at ff_cold.
+.subckt lo_testmux_select vdd vss in_a in_b in_b_b enable enable_b
 
 * nor of the inputs
 XMP1 nor_mid in_a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 XMP2 decoded in_b nor_mid vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 XMN1 decoded in_a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMN2 decoded in_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMK1 nor_mid in_b_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMP3 decoded_b decoded vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMN3 decoded_b decoded vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
@@ -83,8 +86,10 @@ XMP4 delayed_b delayed vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=
 XMN4 delayed_b delayed vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * enable = decoded and delayed
-XMP5 and_mid decoded_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-XMP6 enable delayed_b and_mid vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+* decoded_b sits on the lower PMOS, so that the middle node's keeper has a sharp gate.
+XMP6 and_mid delayed_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XMP5 enable decoded_b and_mid vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XMK2 and_mid decoded vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMN5 enable decoded_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMN6 enable delayed_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMP7 enable_b enable vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
