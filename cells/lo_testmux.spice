@@ -53,7 +53,9 @@ XMDP1 drive1 gated vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd
 XMDN1 drive1 gated vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMDP2 drive2 drive1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMDN2 drive2 drive1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMDP3 drive3 drive2 vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* l=0.25 and half as wide again, since it is off in power-down and at l=0.15 leaked 1.3 uA at
+* ff, 1.98 V, 85 C
+XMDP3 drive3 drive2 vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.25 ad=13.92 as=13.92 pd=96.58 ps=96.58
 XMDN3 drive3 drive2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * divided clock gate
