@@ -6,10 +6,11 @@ from the kit's 1.8 V devices. An NMOS cross-coupled LC VCO with a PMOS tail, MOS
 buffer, whose own cross-coupled pair, tail and tank deliver at least -6 dBm into the 100 ohm
 differential input of the mixer and PA driver. A clock input and a TSPC divide-by-64, a peak
 detector, a test mux and a SystemVerilog frequency counter let a production tester check the
-oscillator through one pad.
+oscillator through one pad. A power-down input, lo_en, turns every block off, and the macro
+starts whatever order the supply, ibias and lo_en arrive in.
 
 ```
- ibias ─► lo_bias ─ pbias_vco, pbias_buf, nbias                 buf_en
+ ibias, lo_en ─► lo_bias ─ pbias_vco, pbias_buf, nbias, lo_en_b, ready     buf_en
  vctrl, code[2:0] ─► lo_core: VCO pair, tail, varactors, bank switches,
                               buffer pair, tail and injection pair
           lo_tank (MIM bank, fixed and shunt MIMs), L_vco and L_buf (lumped, Q = 8)
@@ -36,6 +37,17 @@ oscillator through one pad.
 | lo_fcount (RTL) | Icarus bench and reset test | routed by the stock OpenROAD flow (counter_flow) | no routing or antenna violation | | |
 
 lo_core is the one block drawn and extracted, and every bench simulates its extracted netlist. The other blocks are judged on their schematics, with estimated wire loads.
+
+## Power-down and start-up
+
+With lo_en low a transmission gate opens the ibias pin, so the bias source's current stops, the
+tails' gates are held at vdd and nbias at vss, the bank dividers, the clock inputs and the divider
+lose their supply through headers with their nodes clamped low, and the test decoder is held at 00.
+lo_bias raises bias_on once lo_en is high and ibias has arrived, whichever comes last; bias_on
+starts the pbias_vco filter's bypass and an 80 ns timer whose end, ready, closes the bypass. The
+buffer's internal enable is buf_en and lo_en and ready, so the buffer never runs free while the VCO
+starts. The power_down and wake benches measure the current in power-down and the wake from lo_en
+or from a late ibias.
 
 ## Results
 
