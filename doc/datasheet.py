@@ -10,6 +10,7 @@ from decimal import ROUND_HALF_UP, Decimal
 
 import gdstk
 
+from benches.macro import LEAF_CELLS
 from doc import runs
 from doc.runs import RunError, figure
 
@@ -37,8 +38,15 @@ RESULTS = (
     ("Pulling, load 100 to 50 ohm", MAIN, ("pulling",), "{:g}", "{:.3f}"),
     ("Peak-detector reading error, codes 0 and 7", MAIN, ("pd_error",), "{:g}", "{:.2f}"),
     ("Peak-detector error, 10 samples at ss_hot and at ff_cold", MAIN, ("pd_error_mismatch",), "{:g}", "{:.2f}"),
-    ("Largest voltage across two terminals of a core device (project row)", MAIN, ("max_device_v",),
+    ("Largest voltage across two terminals of a device of any block (project row)", MAIN, ("max_device_v",),
      "{:g}", "{:.4f}"),
+    ("Supply current with lo_en low (project row)", MAIN, ("pd_current",), "{:g}", "{:.4f}"),
+    ("Supply current with lo_en low, leakiest corner (signoff/bodkin_lo_crossed.toml)", CROSSED, ("pd_current",),
+     "{:g}", "{:.4f}"),
+    ("Wake from the last of supply, ibias and lo_en, worse case (project row)", MAIN, ("wake",), "{:g}", "{:.1f}"),
+    ("Buffer lock after its internal enable, wake runs (project row)", MAIN, ("wake_lock",), "{:g}", "{:.1f}"),
+    ("Buffer output before its internal enable, below its locked level (project row)", MAIN, ("wake_quiet",),
+     "{:g}", "{:.1f}"),
     ("Core alone into 100 ohm and 0.3 pF, code 3 (signoff/lo_core.toml)", CORE, ("core_pout",), "{:g}", "{:+.2f}"),
     ("Counter bench failures, unknown outputs after reset", MAIN, ("counter_bench", "counter_reset"), "{:g}", "{:g}"),
     ("Model frequency against vctrl, worst point", MAIN, ("model_agreement",), "{:g}", "{:.2f}"),
@@ -83,6 +91,16 @@ def _lowest_bank_node(figures, where):
     return number("{:.2f}", min(figure(figures, name, where) for name in names))
 
 
+def _device_voltage(block):
+    """A block's largest device voltage, read from its line in bank_bias's log and checked."""
+    def read(figures, where):
+        blocks = runs.device_voltages(where)["blocks"]
+        if block not in blocks:
+            raise RunError(f"{where}: no line device_v_{block} = ...")
+        return number("{:.3f}", blocks[block]["volts"])
+    return read
+
+
 PER_CORNER = (
     ("Phase-noise estimate at 1 MHz, dBc/Hz", "phase_noise", _plain("pn_1mhz_dbc", "{:.1f}")),
     ("Noise factor F (.noise)", "phase_noise", _plain("noise_factor", "{:.2f}")),
@@ -100,7 +118,21 @@ PER_CORNER = (
      _plain("step_settle_ns", "{:.1f}")),
     ("Lowest bank node after the code step, V", "bank_bias", _lowest_bank_node),
     ("Largest bank transistor voltage, V", "bank_bias", _plain("bank_device_v", "{:.2f}")),
+) + tuple((f"Largest device voltage, {block}, V", "bank_bias", _device_voltage(block)) for block in LEAF_CELLS) + (
     ("Supply power (lo_top), mW", "lo_top", _plain("power_mw", "{:.1f}")),
+    ("Buffer's internal enable in lo_top (buf_en at 100 ns), ns", "lo_top", _plain("enable_ns", "{:.1f}")),
+)
+
+# power-down and wake figures at each corner
+POWER_DOWN = (
+    ("Supply current with lo_en low, uA", "power_down", _plain("pd_current_ua", "{:.4f}")),
+    ("Wake after lo_en, ns", "wake", _plain("wake_lo_en_ns", "{:.1f}")),
+    ("Wake after ibias, ns", "wake", _plain("wake_ibias_ns", "{:.1f}")),
+    ("Ready after lo_en, ns", "wake", _plain("wake_lo_en_ready_ns", "{:.1f}")),
+    ("Ready after ibias, ns", "wake", _plain("wake_ibias_ready_ns", "{:.1f}")),
+    ("Buffer lock after ready, worse case, ns", "wake", _plain("wake_lock_ns", "{:.1f}")),
+    ("Buffer output before ready, below its locked level, worse case, dB", "wake",
+     _plain("wake_quiet_db", "{:.1f}")),
 )
 
 
@@ -170,7 +202,7 @@ class Sheet:
             self.values[name] = runs.values(run)
             self.configurations[name] = runs.configuration(name)
         self.main = self.runs[MAIN]
-        self.corner_logs = {}
+        self.corner_logs, self.sources = {}, {}
 
     def figures(self, bench, corner):
         """Figures of a bench's log at one corner, and the log's path."""
@@ -184,6 +216,13 @@ class Sheet:
         figures, where = self.figures(bench, corner)
         return figure(figures, name, where)
 
+    def source(self, bench, corner, name=MAIN):
+        """What a bench simulated at a corner of a run, from its cells file."""
+        key = (name, bench, corner)
+        if key not in self.sources:
+            self.sources[key] = runs.source(self.runs[name], bench, corner)
+        return self.sources[key]
+
 
 # sections
 def design():
@@ -192,7 +231,7 @@ def design():
         "sets the frequency through a 3-bit MIM bank and MOS varactors. An injection-locked buffer, whose",
         "small injection pair sits on the VCO tank, drives the 100 ohm differential input of the mixer and",
         "PA driver. A clock input, a TSPC divide-by-64, a peak detector, a test mux and a frequency counter",
-        "let a tester check the oscillator through one pad.")
+        "let a tester check the oscillator through one pad. lo_en powers the whole macro down.")
 
 
 def provenance(sheet, described):
@@ -223,10 +262,11 @@ def provenance(sheet, described):
 def pins():
     rows = [
         ("vdd, vss", "supply", "1.62 to 1.98 V, -40 to 85 C"),
-        ("ibias", "input", "100 uA from the bench, sunk into the bias diode"),
+        ("ibias", "input", "100 uA from a source on vdd, sunk into the bias diode; the pin opens in power-down"),
         ("vctrl", "input", "varactor control, 0.2 V to vdd - 0.2 V; the frequency falls as vctrl rises"),
         ("code[2:0]", "input", "coarse bank code; code 0 is the highest band"),
-        ("buf_en", "input", "buffer enable, high is on"),
+        ("lo_en", "input", "macro enable, high is on; low powers every block down and keeps the buffer off"),
+        ("buf_en", "input", "buffer enable, high is on; the buffer runs once lo_en and the internal ready are high"),
         ("lo_p, lo_n", "output", "buffer output, DC coupled, for 100 ohm in parallel with 0.3 pF differential"),
         ("div_out", "output", "VCO frequency / 64, CMOS"),
         ("tsel[1:0]", "input", "test pad source: 00 none (pad pulled low), 01 pd_out, 10 pd_ref, 11 div_out"),
@@ -328,28 +368,29 @@ def results(sheet):
     stretch = sheet.configurations[MAIN]["rows"]["phase_noise_stretch"]
     value, where, _ = runs.row_figure(report, sheet.values[MAIN], stretch)
     met = "met" if value <= stretch["max"] else "missed"
-    sentences = [f"The stretch row of {stretch['max']:g} dBc/Hz at {where} is {met} by the estimate"
-                 f" ({number('{:.1f}', value)} dBc/Hz)."]
+    stretch_text = (f"The stretch row of {stretch['max']:g} dBc/Hz at {where} is {met} by the estimate"
+                    f" ({number('{:.1f}', value)} dBc/Hz).")
+    return lines + paragraph(stretch_text, *device_voltage(sheet))
 
+
+def device_voltage(sheet):
+    """Sentences on the device-voltage row: its margin, and the device, block and run of its worst."""
     device = sheet.configurations[MAIN]["rows"]["max_device_v"]
-    value, where, _ = runs.row_figure(report, sheet.values[MAIN], device)
-    bank = max(sheet.value("bank_bias", corner, "bank_device_v") for corner in CORNERS)
+    value, where, _ = runs.row_figure(sheet.reports[MAIN], sheet.values[MAIN], device)
+    log = sheet.figures("bank_bias", where)[1]
+    worst = runs.device_voltages(log)["worst"]
+    if abs(worst["volts"] - value) > 0.6e-4:
+        raise RunError(f"{log}: the worst line's {worst['volts']:.4f} V differs from the row's {value:g} V")
+    across = (f"{number('{:.4f}', value)} V across {worst['device']} in {worst['block']}, between"
+              f" {worst['nodes'][0]} and {worst['nodes'][1]}, in bank_bias's run \"{worst['run']}\"")
     if value > device["max"]:
-        across = [line for line in runs.log_lines(sheet.main, "bank_bias", where)
-                  if f"{number('{:.4f}', value)} V across " in line]
-        if not across:
-            raise RunError(f"bank_bias at {where} names no device at {number('{:.4f}', value)} V")
-        part = across[0].split(" across ")[1].split(",")[0]
         margin = number("{:.1f}", (value - device["max"]) * 1e3)
-        sentences.append(f"The device-voltage row is missed by {margin} mV at {where},"
-                         f" across {part}.")
-        if part == "xbuf_inv_p":
-            sentences.append("That is the buf_en inverter's PMOS, whose output rings a few mV below vss through the"
-                             " enable switch's gate while its other side sits at the 1.98 V supply.")
+        verdict = f"The device-voltage row is missed by {margin} mV at {where}, {across}."
     else:
-        sentences.append(f"The device-voltage row is met, {number('{:.4f}', value)} V at {where}.")
-    sentences.append(f"The bank transistors, which the row was written for, see at most {number('{:.2f}', bank)} V.")
-    return lines + paragraph(*sentences)
+        verdict = f"The device-voltage row is met at {where}, {across}."
+    bank = max(sheet.value("bank_bias", corner, "bank_device_v") for corner in CORNERS)
+    return [verdict, "The figures at each corner give each block's largest. The transistors on the bank nodes see"
+                     f" at most {number('{:.2f}', bank)} V."]
 
 
 def crossed(sheet):
@@ -378,19 +419,29 @@ def crossed(sheet):
         "doc/crossed_corners.rst has every short bench at four crossed corners.")
 
 
-def per_corner(sheet):
+def corner_table(sheet, entries):
+    """A figure a row at the four corners, with its bench and what that bench simulated."""
     rows = []
-    for label, bench, read in PER_CORNER:
+    for label, bench, read in entries:
         cells = [label]
         for corner in CORNERS:
             figures, where = sheet.figures(bench, corner)
             cells.append(read(figures, where))
-        rows.append(cells)
+        sources = {sheet.source(bench, corner) for corner in CORNERS}
+        if len(sources) != 1:
+            raise RunError(f"{bench} simulated {listing(sorted(sources))} at different corners")
+        rows.append(cells + [bench, sources.pop()])
+    return list_table(("Figure",) + CORNERS + ("Bench", "Source"), rows)
+
+
+def per_corner(sheet):
     lines = heading("Figures at each corner") + paragraph(
-        "These come from the same run, from the log of each bench at each corner. The VCO figures of",
+        f"These come from the same run ({MAIN}), from the log of each bench at each corner. The VCO figures of",
         "phase_noise are taken at the lowest-Q code (7), where the phase-noise estimate is made. The buffer",
-        "figures of band_edges are the worse band edge.")
-    lines += list_table(("Figure",) + CORNERS, rows)
+        "figures of band_edges are the worse band edge. A block's largest device voltage is the largest over",
+        "every run of bank_bias: codes 0 and 7 at both vctrl ends, the code step, the buffer enable and a",
+        "power-down and wake of the whole macro.")
+    lines += corner_table(sheet, PER_CORNER)
 
     lock_errors = [entry for entry in sheet.values[MAIN] if entry["row"] == "lock_error"]
     limit = sheet.configurations[MAIN]["rows"]["lock_error"]["max"]
@@ -418,9 +469,62 @@ def per_corner(sheet):
         "because its output nodes carry more wiring than the schematic's estimate (design notes).",
         "H2 comes from the drawn core's small asymmetry (lo_n carries about 4 fF more than lo_p).",
         "The tester reads the pad only after it has settled: switching the pad to pd_out pulls the VCO by",
-        "about 0.6 MHz for 30 ns (measured at design). The macro has no power-down, and the self-biased clock",
-        "inputs draw 0.25 mA with ibias absent (measured at design)."]
+        "about 0.6 MHz for 30 ns (measured at design)."]
     return lines + paragraph(*sentences)
+
+
+def power_down(sheet):
+    # the test mux as the power-down run simulated it
+    cells = runs.cells_text(sheet.main, "power_down", CORNERS[0])
+    if runs.uses_port(cells, "lo_testmux", "lo_en"):
+        pad = ["lo_testmux forces its decoder to 00, so the pad is pulled low whatever tsel is."]
+    else:
+        pad = ["In this revision lo_testmux takes lo_en but no device in it uses lo_en, so tsel still selects the",
+               "pad's source in power-down. At 11, which the power-down run holds, the pad driver's input div_out",
+               "is clamped low."]
+    lines = heading("Power-down and start-up") + paragraph(
+        "lo_en high runs the macro, and buf_en then enables the buffer. lo_en low turns every block off.",
+        "lo_bias opens the ibias pin with a transmission gate and holds pbias_vco and pbias_buf at vdd and",
+        "nbias at vss, so both tails and the detector's sinks stop. A header in lo_core opens the bank-node",
+        "dividers. The clock input and its dummy each sit under a header, the divider under the clock input's,",
+        "and their nodes are clamped low so that none floats over a long power-down.", *pad)
+
+    currents = {corner: sheet.value("power_down", corner, "pd_current_ua") for corner in CORNERS}
+    top = max(currents, key=currents.get)
+    row = sheet.configurations[CROSSED]["rows"]["pd_current"]
+    leak, where, _ = runs.row_figure(sheet.reports[CROSSED], sheet.values[CROSSED], row)
+    corners = {corner["name"]: corner for corner in sheet.configurations[CROSSED]["corners"]}
+    if where not in corners:
+        raise RunError(f"crossed corner {where} is not in signoff/{CROSSED}.toml")
+    corner = corners[where]
+    lines += paragraph(
+        "The bias source sees an open pin in power-down, so its current collapses instead of being sunk. The",
+        "benches feed ibias from a PMOS mirror on the macro's own supply, so whatever still leaks through the",
+        "switch counts in the supply current with lo_en low. That current is at most",
+        f"{number('{:.4f}', currents[top])} uA at {top} in {MAIN} ({sheet.source('power_down', top)}) and",
+        f"{number('{:.4f}', leak)} uA at {corner['process']} with {corner['res']} passives, {corner['vdd']:.2f} V and",
+        f"{corner['temp']} C in {CROSSED} ({sheet.source('power_down', where, CROSSED)}), both from power_down.")
+
+    readies = [sheet.value("wake", corner, f"wake_{case}_ready_ns")
+               for corner in CORNERS for case in ("lo_en", "ibias")]
+    lines += paragraph(
+        "The supply, ibias and lo_en may arrive in any order. lo_bias senses a tenth of the ibias current and",
+        "forms bias_on from it and lo_en, so bias_on rises with the last of the three. bias_on closes the bypass",
+        "of pbias_vco's filter and starts the ready timer, and ready opens the bypass again. The buffer's",
+        "internal enable is buf_en and lo_en and ready, so the buffer turns on only once the VCO runs, whether",
+        "buf_en rose before or after. A power-down empties the timer, so every wake starts it from zero. In the",
+        f"wake runs ready rises {number('{:.0f}', min(readies))} to {number('{:.0f}', max(readies))} ns after",
+        "the arrival.")
+
+    lines += paragraph(
+        "The wake bench runs two cases with buf_en high, code 3 and vctrl at vdd/2: lo_en rising with ibias",
+        "present, and ibias arriving with lo_en already high, which stands for ibias arriving 2 us or more after",
+        "the supply. Wake is the time from the arrival until the VCO's amplitude stays within 5% and its",
+        "frequency within 1 MHz of their final values. The buffer's lock and its output before ready are read",
+        "from ready, its internal enable in these runs. The power_down bench reads the supply current over the",
+        "last microsecond of 5 us with lo_en low, tsel 11 and every code bit on. The table comes from the run",
+        f"of {MAIN}.")
+    return lines + corner_table(sheet, POWER_DOWN)
 
 
 def lock_range(sheet):
@@ -655,10 +759,11 @@ def layout(sheet):
 
 
 PLOTS = (
-    ("lo_top_tt.png", "The whole circuit at tt: start-up from the supply ramp on seeded noise, the buffer enabled "
-                      "at 150 ns, the pad switched to div_out at 300 ns and one counter reading."),
-    ("lock_tt.png", "The lock after buf_en in lo_top at tt: the swings, and where each buffer edge falls in the VCO's "
-                    "cycle, against its final place."),
+    ("lo_top_tt.png", "The whole circuit at tt: start-up from the supply ramp on seeded noise, buf_en at 100 ns, the "
+                      "buffer's internal enable (the later of buf_en and ready) at {enable} ns, the pad switched to "
+                      "div_out at 150 ns and the counter read at 365 ns."),
+    ("lock_tt.png", "The lock after the buffer's internal enable in lo_top at tt: the swings, and where each buffer "
+                    "edge falls in the VCO's cycle, against its final place."),
     ("tuning.png", "The range of each code from vctrl 0.2 V to vdd - 0.2 V at the four corners, against the band."),
     ("frequency_vctrl.png", "Frequency against vctrl for every code at each corner, from doc/lock_range.csv "
                             "(transistors, buffer locked or not) and from the vco_model bench where it has run."),
@@ -671,10 +776,11 @@ def plots(sheet):
     lines = heading("Plots") + paragraph(
         f"``python3 -m doc.plots {sheet.folder}`` makes these plots from the run folders of a sign-off run and the",
         "sweeps' results files; the committed ones come from the runs named above.")
+    enable = number("{:.0f}", sheet.value("lo_top", "tt", "enable_ns"))
     for name, caption in PLOTS:
         if not (DOC / name).exists():
             raise RunError(f"no doc/{name}; run doc.plots first")
-        lines += [f".. image:: {name}", ""] + paragraph(caption)
+        lines += [f".. image:: {name}", ""] + paragraph(caption.format(enable=enable))
     return lines
 
 
@@ -683,7 +789,8 @@ def datasheet(folder, described):
     lines = [f".. generated by `python3 -m doc.datasheet {folder}` at revision {described}; edit doc/datasheet.py,"
              " not this file", ""]
     lines += design() + provenance(sheet, described) + pins() + conditions(sheet) + results(sheet)
-    lines += crossed(sheet) + per_corner(sheet) + lock_range(sheet) + harmonics(sheet) + detector(sheet)
+    lines += crossed(sheet) + per_corner(sheet) + power_down(sheet) + lock_range(sheet) + harmonics(sheet)
+    lines += detector(sheet)
     lines += counter(sheet) + model(sheet) + layout(sheet) + plots(sheet)
     while lines and not lines[-1]:
         lines.pop()

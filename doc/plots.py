@@ -13,10 +13,11 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 from matplotlib.lines import Line2D  # noqa: E402
 
+from benches.lo_top_post import COUNT_READ, internal_enable  # noqa: E402
 from benches.tuning_post import band  # noqa: E402
 from doc import runs  # noqa: E402
 from measure.lock import cycle_phases  # noqa: E402
-from measure.waveform import MeasurementError, read_wrdata  # noqa: E402
+from measure.waveform import MeasurementError, crossings, read_wrdata  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
 BAND = (2.380, 2.5035)
@@ -25,9 +26,9 @@ LOCK_RANGE = OUT / "lock_range.csv"
 DETECTOR_CODES = OUT / "detector_codes.csv"
 DPI = 90
 
-# lo_top's timing (benches/lo_top_stimulus.sp)
-ENABLE = 150e-9
-LOCK_WINDOW = (140e-9, 220e-9)
+# lo_top's timing (benches/lo_top_stimulus.sp), and the lock window around the buffer's internal enable
+TSEL = 150e-9
+LOCK_SPAN = (-10e-9, 70e-9)
 
 
 def envelope(t, v, width=1e-9):
@@ -50,8 +51,18 @@ def lo_top_waves(run):
     return read_wrdata(run / "spec" / "lo_top" / "tt" / "lo_top.txt")
 
 
-def lo_top(data):
+def enable_time(data):
+    """The buffer's internal enable in lo_top, the later of buf_en and ready, as the bench reads it."""
+    missing = [name for name in ("time", "v(vdd)", "v(buf_en)", "v(xlo.ready)") if name not in data]
+    if missing:
+        raise runs.RunError(f"lo_top's waveforms have no {', '.join(missing)}")
+    return internal_enable(data["time"], data, float(data["v(vdd)"][-1]))
+
+
+def lo_top(data, source):
     t = data["time"]
+    enable = enable_time(data)
+    buf_en = float(crossings(t, data["v(buf_en)"], float(data["v(vdd)"][-1]) / 2, "rise")[0])
     figure, axes = plt.subplots(3, 1, figsize=(7, 6), sharex=True)
     for axis, (name, wave) in zip(axes[:2], (
             ("VCO, V", data["v(xlo.vco_p)"] - data["v(xlo.vco_n)"]),
@@ -61,29 +72,41 @@ def lo_top(data):
         axis.set_ylabel(name)
     axes[2].plot(t * 1e9, data["v(div_out)"], label="div_out", linewidth=0.8)
     axes[2].plot(t * 1e9, data["v(tpad)"], label="tpad", linewidth=0.8)
+    axes[2].plot(t * 1e9, data["v(buf_en)"], "--", label="buf_en", linewidth=0.8)
+    axes[2].plot(t * 1e9, data["v(xlo.ready)"], ":", label="ready", linewidth=0.8)
     axes[2].set_ylabel("V")
-    axes[2].legend(loc="upper left")
+    axes[2].legend(loc="upper left", fontsize=7, ncol=4)
     axes[2].set_xlabel("time, ns")
-    axes[0].set_title("lo_top at tt, extracted core: start-up, buffer enable at 150 ns, tsel 11 at 300 ns")
+    for axis in axes:
+        axis.axvline(enable * 1e9, color="0.5", linewidth=0.8)
+    for moment in (TSEL, COUNT_READ):
+        axes[2].axvline(moment * 1e9, color="0.7", linewidth=0.8, linestyle="--")
+    axes[0].set_title(f"lo_top at tt, {source}: buf_en at {buf_en * 1e9:.0f} ns, internal enable at "
+                      f"{enable * 1e9:.0f} ns,\ntsel 11 at {TSEL * 1e9:.0f} ns, count read at "
+                      f"{COUNT_READ * 1e9:.0f} ns", fontsize=9)
     save(figure, "lo_top_tt.png")
 
 
-def lock_phase(data):
+def lock_phase(data, enable):
     """Buffer edges after enable and their phase against the VCO's cycles, unwrapped, in degrees."""
     t = data["time"]
-    inside = (t >= LOCK_WINDOW[0]) & (t <= LOCK_WINDOW[1])
+    first, last = enable + LOCK_SPAN[0], enable + LOCK_SPAN[1]
+    if first < t[0] or last > t[-1]:
+        raise runs.RunError(f"the lock window {first * 1e9:.0f} to {last * 1e9:.0f} ns lies outside the record")
+    inside = (t >= first) & (t <= last)
     vco = (data["v(xlo.vco_p)"] - data["v(xlo.vco_n)"])[inside]
     buffer = (data["v(lo_p)"] - data["v(lo_n)"])[inside]
     # edges of a buffer still too small to switch are noise, so the phase starts at a tenth of its swing
-    swing = np.max(np.abs(buffer[t[inside] >= LOCK_WINDOW[1] - 10e-9]))
-    start = t[inside][np.argmax((t[inside] > ENABLE) & (np.abs(buffer) >= 0.1 * swing))]
+    swing = np.max(np.abs(buffer[t[inside] >= last - 10e-9]))
+    start = t[inside][np.argmax((t[inside] > enable) & (np.abs(buffer) >= 0.1 * swing))]
     edges, phase = cycle_phases(t[inside], vco, buffer, start)
     return edges, np.degrees(np.unwrap(phase))
 
 
-def lock(data):
+def lock(data, source):
     t = data["time"]
-    inside = (t >= LOCK_WINDOW[0]) & (t <= LOCK_WINDOW[1])
+    enable = enable_time(data)
+    inside = (t >= enable + LOCK_SPAN[0]) & (t <= enable + LOCK_SPAN[1])
     figure, axes = plt.subplots(2, 1, figsize=(7, 4.5), sharex=True)
     for name, wave in (("VCO", data["v(xlo.vco_p)"] - data["v(xlo.vco_n)"]),
                        ("buffer", data["v(lo_p)"] - data["v(lo_n)"])):
@@ -91,13 +114,14 @@ def lock(data):
         axes[0].fill_between(middle * 1e9, bottom, top, linewidth=0, alpha=0.6, label=name)
     axes[0].set_ylabel("differential, V")
     axes[0].legend(loc="upper left", fontsize=8)
-    edges, phase = lock_phase(data)
+    edges, phase = lock_phase(data, enable)
     axes[1].plot(edges * 1e9, phase - phase[-1], ".", markersize=2)
     axes[1].set_ylabel("buffer edge in VCO cycle, degrees")
     axes[1].set_xlabel("time, ns")
     for axis in axes:
-        axis.axvline(ENABLE * 1e9, color="0.5", linewidth=0.8)
-    axes[0].set_title("lo_top at tt, extracted core: buffer lock after buf_en at 150 ns")
+        axis.axvline(enable * 1e9, color="0.5", linewidth=0.8)
+    axes[0].set_title(f"lo_top at tt, {source}: buffer lock after its internal enable at {enable * 1e9:.0f} ns",
+                      fontsize=9)
     save(figure, "lock_tt.png")
 
 
@@ -207,8 +231,9 @@ def main():
         if not run.is_dir():
             raise runs.RunError(f"no run folder {run}")
         data = lo_top_waves(run)
-        lo_top(data)
-        lock(data)
+        source = runs.source(run, "lo_top", "tt")
+        lo_top(data, source)
+        lock(data, source)
         tuning(run)
         frequency_vctrl(run)
         detector_codes()

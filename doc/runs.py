@@ -154,8 +154,82 @@ def figure(figures, name, where):
     return figures[name]
 
 
-def log_lines(run, bench, corner):
-    return _read_text(bench_log(run, bench, corner)).splitlines()
+# bank_bias's device voltages: the worst device of all, and each block's worst
+WORST_LINE = re.compile(r"^worst: (\S+) V across (\S+) in (\w+), between (\S+) and (\S+), in (\S.*)$")
+BLOCK_LINE = re.compile(r"^(\w+): (\S+) V across (\S+), between (\S+) and (\S+), in (\S.*)$")
+
+
+def device_voltages(path):
+    """The worst device and each block's worst from a bank_bias log, checked against its figures.
+
+    Returns {"worst": entry, "blocks": {block: entry}}, each entry with volts, device, block,
+    nodes (the two terminals) and run. The worst line must agree with max_device_v, each block's
+    line with its device_v_<block>, and the worst with the largest of the blocks.
+    """
+    lines = [line.strip() for line in _read_text(path).splitlines()]
+    figures = log_figures(path)
+
+    def entry(number, volts, device, block, one, other, run):
+        return {"volts": _number(volts, f"{path}:{number}"), "device": device, "block": block,
+                "nodes": (one, other), "run": run}
+
+    def agrees(volts, name, number):
+        printed = figure(figures, name, path)
+        # both printed to 4 decimals
+        if abs(volts - printed) > 0.6e-4:
+            raise RunError(f"{path}:{number}: {volts:.4f} V disagrees with {name} = {printed:g}")
+
+    worst_lines = [(number, line) for number, line in enumerate(lines, start=1) if line.startswith("worst:")]
+    if len(worst_lines) != 1:
+        raise RunError(f"{path}: {len(worst_lines)} worst: lines, one expected")
+    number, line = worst_lines[0]
+    found = WORST_LINE.match(line)
+    if not found:
+        raise RunError(f"{path}:{number}: garbled worst line: {line}")
+    volts, device, block, one, other, run = found.groups()
+    worst = entry(number, volts, device, block, one, other, run)
+    agrees(worst["volts"], "max_device_v", number)
+
+    names = [name[len("device_v_"):] for name in figures if name.startswith("device_v_")]
+    if not names:
+        raise RunError(f"{path}: no device_v_<block> = ... lines")
+    blocks = {}
+    for block in names:
+        own = [(number, line) for number, line in enumerate(lines, start=1) if line.startswith(f"{block}: ")]
+        if len(own) != 1:
+            raise RunError(f"{path}: {len(own)} lines of block {block}, one expected")
+        number, line = own[0]
+        found = BLOCK_LINE.match(line)
+        if not found:
+            raise RunError(f"{path}:{number}: garbled device-voltage line: {line}")
+        blocks[block] = entry(number, *found.group(2, 3), block, *found.group(4, 5, 6))
+        agrees(blocks[block]["volts"], f"device_v_{block}", number)
+    for number, line in enumerate(lines, start=1):
+        found = BLOCK_LINE.match(line)
+        if found and found.group(1) not in blocks:
+            raise RunError(f"{path}:{number}: block {found.group(1)} has no device_v_{found.group(1)} line")
+
+    largest = max(entry["volts"] for entry in blocks.values())
+    if worst["block"] not in blocks or abs(worst["volts"] - largest) > 0.6e-4 \
+            or abs(worst["volts"] - blocks[worst["block"]]["volts"]) > 0.6e-4:
+        raise RunError(f"{path}: the worst line ({worst['volts']:.4f} V in {worst['block']}) is not the largest "
+                       f"block's ({largest:.4f} V)")
+    return {"worst": worst, "blocks": blocks}
+
+
+def uses_port(text, cell, port):
+    """Whether any device or instance inside subcircuit cell connects to port, not only its header."""
+    joined = re.sub(r"\n\+", " ", text)
+    body = re.search(rf"^\.subckt\s+{re.escape(cell)}\s.*?$(.*?)^\.ends\b", joined, re.M | re.S | re.I)
+    if not body:
+        raise RunError(f"no subcircuit {cell}")
+    for statement in body.group(1).splitlines():
+        words = statement.split()
+        if not words or words[0].startswith(("*", ".")):
+            continue
+        if port in [word for word in words[1:] if "=" not in word]:
+            return True
+    return False
 
 
 def bench_corners(run, bench):
@@ -182,6 +256,11 @@ def source(run, bench, corner):
     if re.search(r"^\.subckt\s", text, re.M | re.I):
         return "schematic"
     return "no cells"
+
+
+def cells_text(run, bench, corner):
+    """The cells file that signoff wrote for a bench at a corner."""
+    return _read_text(bench_folder(run, bench, corner) / "cells.spice")
 
 
 def input_changes(data):

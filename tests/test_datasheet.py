@@ -94,3 +94,220 @@ def test_paragraph_keeps_the_minus():
         lines = datasheet.paragraph(text)
         assert not any(line.startswith("-") or line.endswith("-") for line in lines)
         assert " ".join(lines).split() == text.split()
+
+
+def test_result_rows_named_in_configurations():
+    for label, name, row_names, _, _ in datasheet.RESULTS:
+        rows = runs.configuration(name)["rows"]
+        assert all(row in rows for row in row_names), label
+    named = {(name, row) for _, name, row_names, _, _ in datasheet.RESULTS for row in row_names}
+    for row in ("pd_current", "wake", "wake_lock", "wake_quiet", "max_device_v"):
+        assert ("bodkin_lo", row) in named
+    assert ("bodkin_lo_crossed", "pd_current") in named
+
+
+# a run of the power-down, wake, lo_top and bank_bias benches at the four corners
+CORNERS = datasheet.CORNERS
+WAKE = {  # lo_en, ibias, ready after each, lock, quiet
+    "tt": (60.1, 50.2, 110.4, 112.0, 22.1, 55.0),
+    "ss_cold": (67.17, 52.55, 128.2, 132.6, 24.67, 57.04),
+    "ss_hot": (80.2, 70.4, 125.0, 127.5, 26.3, 52.3),
+    "ff_cold": (45.3, 40.1, 96.3, 98.8, 20.5, 60.1),
+}
+ENABLE = {"tt": 110.2, "ss_cold": 117.324, "ss_hot": 121.0, "ff_cold": 100.2}
+MUX = (runs.ROOT / "cells" / "lo_testmux.spice").read_text()
+
+
+def write(path, text):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+
+
+def bank_bias_log(blocks, bank=1.38):
+    """bank_bias's lines for {block: (volts, device, one, other, run)}, the worst first among equals."""
+    worst_block = max(blocks, key=lambda block: blocks[block][0])
+    volts, device, one, other, run = blocks[worst_block]
+    lines = [f"{run}: {volts:.4f} V across {device} in {worst_block}, between {one} and {other}",
+             f"worst: {volts:.4f} V across {device} in {worst_block}, between {one} and {other}, in {run}",
+             f"max_device_v = {volts:.4f}"]
+    lines += [f"{block}: {entry[0]:.4f} V across {entry[1]}, between {entry[2]} and {entry[3]}, in {entry[4]}"
+              for block, entry in blocks.items()]
+    lines += [f"device_v_{block} = {entry[0]:.4f}" for block, entry in blocks.items()]
+    return "\n".join(lines + [f"bank_device_v = {bank:.4f}", "step_settle_ns = 24.20"]) + "\n"
+
+
+def device_blocks(corner_index, detector=1.90):
+    blocks = {block: (1.5 + 0.01 * index + 0.001 * corner_index, f"x{block}.xm1", "vdd", f"x{block}.a",
+                      "buffer enable") for index, block in enumerate(datasheet.LEAF_CELLS)}
+    blocks["lo_pkdet"] = (detector, "xpkdet.xcpp", "xpkdet.gate_p", "0", "code 0, vctrl 0.20 V")
+    return blocks
+
+
+def corner_sheet(tmp_path, currents, leak=0.081, mux=MUX, device=None, drop=None):
+    """A sheet whose main run holds the four benches at every corner and whose crossed run holds pd_current.
+
+    device gives the detector's largest device voltage at each corner, which is then the worst of all;
+    drop names (bench, corner, line) to leave out of a log.
+    """
+    device = device or {corner: 1.90 for corner in CORNERS}
+    main, crossed = tmp_path / "bodkin_lo", tmp_path / "bodkin_lo_crossed"
+    cells = "* The cells of bench {}\n* lo_core, extracted by the project\n.subckt lo_core vdd vss\n.ends\n" + mux
+    for index, corner in enumerate(CORNERS):
+        wake = WAKE[corner]
+        logs = {
+            "power_down": f"pd_current_ua = {currents[corner]:.4g}\n",
+            "wake": "".join(f"{name} = {value:.4g}\n" for name, value in zip(
+                ("wake_lo_en_ns", "wake_ibias_ns", "wake_lo_en_ready_ns", "wake_ibias_ready_ns", "wake_lock_ns",
+                 "wake_quiet_db"), wake)) + f"wake_ns = {max(wake[:2]):.4g}\n",
+            "lo_top": f"enable_ns = {ENABLE[corner]:g}\npower_mw = 20.1\nworks = 1\n",
+            "bank_bias": bank_bias_log(device_blocks(index, device[corner])),
+        }
+        for bench, text in logs.items():
+            if drop and drop[:2] == (bench, corner):
+                text = "".join(line + "\n" for line in text.splitlines() if not line.startswith(drop[2]))
+            write(main / "spec" / bench / corner / "command.log", text)
+            write(main / "spec" / bench / corner / "cells.spice", cells.format(bench))
+    write(crossed / "spec" / "power_down" / "ff_1v98_hot_low" / "cells.spice", cells.format("power_down"))
+    write(crossed / "spec" / "power_down" / "ff_1v98_hot_low" / "command.log", f"pd_current_ua = {leak:.4g}\n")
+
+    worst = max(device.values())
+    sheet = datasheet.Sheet.__new__(datasheet.Sheet)
+    sheet.folder, sheet.main = tmp_path, main
+    sheet.runs = {"bodkin_lo": main, "bodkin_lo_crossed": crossed}
+    sheet.configurations = {name: runs.configuration(name) for name in sheet.runs}
+    sheet.reports = {
+        "bodkin_lo": {"name": "bodkin_lo", "figures": {"spec.max_device_v": worst},
+                      "checks": {"spec": {"items": [{"name": "max_device_v", "status": "pass", "text": ""}]}}},
+        "bodkin_lo_crossed": {"name": "bodkin_lo_crossed", "figures": {"spec.pd_current": leak},
+                              "checks": {"spec": {"items": [{"name": "pd_current", "status": "pass", "text": ""}]}}}}
+    sheet.values = {
+        "bodkin_lo": [{"row": "max_device_v", "where": corner, "value": device[corner], "unit": "V",
+                       "netlist": "extracted"} for corner in CORNERS],
+        "bodkin_lo_crossed": [{"row": "pd_current", "where": "ff_1v98_hot_low", "value": leak, "unit": "uA",
+                               "netlist": "extracted"}]}
+    sheet.corner_logs, sheet.sources = {}, {}
+    return sheet
+
+
+def table_row(lines, label):
+    """The cells after a row's label in a list-table."""
+    start = lines.index(f"   * - {label}")
+    cells = []
+    for line in lines[start + 1:]:
+        if not line.startswith("     - "):
+            break
+        cells.append(line[len("     - "):])
+    return cells
+
+
+CURRENTS = {"tt": 0.004, "ss_cold": 0.0011, "ss_hot": 0.012, "ff_cold": 0.02408}
+
+
+def test_power_down_section(tmp_path):
+    lines = datasheet.power_down(corner_sheet(tmp_path, CURRENTS))
+    text = " ".join(lines)
+    assert "Power-down and start-up" in lines[0]
+    assert "at most 0.0241 uA at ff_cold in bodkin_lo (extracted core)" in text
+    assert "0.0810 uA at ff with low passives, 1.98 V and 85 C in bodkin_lo_crossed (extracted core)" in text
+    assert "ready rises 96 to 133 ns after the arrival" in text
+    assert table_row(lines, "Supply current with lo_en low, uA") == [
+        "0.0040", "0.0011", "0.0120", "0.0241", "power_down", "extracted core"]
+    assert table_row(lines, "Wake after lo_en, ns") == ["60.1", "67.2", "80.2", "45.3", "wake", "extracted core"]
+    assert table_row(lines, "Ready after ibias, ns")[:4] == ["112.0", "132.6", "127.5", "98.8"]
+    assert table_row(lines, "Buffer lock after ready, worse case, ns")[:4] == ["22.1", "24.7", "26.3", "20.5"]
+    assert table_row(lines, "Buffer output before ready, below its locked level, worse case, dB")[:4] == [
+        "55.0", "57.0", "52.3", "60.1"]
+    # the test mux as simulated: lo_en not used in this revision's cell, used once it is wired
+    assert "no device in it uses lo_en" in text
+    forced = MUX.replace("XMP0 tsel0_b tsel0 vdd vdd", "XMP0 tsel0_b lo_en vdd vdd")
+    text = " ".join(datasheet.power_down(corner_sheet(tmp_path / "forced", CURRENTS, mux=forced)))
+    assert "forces its decoder to 00" in text and "no device in it uses lo_en" not in text
+
+
+def test_power_down_worst_current_either_corner(tmp_path):
+    currents = dict(CURRENTS, tt=0.0315)
+    text = " ".join(datasheet.power_down(corner_sheet(tmp_path, currents)))
+    assert "at most 0.0315 uA at tt in bodkin_lo" in text
+
+
+def test_power_down_missing_figure_or_run(tmp_path):
+    for index, drop in enumerate((("wake", "ss_hot", "wake_ibias_ready_ns"), ("power_down", "tt", "pd_current_ua"),
+                                  ("wake", "ff_cold", "wake_quiet_db"))):
+        sheet = corner_sheet(tmp_path / str(index), CURRENTS, drop=drop)
+        with pytest.raises(RunError):
+            datasheet.power_down(sheet)
+    sheet = corner_sheet(tmp_path / "gone", CURRENTS)
+    (sheet.main / "spec" / "wake" / "ss_cold" / "command.log").unlink()
+    with pytest.raises(RunError):
+        datasheet.power_down(sheet)
+    # no crossed run of pd_current
+    sheet = corner_sheet(tmp_path / "crossed", CURRENTS)
+    sheet.values["bodkin_lo_crossed"] = [dict(sheet.values["bodkin_lo_crossed"][0], row="band_low")]
+    with pytest.raises(RunError):
+        datasheet.power_down(sheet)
+
+
+def test_per_corner_new_figures(tmp_path):
+    sheet = corner_sheet(tmp_path, CURRENTS)
+    entries = [entry for entry in datasheet.PER_CORNER
+               if entry[0].startswith("Largest device voltage,") or "internal enable" in entry[0]]
+    assert len(entries) == len(datasheet.LEAF_CELLS) + 1
+    lines = datasheet.corner_table(sheet, entries)
+    assert table_row(lines, "Buffer's internal enable in lo_top (buf_en at 100 ns), ns") == [
+        "110.2", "117.3", "121.0", "100.2", "lo_top", "extracted core"]
+    assert table_row(lines, "Largest device voltage, lo_pkdet, V")[:4] == ["1.900"] * 4
+    assert table_row(lines, "Largest device voltage, lo_core, V")[:4] == ["1.500", "1.501", "1.502", "1.503"]
+    assert table_row(lines, "Largest device voltage, lo_testmux, V")[:4] == ["1.560", "1.561", "1.562", "1.563"]
+    # a block's line missing, or garbled
+    sheet = corner_sheet(tmp_path / "missing", CURRENTS, drop=("bank_bias", "ss_hot", "lo_tank:"))
+    with pytest.raises(RunError):
+        datasheet.corner_table(sheet, entries)
+    sheet = corner_sheet(tmp_path / "garbled", CURRENTS)
+    log = sheet.main / "spec" / "bank_bias" / "tt" / "command.log"
+    log.write_text(log.read_text().replace("lo_bias: 1.5200 V across xlo_bias.xm1,",
+                                           "lo_bias: 1.5200 V at xlo_bias.xm1,"))
+    with pytest.raises(RunError):
+        datasheet.corner_table(sheet, entries)
+
+
+def test_device_voltage_names_block_and_run(tmp_path):
+    for order, device in enumerate(({"tt": 1.95, "ss_cold": 1.93, "ss_hot": 1.94, "ff_cold": 2.5011},
+                                    {"tt": 2.5011, "ss_cold": 1.93, "ss_hot": 1.94, "ff_cold": 1.95})):
+        sheet = corner_sheet(tmp_path / str(order), CURRENTS, device=device)
+        text = " ".join(datasheet.device_voltage(sheet))
+        where = "ff_cold" if order == 0 else "tt"
+        assert (f"missed by 521.1 mV at {where}, 2.5011 V across xpkdet.xcpp in lo_pkdet, between xpkdet.gate_p"
+                " and 0, in bank_bias's run \"code 0, vctrl 0.20 V\"") in text
+        assert "see at most 1.38 V" in text
+    sheet = corner_sheet(tmp_path / "met", CURRENTS, device={corner: 1.9 for corner in CORNERS})
+    assert "row is met at tt, 1.9000 V across xpkdet.xcpp" in " ".join(datasheet.device_voltage(sheet))
+
+
+def test_device_voltage_old_or_missing_line_fails(tmp_path):
+    device = {"tt": 1.95, "ss_cold": 1.93, "ss_hot": 1.94, "ff_cold": 2.5011}
+    sheet = corner_sheet(tmp_path / "old", CURRENTS, device=device)
+    log = sheet.main / "spec" / "bank_bias" / "ff_cold" / "command.log"
+    # the format before the blocks were named
+    old = "worst: 2.5011 V across xpkdet.xcpp in lo_pkdet, between xpkdet.gate_p and 0, in code 0, vctrl 0.20 V"
+    log.write_text(log.read_text().replace(old, "worst: 2.5011 V across xpkdet.xcpp, between xpkdet.gate_p and 0"))
+    with pytest.raises(RunError):
+        datasheet.device_voltage(sheet)
+    sheet = corner_sheet(tmp_path / "none", CURRENTS, device=device, drop=("bank_bias", "ff_cold", "worst:"))
+    with pytest.raises(RunError):
+        datasheet.device_voltage(sheet)
+    # a row whose worst differs from the log's
+    sheet = corner_sheet(tmp_path / "differs", CURRENTS, device=device)
+    sheet.values["bodkin_lo"][3]["value"] = sheet.reports["bodkin_lo"]["figures"]["spec.max_device_v"] = 2.6
+    with pytest.raises(RunError):
+        datasheet.device_voltage(sheet)
+
+
+def test_ports_name_lo_en():
+    lines = datasheet.pins()
+    assert "   * - lo_en" in lines
+    assert lines.index("   * - lo_en") < lines.index("   * - buf_en")
+
+
+def test_plot_caption_takes_the_enable(tmp_path):
+    text = " ".join(datasheet.plots(corner_sheet(tmp_path, CURRENTS)))
+    assert "internal enable (the later of buf_en and ready) at 110 ns" in text

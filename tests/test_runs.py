@@ -61,6 +61,84 @@ def test_source(tmp_path):
         runs.source(tmp_path, "e", "tt")
 
 
+# bank_bias's device voltages, as the bench prints them
+BANK_BIAS = """code 0, vctrl 0.20 V: 1.9012 V across xpkdet.xcpp in lo_pkdet, between xpkdet.gate_p and 0
+buffer enable: 1.9521 V across xrf.xcore.xbuf_inv_p in lo_core, between vdd and xrf.xcore.buf_en_b
+power-down and wake: 1.9433 V across xlo.xbias.xp_sense in lo_bias, between xlo.xbias.sense and vdd
+worst: 1.9521 V across xrf.xcore.xbuf_inv_p in lo_core, between vdd and xrf.xcore.buf_en_b, in buffer enable
+step from code 7 to 0 at vctrl 0.2 V: 2.7895 GHz after 24.2 ns (budget 100 ns)
+max_device_v = 1.9521
+lo_core: 1.9521 V across xrf.xcore.xbuf_inv_p, between vdd and xrf.xcore.buf_en_b, in buffer enable
+lo_bias: 1.9433 V across xlo.xbias.xp_sense, between xlo.xbias.sense and vdd, in power-down and wake
+lo_pkdet: 1.9012 V across xpkdet.xcpp, between xpkdet.gate_p and 0, in code 0, vctrl 0.20 V
+device_v_lo_core = 1.9521
+device_v_lo_bias = 1.9433
+device_v_lo_pkdet = 1.9012
+bank_device_v = 1.3800
+"""
+
+
+def test_device_voltages_known(tmp_path):
+    found = runs.device_voltages(write(tmp_path / "command.log", BANK_BIAS))
+    assert found["worst"] == {"volts": 1.9521, "device": "xrf.xcore.xbuf_inv_p", "block": "lo_core",
+                              "nodes": ("vdd", "xrf.xcore.buf_en_b"), "run": "buffer enable"}
+    assert set(found["blocks"]) == {"lo_core", "lo_bias", "lo_pkdet"}
+    assert found["blocks"]["lo_bias"]["volts"] == 1.9433
+    assert found["blocks"]["lo_bias"]["nodes"] == ("xlo.xbias.sense", "vdd")
+    # a run whose name holds commas
+    assert found["blocks"]["lo_pkdet"]["run"] == "code 0, vctrl 0.20 V"
+
+
+def test_device_voltages_worst_either_order(tmp_path):
+    # the detector the worst instead, its lines first
+    text = BANK_BIAS.replace("1.9012", "1.9900").replace("max_device_v = 1.9521", "max_device_v = 1.9900")
+    text = text.replace("worst: 1.9521 V across xrf.xcore.xbuf_inv_p in lo_core, between vdd and xrf.xcore.buf_en_b,"
+                        " in buffer enable",
+                        "worst: 1.9900 V across xpkdet.xcpp in lo_pkdet, between xpkdet.gate_p and 0, in code 0,"
+                        " vctrl 0.20 V")
+    lines = text.splitlines()
+    blocks = [line for line in lines if line.startswith("lo_")]
+    text = "\n".join([line for line in lines if not line.startswith("lo_")] + list(reversed(blocks))) + "\n"
+    found = runs.device_voltages(write(tmp_path / "command.log", text))
+    assert found["worst"]["block"] == "lo_pkdet" and found["worst"]["volts"] == 1.99
+    assert found["worst"]["run"] == "code 0, vctrl 0.20 V"
+
+
+def test_device_voltages_garbled_or_missing(tmp_path):
+    cases = {
+        # the old format, with no block
+        "no_block": BANK_BIAS.replace("xrf.xcore.xbuf_inv_p in lo_core, between vdd and xrf.xcore.buf_en_b, in buffer"
+                                      " enable", "xrf.xcore.xbuf_inv_p, between vdd and xrf.xcore.buf_en_b"),
+        "number": BANK_BIAS.replace("worst: 1.9521 V", "worst: 1.95x1 V"),
+        "no_worst": "\n".join(line for line in BANK_BIAS.splitlines() if not line.startswith("worst:")),
+        "two_worst": BANK_BIAS + "worst: 1.9521 V across a in lo_core, between b and c, in buffer enable\n",
+        "no_run": BANK_BIAS.replace(", in power-down and wake\n", "\n"),
+        "block_line_missing": "\n".join(line for line in BANK_BIAS.splitlines() if not line.startswith("lo_bias:")),
+        "figure_missing": BANK_BIAS.replace("device_v_lo_bias = 1.9433\n", ""),
+        "max_missing": BANK_BIAS.replace("max_device_v = 1.9521\n", ""),
+        "worst_disagrees": BANK_BIAS.replace("max_device_v = 1.9521", "max_device_v = 1.9621"),
+        "block_disagrees": BANK_BIAS.replace("device_v_lo_bias = 1.9433", "device_v_lo_bias = 1.9333"),
+        "not_largest": BANK_BIAS.replace("1.9433", "1.9700"),
+    }
+    for name, text in cases.items():
+        with pytest.raises(RunError):
+            runs.device_voltages(write(tmp_path / f"{name}.log", text))
+    with pytest.raises(RunError):
+        runs.device_voltages(tmp_path / "none.log")
+
+
+def test_uses_port():
+    text = (".subckt mux vdd vss lo_en sel\n+ pad\nxa pad sel vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15\n"
+            "* lo_en not yet used\n.ends mux\n.subckt other vdd lo_en\nxb vdd\n+ lo_en vdd vdd pfet w=1\n.ends other\n")
+    assert not runs.uses_port(text, "mux", "lo_en")
+    assert runs.uses_port(text, "mux", "sel")
+    # through a continuation line
+    assert runs.uses_port(text, "other", "lo_en")
+    assert runs.uses_port(text.replace("xa pad sel", "xa pad lo_en"), "mux", "lo_en")
+    with pytest.raises(RunError):
+        runs.uses_port(text, "missing", "lo_en")
+
+
 # report.json and values.csv
 VALUES = ("row,where,value,unit,netlist\n"
           "pout,tt,1.08,dBm,schematic\npout,ss_cold,0.358,dBm,schematic\npout,ff_cold,1.28,dBm,schematic\n"
