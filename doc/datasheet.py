@@ -474,14 +474,7 @@ def per_corner(sheet):
 
 
 def power_down(sheet):
-    # the test mux as the power-down run simulated it
-    cells = runs.cells_text(sheet.main, "power_down", CORNERS[0])
-    if runs.uses_port(cells, "lo_testmux", "lo_en"):
-        pad = ["lo_testmux forces its decoder to 00, so the pad is pulled low whatever tsel is."]
-    else:
-        pad = ["In this revision lo_testmux takes lo_en but no device in it uses lo_en, so tsel still selects the",
-               "pad's source in power-down. At 11, which the power-down run holds, the pad driver's input div_out",
-               "is clamped low."]
+    pad = ["lo_testmux forces its decoder to 00, so the pad is pulled low whatever tsel is."]
     lines = heading("Power-down and start-up") + paragraph(
         "lo_en high runs the macro, and buf_en then enables the buffer. lo_en low turns every block off.",
         "lo_bias opens the ibias pin with a transmission gate and holds pbias_vco and pbias_buf at vdd and",

@@ -217,21 +217,6 @@ def device_voltages(path):
     return {"worst": worst, "blocks": blocks}
 
 
-def uses_port(text, cell, port):
-    """Whether any device or instance inside subcircuit cell connects to port, not only its header."""
-    joined = re.sub(r"\n\+", " ", text)
-    body = re.search(rf"^\.subckt\s+{re.escape(cell)}\s.*?$(.*?)^\.ends\b", joined, re.M | re.S | re.I)
-    if not body:
-        raise RunError(f"no subcircuit {cell}")
-    for statement in body.group(1).splitlines():
-        words = statement.split()
-        if not words or words[0].startswith(("*", ".")):
-            continue
-        if port in [word for word in words[1:] if "=" not in word]:
-            return True
-    return False
-
-
 def bench_corners(run, bench):
     """Corner folders of a bench in a run, which must hold at least one."""
     folder = pathlib.Path(run) / "spec" / bench

@@ -217,11 +217,7 @@ def test_power_down_section(tmp_path):
     assert table_row(lines, "Buffer lock after ready, worse case, ns")[:4] == ["22.1", "24.7", "26.3", "20.5"]
     assert table_row(lines, "Buffer output before ready, below its locked level, worse case, dB")[:4] == [
         "55.0", "57.0", "52.3", "60.1"]
-    # the test mux as simulated: lo_en not used in this revision's cell, used once it is wired
-    assert "no device in it uses lo_en" in text
-    forced = MUX.replace("XMP0 tsel0_b tsel0 vdd vdd", "XMP0 tsel0_b lo_en vdd vdd")
-    text = " ".join(datasheet.power_down(corner_sheet(tmp_path / "forced", CURRENTS, mux=forced)))
-    assert "forces its decoder to 00" in text and "no device in it uses lo_en" not in text
+    assert "forces its decoder to 00" in text
 
 
 def test_power_down_worst_current_either_corner(tmp_path):

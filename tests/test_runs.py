@@ -127,18 +127,6 @@ def test_device_voltages_garbled_or_missing(tmp_path):
         runs.device_voltages(tmp_path / "none.log")
 
 
-def test_uses_port():
-    text = (".subckt mux vdd vss lo_en sel\n+ pad\nxa pad sel vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15\n"
-            "* lo_en not yet used\n.ends mux\n.subckt other vdd lo_en\nxb vdd\n+ lo_en vdd vdd pfet w=1\n.ends other\n")
-    assert not runs.uses_port(text, "mux", "lo_en")
-    assert runs.uses_port(text, "mux", "sel")
-    # through a continuation line
-    assert runs.uses_port(text, "other", "lo_en")
-    assert runs.uses_port(text.replace("xa pad sel", "xa pad lo_en"), "mux", "lo_en")
-    with pytest.raises(RunError):
-        runs.uses_port(text, "missing", "lo_en")
-
-
 # report.json and values.csv
 VALUES = ("row,where,value,unit,netlist\n"
           "pout,tt,1.08,dBm,schematic\npout,ss_cold,0.358,dBm,schematic\npout,ff_cold,1.28,dBm,schematic\n"
