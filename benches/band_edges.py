@@ -59,6 +59,8 @@ MAX_STEP = 4e-12
 def circuit(code, vctrl, enable, load_step, vco_short=None):
     bits = [(code >> bit) & 1 for bit in range(3)]
     lines = [
+        "* operating point by source stepping, see benches/tuning.sp",
+        ".option gminsteps=0",
         "vsup vdd 0 {vdd}",
         "iib vdd ibias 100u",
         "rib ibias 0 1meg",

@@ -182,6 +182,8 @@ def detector_deck(header, netlist, codes):
 .include {header}
 .include {netlist}
 .include {ROOT / 'cells' / 'lo_rf.spice'}
+* operating point by source stepping, see benches/tuning.sp
+.option gminsteps=0
 vsup vdd 0 {{vdd}}
 iib vdd ibias 100u
 vctrl vctrl_src 0 {{vdd/2}}

@@ -21,6 +21,8 @@ def sources(vctrl, codes, controls, supply="{vdd}", reference="100u"):
     mirror's diode, which is on a supply of its own. Each control drives its pin through 100 ohm.
     """
     lines = [
+        "* operating point by source stepping, see benches/tuning.sp",
+        ".option gminsteps=0",
         f"vsup vdd 0 {supply}",
         "vref_supply ref_supply 0 {vdd}",
         f"iref ref_diode 0 {reference}",

@@ -4,6 +4,8 @@
 def circuit(vctrl, codes, enable, kick=True):
     """Deck lines of the oscillator; codes and enable are source values, as numbers or expressions."""
     lines = [
+        "* operating point by source stepping, see benches/tuning.sp",
+        ".option gminsteps=0",
         "vsup vdd 0 {vdd}",
         "iib vdd ibias 100u",
         "rib ibias 0 1meg",

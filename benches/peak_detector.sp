@@ -1,6 +1,10 @@
 * peak_detector: detector reading at the test pad against the tank amplitude at codes 0 and 7
 .include $ROOT/cells/lo_rf.spice
 
+* Operating point by source stepping when Newton alone fails: gmin stepping walks the bias and
+* enable logic through states where the kit varactor's cosh overflows and ngspice reports errors.
+.option gminsteps=0
+
 * supplies, split so that each part's current can be read
 vrf vdd_rf 0 {vdd}
 vclock vdd_clock 0 {vdd}

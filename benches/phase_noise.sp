@@ -11,6 +11,10 @@
 .param level = 0.65
 .param hold = 0.4
 
+* Operating point by source stepping when Newton alone fails: gmin stepping walks the bias and
+* enable logic through states where the kit varactor's cosh overflows and ngspice reports errors.
+.option gminsteps=0
+
 * supply, bias current with its source's output resistance
 vsup vdd 0 {vdd}
 iib vdd ibias 100u

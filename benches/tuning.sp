@@ -6,6 +6,10 @@
 .param bit2 = 0
 .param top = 0
 
+* Operating point by source stepping when Newton alone fails: gmin stepping walks the bias and
+* enable logic through states where the kit varactor's cosh overflows and ngspice reports errors.
+.option gminsteps=0
+
 * supply, bias current with its source's output resistance
 vsup vdd 0 {vdd}
 iib vdd ibias 100u

@@ -256,6 +256,7 @@ def drive_run(folder, netlist, code, level, centre, peak, drive_hz):
     bits = code_sources(code)
     lines = header(f"large-signal drive at code {code}", netlist)[:3] + [
         f".include {ngspice.ROOT / 'models' / 'lo_ind.spice'}",
+        "* operating point by source stepping, see benches/tuning.sp", ".option gminsteps=0",
         "vsup vdd 0 {vdd}", "iib vdd ibias 100u", "rib ibias 0 1meg",
         f"vctrl vctrl 0 {AC_VCTRL}"]
     lines += [f"vcode{bit} code{bit} 0 {value}" for bit, value in enumerate(bits)]
