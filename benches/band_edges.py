@@ -7,6 +7,7 @@ import sys
 import numpy
 
 from benches import ngspice
+from benches.macro import NODESET
 from benches.ngspice import SimulationError
 from measure.lock import lock_time
 from measure.waveform import (MeasurementError, crossings, frequency, line_power, uniform_steps,
@@ -59,8 +60,7 @@ MAX_STEP = 4e-12
 def circuit(code, vctrl, enable, load_step, vco_short=None):
     bits = [(code >> bit) & 1 for bit in range(3)]
     lines = [
-        "* operating point by source stepping, see benches/tuning.sp",
-        ".option gminsteps=0",
+        *NODESET,
         "vsup vdd 0 {vdd}",
         "iib vdd ibias 100u",
         "rib ibias 0 1meg",

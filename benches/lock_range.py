@@ -24,6 +24,7 @@ import tomllib
 
 import numpy
 
+from benches.macro import NODESET
 from benches import band_edges, ngspice
 from benches.crossed_corners import simulate, table, value
 from benches.ngspice import SimulationError
@@ -182,8 +183,7 @@ def detector_deck(header, netlist, codes):
 .include {header}
 .include {netlist}
 .include {ROOT / 'cells' / 'lo_rf.spice'}
-* operating point by source stepping, see benches/tuning.sp
-.option gminsteps=0
+{chr(10).join(NODESET)}
 vsup vdd 0 {{vdd}}
 iib vdd ibias 100u
 vctrl vctrl_src 0 {{vdd/2}}

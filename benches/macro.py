@@ -5,6 +5,15 @@ LEVELS = ("lo_rf", "lo_div64", "lo_top")
 LEAF_CELLS = ("lo_core", "lo_tank", "lo_bias", "lo_clkin", "lo_tspc2", "lo_pkdet", "lo_testmux")
 OSCILLATOR_CELLS = ("lo_core", "lo_tank", "lo_bias", "lo_clkin", "lo_pkdet")
 
+# Operating point from the bias and enable logic as it runs, for the decks that start from one
+# with lo_en high and ibias present: from zero, Newton walks the logic through states where the
+# kit varactor's cosh overflows, which ngspice reports as errors. Nodes of xbias and xrf.
+NODESET = [
+    ".nodeset v(ready)=1.8 v(xbias.timer)=1.8 v(xbias.timer_b)=0 v(xbias.bypass)=0 v(xbias.bias_on)=1.8",
+    "+ v(xbias.bias_on_b)=0 v(xbias.sense)=0 v(lo_en_b)=0.05 v(xrf.xcore.enable_b)=0 v(xrf.xcore.enable)=1.8",
+    "+ v(xrf.xcore.buf_en_b)=0.05 v(xrf.enable_low)=0.05",
+]
+
 LOADS = [
     "",
     "* mixer input",
@@ -21,8 +30,6 @@ def sources(vctrl, codes, controls, supply="{vdd}", reference="100u"):
     mirror's diode, which is on a supply of its own. Each control drives its pin through 100 ohm.
     """
     lines = [
-        "* operating point by source stepping, see benches/tuning.sp",
-        ".option gminsteps=0",
         f"vsup vdd 0 {supply}",
         "vref_supply ref_supply 0 {vdd}",
         f"iref ref_diode 0 {reference}",
@@ -57,9 +64,13 @@ def circuit(vctrl, codes, buf_en, lo_en="{vdd}", tsel=("0", "0"), supply="{vdd}"
     return "\n".join(lines)
 
 
-def oscillator(vctrl, codes, buf_en, lo_en="{vdd}", reference="100u", start=0.1e-9):
-    """Deck lines of the bias, the oscillator and buffer, and the loads on the tank, without the divider."""
-    lines = sources(vctrl, codes, {"buf_en": buf_en, "lo_en": lo_en}, reference=reference) + [
+def oscillator(vctrl, codes, buf_en, lo_en="{vdd}", reference="100u", start=0.1e-9, running=True):
+    """Deck lines of the bias, the oscillator and buffer, and the loads on the tank, without the divider.
+
+    running starts the operating point from the logic's running state (NODESET).
+    """
+    lines = (NODESET if running else []) + sources(vctrl, codes, {"buf_en": buf_en, "lo_en": lo_en},
+                                                    reference=reference) + [
         "xbias vdd 0 ibias lo_en lo_en_b pbias_vco pbias_buf nbias ready lo_bias",
         "xrf vdd 0 vctrl code0 code1 code2 buf_en lo_en lo_en_b ready pbias_vco pbias_buf vco_p vco_n vco_ct lo_p lo_n lo_rf",
         "",

@@ -1,11 +1,12 @@
 """The VCO with its bias, buffer and the loads on its tank, as a bench body."""
 
+from benches.macro import NODESET
+
 
 def circuit(vctrl, codes, enable, kick=True):
     """Deck lines of the oscillator; codes and enable are source values, as numbers or expressions."""
     lines = [
-        "* operating point by source stepping, see benches/tuning.sp",
-        ".option gminsteps=0",
+        *NODESET,
         "vsup vdd 0 {vdd}",
         "iib vdd ibias 100u",
         "rib ibias 0 1meg",

@@ -1,9 +1,11 @@
 * peak_detector: detector reading at the test pad against the tank amplitude at codes 0 and 7
 .include $ROOT/cells/lo_rf.spice
 
-* Operating point by source stepping when Newton alone fails: gmin stepping walks the bias and
-* enable logic through states where the kit varactor's cosh overflows and ngspice reports errors.
-.option gminsteps=0
+* Operating point from the bias and enable logic as it runs: from zero, Newton walks the logic
+* through states where the kit varactor's cosh overflows, which ngspice reports as errors.
+.nodeset v(ready)=1.8 v(xbias.timer)=1.8 v(xbias.timer_b)=0 v(xbias.bypass)=0 v(xbias.bias_on)=1.8
++ v(xbias.bias_on_b)=0 v(xbias.sense)=0 v(lo_en_b)=0.05 v(xrf.xcore.enable_b)=0 v(xrf.xcore.enable)=1.8
++ v(xrf.xcore.buf_en_b)=0.05 v(xrf.enable_low)=0.05
 
 * supplies, split so that each part's current can be read
 vrf vdd_rf 0 {vdd}

@@ -11,9 +11,11 @@
 .param level = 0.65
 .param hold = 0.4
 
-* Operating point by source stepping when Newton alone fails: gmin stepping walks the bias and
-* enable logic through states where the kit varactor's cosh overflows and ngspice reports errors.
-.option gminsteps=0
+* Operating point from the bias and enable logic as it runs: from zero, Newton walks the logic
+* through states where the kit varactor's cosh overflows, which ngspice reports as errors.
+.nodeset v(ready)=1.8 v(xbias.timer)=1.8 v(xbias.timer_b)=0 v(xbias.bypass)=0 v(xbias.bias_on)=1.8
++ v(xbias.bias_on_b)=0 v(xbias.sense)=0 v(lo_en_b)=0.05 v(xrf.xcore.enable_b)=0 v(xrf.xcore.enable)=1.8
++ v(xrf.xcore.buf_en_b)=0.05 v(xrf.enable_low)=0.05
 
 * supply, bias current with its source's output resistance
 vsup vdd 0 {vdd}

@@ -59,10 +59,10 @@ def wake_case(folder, netlist, name, density, seed):
     # code 3 at vctrl vdd/2, mid-band at tt
     codes = ["{vdd}", "{vdd}", "0"]
     if name == "lo_en":
-        body = macro.oscillator("{vdd/2}", codes, "{vdd}", lo_en=step, start=None)
+        body = macro.oscillator("{vdd/2}", codes, "{vdd}", lo_en=step, start=None, running=False)
     else:
         reference = f"pwl(0 0 {ARRIVAL:g} 0 {ARRIVAL + IBIAS_RISE:g} 100u)"
-        body = macro.oscillator("{vdd/2}", codes, "{vdd}", reference=reference, start=None)
+        body = macro.oscillator("{vdd/2}", codes, "{vdd}", reference=reference, start=None, running=False)
     body += f"\n\n* seeded start-up noise into the tank\ninoise vco_p vco_n pwl(\n+ {noise_pwl(density, seed, ARRIVAL, NOISE_SPAN, NOISE_STEP)})\n"
     waves = ngspice.transient(folder, "power_down", f"wake_{name}", netlist, body, SAVES, WAKE_STOP, MAX_STEP)
     time = waves["time"]

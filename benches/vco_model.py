@@ -8,7 +8,7 @@ import sys
 
 import numpy
 
-from benches import ngspice, oscillator
+from benches import macro, ngspice, oscillator
 from benches.ngspice import SimulationError
 from measure.tank import (PAIR_NAMES, SERIES_NAMES, charge_law_fit, common_mode, cycle_mean, pair_law,
                           pair_law_fit, phasor, printed_values, series_law_fit, sine_capacitance, steep_points,
@@ -256,7 +256,7 @@ def drive_run(folder, netlist, code, level, centre, peak, drive_hz):
     bits = code_sources(code)
     lines = header(f"large-signal drive at code {code}", netlist)[:3] + [
         f".include {ngspice.ROOT / 'models' / 'lo_ind.spice'}",
-        "* operating point by source stepping, see benches/tuning.sp", ".option gminsteps=0",
+        *macro.NODESET,
         "vsup vdd 0 {vdd}", "iib vdd ibias 100u", "rib ibias 0 1meg",
         f"vctrl vctrl 0 {AC_VCTRL}"]
     lines += [f"vcode{bit} code{bit} 0 {value}" for bit, value in enumerate(bits)]
