@@ -356,6 +356,16 @@ lo_top shortened to 370 ns, not 310 ns
    domain leaves reset two divided-clock edges later, so cnt_start at 90 ns and a reading at 365 ns
    is the shortest plan that counts a whole gate. lo_top took 244 s at tt, against about 390 s.
 
+Operating point lost in the logic
+   With the ready timer driving the bypass through a chain of gates, Newton from zero no longer
+   found the operating point of the deck benches: at tt the kit varactor's behavioural source
+   printed "out of range for cosh" in its first iterations, and at ff, 1.98 V, -40 C with high
+   passives during gmin stepping, and signoff counts those lines as failed runs. Removing the
+   bypass or tying ready high let Newton converge at once. Source stepping still printed the
+   error at tt. Every deck that starts from a running operating point now gives a .nodeset of the
+   bias and enable logic as it runs (benches.macro.NODESET), and the tuning deck's operating
+   points then solve without an error at tt, ss_cold and both tuning crossings.
+
 Wake runs slowed by their noise source
    The wake runs inject seeded noise into the tank from the arrival on, as lo_top does from the
    supply ramp. Every PWL sample is a breakpoint after which ngspice cuts its step to a tenth of
