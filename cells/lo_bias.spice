@@ -61,9 +61,8 @@ xn_sense sense mirror vss vss sky130_fd_pr__nfet_01v8 l=1 w=2 nf=1 ad=0.58 as=0.
 xp_sense sense vss vdd vdd sky130_fd_pr__pfet_01v8 l=10 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * bias_on: lo_en high and ibias present
-* The order of each PMOS stack keeps its middle node inside the rails: an edge that would couple
-* it beyond vdd or vss arrives while the node is tied to the other side. The other orders took this
-* middle node 0.13 V below vss at wake and the bypass's 0.26 V above vdd at power-down.
+* The stack's order keeps its middle node inside the rails: the edge that would couple it beyond
+* vss at wake arrives while the node is tied to vdd. The other order took it 0.13 V below vss.
 xp_on_a on_mid lo_en_b vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xp_on_b bias_on sense on_mid vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xn_on_a bias_on sense vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -83,8 +82,13 @@ xp_ready ready timer_b vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2
 xn_ready ready timer_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * bypass while bias_on and not yet ready
-xp_bypass_a bypass_mid ready vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp_bypass_b bypass bias_on_b bypass_mid vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn_bypass_a bypass bias_on_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xn_bypass_b bypass ready vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* A NAND and an inverter, not a NOR, so that the bypass is off with its inputs low, as gmin
+* stepping pulls them: with the NOR on, the operating point's gmin steps passed through states
+* where the kit varactor's cosh overflowed.
+xp_bypass_a bypass_b bias_on vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xp_bypass_b bypass_b timer_b vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xn_bypass_a bypass_b timer_b bypass_mid vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xn_bypass_b bypass_mid bias_on vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xp_bypass_inv bypass bypass_b vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn_bypass_inv bypass bypass_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends lo_bias

@@ -362,9 +362,12 @@ Operating point lost in the logic
    printed "out of range for cosh" in its first iterations, and at ff, 1.98 V, -40 C with high
    passives during gmin stepping, and signoff counts those lines as failed runs. Removing the
    bypass or tying ready high let Newton converge at once. Source stepping still printed the
-   error at tt. Every deck that starts from a running operating point now gives a .nodeset of the
-   bias and enable logic as it runs (benches.macro.NODESET), and the tuning deck's operating
-   points then solve without an error at tt, ss_cold and both tuning crossings.
+   error at tt. gmin stepping, which every operating point at ff_cold needed before this work too,
+   pulls the logic's nodes low, and a NOR bypass gate with low inputs turned the bypass on: the
+   bypass is now a NAND and an inverter, off with its inputs low. Every deck that starts from a
+   running operating point also gives a .nodeset of the bias and enable logic as it runs
+   (benches.macro.NODESET). With both, the sixteen operating points of the tuning deck solve
+   without an error at tt and ff_cold; without the nodeset tt still printed the error.
 
 Wake runs slowed by their noise source
    The wake runs inject seeded noise into the tank from the arrival on, as lo_top does from the
