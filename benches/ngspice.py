@@ -49,7 +49,8 @@ def transient(folder, bench, name, netlist, body, saves, stop, max_step, levels=
     """
     includes = [f".include {ROOT / 'cells' / (level + '.spice')}" for level in levels]
     output = pathlib.Path(folder) / f"{name}.{'raw' if raw else 'txt'}"
-    write = [f"write {output.name}"] if raw else ["set wr_vecnames", "set wr_singlescale"]
+    # wrdata's default of 9 digits can print two time points alike after a tiny step
+    write = [f"write {output.name}"] if raw else ["set wr_vecnames", "set wr_singlescale", "set numdgt=12"]
     deck = "\n".join([
         f"* {bench}: {name}",
         f".include {os.environ['SIGNOFF_HEADER']}",
