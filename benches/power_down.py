@@ -12,7 +12,7 @@ from benches.lo_top import noise_density, noise_pwl
 from benches.ngspice import SimulationError
 from measure.lock import lock_time
 from measure.wake import mean_current, quiet_db, wake_time
-from measure.waveform import MeasurementError, crossings, line_power
+from measure.waveform import MeasurementError, crossings, last_of_repeated_times, line_power
 
 # power-down: a supply ramp with lo_en low, tsel 11 and every code bit on, read over the last
 # microsecond of 5 us. The circuit is static, so long steps serve.
@@ -64,7 +64,8 @@ def wake_case(folder, netlist, name, density, seed):
         reference = f"pwl(0 0 {ARRIVAL:g} 0 {ARRIVAL + IBIAS_RISE:g} 100u)"
         body = macro.oscillator("{vdd/2}", codes, "{vdd}", reference=reference, start=None, running=False)
     body += f"\n\n* seeded start-up noise into the tank\ninoise vco_p vco_n pwl(\n+ {noise_pwl(density, seed, ARRIVAL, NOISE_SPAN, NOISE_STEP)})\n"
-    waves = ngspice.transient(folder, "power_down", f"wake_{name}", netlist, body, SAVES, WAKE_STOP, MAX_STEP)
+    waves = last_of_repeated_times(ngspice.transient(folder, "power_down", f"wake_{name}", netlist, body, SAVES,
+                                                     WAKE_STOP, MAX_STEP))
     time = waves["time"]
     tank = waves["v(vco_p)"] - waves["v(vco_n)"]
     output = waves["v(lo_p)"] - waves["v(lo_n)"]

@@ -45,6 +45,22 @@ def read_wrdata(path):
     return {name: data[:, index] for index, name in enumerate(names)}
 
 
+def last_of_repeated_times(waves):
+    """The waves with each run of equal time points cut to its last, and time strictly increasing.
+
+    ngspice can take steps shorter than wrdata's time resolution next to a breakpoint, which print
+    as repeated times; the last of them is the state after the step. Time that falls is an error.
+    """
+    time = np.asarray(waves.get("time", []), dtype=float)
+    if time.size < 2:
+        raise MeasurementError("fewer than two time points")
+    steps = np.diff(time)
+    if np.any(steps < 0):
+        raise MeasurementError("time falls")
+    keep = np.append(steps > 0, True)
+    return {name: np.asarray(values)[keep] for name, values in waves.items()}
+
+
 def read_raw(path):
     """Columns of a real binary ngspice raw file (one transient plot), keyed as wrdata keys them."""
     try:

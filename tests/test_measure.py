@@ -7,7 +7,7 @@ import pytest
 from measure.leeson import phase_noise_dbc
 from measure.lock import lock_time
 from measure.waveform import (MeasurementError, amplitude, crossings, cycle_swings, frequency, growth_time,
-                              harmonics, line_power, power_dbm, read_raw, read_wrdata, uniform_steps, whole_cycles, worst)
+                              harmonics, last_of_repeated_times, line_power, power_dbm, read_raw, read_wrdata, uniform_steps, whole_cycles, worst)
 
 
 def sine(frequency_hz, peak, duration, points_per_cycle=64, phase=0.0):
@@ -380,3 +380,17 @@ def test_read_raw_bad_files_fail(tmp_path):
     path.write_bytes(b"Title: test\nNo. Variables: 2\n")
     with pytest.raises(MeasurementError):
         read_raw(path)
+
+
+def test_last_of_repeated_times():
+    waves = {"time": np.array([0.0, 1e-9, 1e-9, 1e-9, 2e-9]), "v(a)": np.array([0.0, 1.0, 2.0, 3.0, 4.0])}
+    cut = last_of_repeated_times(waves)
+    assert cut["time"] == pytest.approx([0.0, 1e-9, 2e-9])
+    assert cut["v(a)"] == pytest.approx([0.0, 3.0, 4.0])
+    # a repeated last point keeps the last
+    cut = last_of_repeated_times({"time": np.array([0.0, 1e-9, 1e-9]), "v(a)": np.array([5.0, 6.0, 7.0])})
+    assert cut["v(a)"] == pytest.approx([5.0, 7.0])
+    with pytest.raises(MeasurementError):
+        last_of_repeated_times({"time": np.array([0.0, 2e-9, 1e-9]), "v(a)": np.zeros(3)})
+    with pytest.raises(MeasurementError):
+        last_of_repeated_times({"time": np.array([0.0]), "v(a)": np.zeros(1)})
