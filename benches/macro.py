@@ -14,6 +14,17 @@ NODESET = [
     "+ v(xrf.xcore.buf_en_b)=0.05 v(xrf.enable_low)=0.05",
 ]
 
+# bias, oscillator and buffer, and the loads on the tank
+OSCILLATOR = [
+    "xbias vdd 0 ibias lo_en lo_en_b pbias_vco pbias_buf nbias ready lo_bias",
+    "xrf vdd 0 vctrl code0 code1 code2 buf_en lo_en lo_en_b ready pbias_vco pbias_buf vco_p vco_n vco_ct lo_p lo_n lo_rf",
+    "",
+    "* tank loads",
+    "xclkin vdd 0 lo_en_b vco_p clk clock_supply lo_clkin",
+    "xclkin_dummy vdd 0 lo_en_b vco_n clk_dummy dummy_supply lo_clkin",
+    "xpkdet vdd 0 vco_p vco_n vco_ct nbias lo_en lo_en_b pd_out pd_ref lo_pkdet",
+]
+
 LOADS = [
     "",
     "* mixer input",
@@ -70,15 +81,7 @@ def oscillator(vctrl, codes, buf_en, lo_en="{vdd}", reference="100u", start=0.1e
     running starts the operating point from the logic's running state (NODESET).
     """
     lines = (NODESET if running else []) + sources(vctrl, codes, {"buf_en": buf_en, "lo_en": lo_en},
-                                                    reference=reference) + [
-        "xbias vdd 0 ibias lo_en lo_en_b pbias_vco pbias_buf nbias ready lo_bias",
-        "xrf vdd 0 vctrl code0 code1 code2 buf_en lo_en lo_en_b ready pbias_vco pbias_buf vco_p vco_n vco_ct lo_p lo_n lo_rf",
-        "",
-        "* tank loads",
-        "xclkin vdd 0 lo_en_b vco_p clk clock_supply lo_clkin",
-        "xclkin_dummy vdd 0 lo_en_b vco_n clk_dummy dummy_supply lo_clkin",
-        "xpkdet vdd 0 vco_p vco_n vco_ct nbias lo_en lo_en_b pd_out pd_ref lo_pkdet",
-    ] + LOADS
+                                                    reference=reference) + OSCILLATOR + LOADS
     if start is not None:
         lines += kick(("vco_p", "vco_n"), start)
     return "\n".join(lines)
