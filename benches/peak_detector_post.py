@@ -8,7 +8,7 @@ from measure.detector import (detector_reading, error_pct, settle_points,
 from measure.waveform import MeasurementError, amplitude, read_wrdata, worst
 
 # detector gain, fixed at design and written in lo_pkdet's header
-G_PD = 0.65
+G_PD = 1.56
 
 # Reading windows in s. Code 0 has two pd_out and pd_ref pairs, one for each select order.
 # Code 7 has one pair, and its pd_out window is also read in two halves.

@@ -350,12 +350,10 @@ found R40 to R46. R36, R37, R39 and R43 belong to the drawing of every block and
      - The detector's follower gates were biased at vdd and AC coupled to the tank, so they peaked
        at 2.49 V at ff_cold.
      - high
-     - The peak gates sit on gate_bias, 0.78 vdd from a divider that lo_en_b switches off, at least
-       the largest single-ended swing below vdd. At ss_cold that left pd_ref too low, so shunt MIMs
-       cut the gates' swing to 0.44 of the tank's and G_pd fell to 0.65, with larger replicas. The
-       NMOS followers now have their bulk on their source, which the drawn cell must give a deep
-       n-well. Gate_p peaks at 1.66 V at ff_cold and the detector's devices read 2.02 V at most,
-       at the divider's switch as lo_en rises.
+     - Open. Biased at 0.78 vdd with their swing cut to 0.44 of the tank's, the gates stayed at
+       1.66 V, but the smaller signal failed pd_error_mismatch at ss_hot (10.7%) and larger
+       followers spread the gain over corners (doc/notes.rst). The detector keeps its landed
+       design.
      - bank_bias device_v_lo_pkdet; peak_detector pd_error and pd_error_mismatch
    * - R35
      - The device-voltage figure covered lo_core at code 0 in a static window only.

@@ -356,6 +356,24 @@ lo_top shortened to 370 ns, not 310 ns
    domain leaves reset two divided-clock edges later, so cnt_start at 90 ns and a reading at 365 ns
    is the shortest plan that counts a whole gate. lo_top took 244 s at tt, against about 390 s.
 
+Detector below vdd not kept
+   The peak gates were first biased at 0.78 vdd from a divider that falls in power-down, with
+   shunt MIMs cutting their swing to 0.44 of the tank's so that pd_ref stayed above 0.25 V at
+   ss_cold (G_pd 0.65). pd_error met its row at every corner (4.6% worst), but the signal
+   pd_out - pd_ref was 2.4 times smaller for the same swing, and pd_error_mismatch at ss_hot read
+   10.7% in sample 8 of 10. The threshold draws of each device in those samples, read from an
+   operating point with the mismatch models, put most of the spread on the PMOS side: 5.9 mV rms
+   from the trough followers and 5.6 mV from the PMOS replica, then about 3 mV from the trough
+   pull-up mirror and under 3 mV from each NMOS group, against 205 mV of signal at code 7.
+   Drawing each group as more units of its width brought ss_hot to 6.8% worst of nine samples but
+   cut the gain at the fast corner (pd_error 9.9% at ff_cold, 6.3% at tt), since the followers'
+   gate capacitance grows by about 0.4 fF/um from ss_cold to ff_cold and wider followers make up
+   more of the gate node, and the first ff_cold sample read 13.4%. With the tank's load held,
+   follower area trades mismatch against the gain's spread over corners. The detector is back at
+   its landed design, whose gates ride above vdd (see the device-voltage row); a gate swing that
+   holds over corners, for example a coupling capacitance that tracks the followers', is the
+   next step.
+
 Operating point lost in the logic
    With the ready timer driving the bypass through a chain of gates, Newton from zero no longer
    found the operating point of the deck benches: at tt the kit varactor's behavioural source

@@ -17,9 +17,11 @@ Runs
    bank_bias at ff_cold, on the schematic and on the extracted core, single-bench runs.
 
 Result
-   The detector reads 1.98 V at most. The bank devices read 1.93 V at code 7 and the enable
-   switch's driver stays within 0.1 mV of the supply in the static runs. The figure is 2.33 V,
-   on a TSPC stage of the divider, which the figure had never covered.
+   With the detector below vdd its devices read 1.98 V at most and the figure was 2.33 V, on a
+   TSPC stage of the divider, which the figure had never covered. The bank devices read 1.93 V at
+   code 7 and the enable switch's driver stays within 0.1 mV of the supply in the static runs.
 
 Kept
-   Yes.
+   The lifted levels, yes. The detector's bias, no: its smaller signal failed the
+   specification's pd_error_mismatch row at ss_hot (10.7%), and the detector went back to its
+   landed design, whose gates ride above vdd.
