@@ -341,8 +341,10 @@ Clock-input header too narrow
 Middle nodes of PMOS stacks beyond the rails
    In the bypass gate the middle node of the two PMOS floated at vdd when the upper device turned
    off at power-down, and its gate's edge lifted it to 2.24 V at ff_cold. In the bias_on gate the
-   middle node was taken 0.13 V below vss at wake in the same way. Each stack is now ordered so that
-   the edge arrives while the middle node is tied to the other side.
+   middle node was taken 0.13 V below vss at wake in the same way. The bias_on stack is now ordered
+   so that the edge arrives while the middle node is tied to the other side, and the bypass gate
+   became a NAND and an inverter for its operating point (below). The test mux's select stacks got
+   keepers on their middle nodes.
 
 Clamp on the clock input's gate
    At power-down the clamp pulled the clock input's AC-coupled gate to vss while the tank still
