@@ -52,55 +52,63 @@ or from a late ibias.
 ## Results
 
 The table is spec/table.md of the sign-off run `signoff run signoff/bodkin_lo.toml` that `.ci/run`
-made on a clean clone of this revision. lo_core is simulated from its extracted netlist with its
+made on a clean clone of revision c3a5112. lo_core is simulated from its extracted netlist with its
 parallel fingers merged, and the other blocks from their schematics. signoff's table says "met on
 the schematic" for such rows, since not every block is drawn; here the status column says
 "extracted core" instead. The phase noise is a Leeson estimate. The model row compares the
 Verilog-A tank model with the transistor VCO on the extracted core, and the counter's rows come
 from the stock OpenROAD flow at its slow and fast corners.
 
-The run ended SIGNOFF OPEN on one row, the project's own device-voltage row, missed by 6.5 mV at
-ff_cold across the buffer-enable inverter's PMOS; three recorded attempts (doc/attempts/) and the
-analysis in doc/notes.rst show it out of reach, and it stays on the pending list. The faults check
-catches all four planted faults: two circuit faults (pd_error, code_overlap), one layout fault
-(band_high at ss_cold) and one logic fault (counter_bench). signoff/bodkin_lo_crossed.toml holds
-the band rows at two crossed corners and ends SIGNOFF PASS (band_low 2.328 GHz, band_high
-2.534 GHz, overlap 39.7 MHz). signoff/lo_core.toml passes LVS, extraction and core_pout (+0.56 dBm
-worst, at ss_cold) and ends SIGNOFF OPEN on Magic's licon.16 on the varactors, a fault of Magic's
-rules on the pending list. doc/datasheet.rst has the figures at each corner, the lock range, the
-model's parameters and the counter's flow.
+Every row met before is met, and so are the power-down rows (pd_current, wake, wake_lock,
+wake_quiet). The device-voltage row, which now covers every device of every block over codes, a
+code step, the buffer enable and a power-down cycle, is missed at 2.50 V at ff_cold on the
+detector's follower gates and stays on the pending list with three new recorded attempts
+(doc/attempts/, doc/notes.rst). In that run the faults check caught four of the five planted
+faults: the layout fault's tuning run at ss_cold lost its operating point to an error of the kit
+varactor's model, fixed after the run by starting the operating points with the ibias switch
+closed, and checked on the faulted layout at ss_cold with a single-bench run.
+signoff/bodkin_lo_crossed.toml ends SIGNOFF PASS (band_low 2.326 GHz, band_high 2.535 GHz, overlap
+41.1 MHz, and 0.96 uA with lo_en low at ff, 1.98 V, 85 C with low passives). signoff/lo_core.toml
+passes LVS, extraction and core_pout (+0.45 dBm worst, at ss_cold) and ends SIGNOFF OPEN on
+Magic's licon.16 on the varactors, a fault of Magic's rules on the pending list. doc/datasheet.rst
+has the figures at each corner, the power-down and wake figures, the lock range, the model's
+parameters and the counter's flow.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Whole circuit starts, buffer locks and drives its load, divider and counter run (typical) | at least 1 | 1 |  | tt | 1 | 1 | met, extracted core |
 | Whole circuit starts, buffer locks and drives its load, divider and counter run | at least 1 | 1 |  | tt | 1 | 1 | met, extracted core |
 | Whole circuit works in every mismatch sample | at least 1 | 1 |  | tt sample 1 | 1 | 1 | met, extracted core |
-| VCO start-up from supply ramp, on its own noise | at most 500 | 69.887 | ns | ss_cold | 54.624 | 69.887 | met, extracted core |
-| Supply power, all blocks running | at most 38 | 23.128 | mW | tt | 23.128 | 23.128 | met, extracted core |
-| Lowest frequency reached by any code | at most 2.38 | 2.2731 | GHz | ff_cold | 2.0941 | 2.2731 | met, extracted core |
-| Highest frequency reached by any code | at least 2.5035 | 2.5389 | GHz | ss_cold | 2.5389 | 2.7898 | met, extracted core |
-| Least overlap of adjacent coarse codes | at least 0 | 16.804 | MHz | ss_cold | 16.804 | 91.588 | met, extracted core |
-| Phase noise at 1 MHz offset, Leeson estimate | at most -106 | -116.5 | dBc/Hz | ss_hot | -118.4 | -116.5 | met, extracted core |
+| VCO start-up from supply ramp, on its own noise | at most 500 | 73.864 | ns | ss_cold | 56.65 | 73.864 | met, extracted core |
+| Supply power, all blocks running | at most 38 | 23.878 | mW | tt | 23.878 | 23.878 | met, extracted core |
+| Lowest frequency reached by any code | at most 2.38 | 2.2709 | GHz | ff_cold | 2.0929 | 2.2709 | met, extracted core |
+| Highest frequency reached by any code | at least 2.5035 | 2.5392 | GHz | ss_cold | 2.5392 | 2.7904 | met, extracted core |
+| Least overlap of adjacent coarse codes | at least 0 | 17.749 | MHz | ss_cold | 17.749 | 90.821 | met, extracted core |
+| Phase noise at 1 MHz offset, Leeson estimate | at most -106 | -116.4 | dBc/Hz | ss_hot | -118.4 | -116.4 | met, extracted core |
 | Phase noise at 1 MHz offset, Leeson estimate (stretch) | at most -112 | -117.6 | dBc/Hz | tt | -117.6 | -117.6 | met, extracted core (stretch) |
-| Buffer output into 100 ohm and 0.3 pF differential, worse band edge | at least -6 | 0.35821 | dBm | ss_cold | 0.35821 | 1.2798 | met, extracted core |
-| Buffer output in every mismatch sample | at least -6 | 0.74103 | dBm | tt sample 6 | 0.74103 | 1.3811 | met, extracted core |
-| Buffer against VCO frequency over 200 cycles, worse band edge | at most 100 | 42.993 | kHz | ss_hot | 14.979 | 42.993 | met, extracted core |
-| Lock time after buffer enable, worse band edge | at most 100 | 26.266 | ns | ss_hot | 21.138 | 26.266 | met, extracted core |
-| VCO frequency shift as the load steps from 100 to 50 ohm, worse band edge | at most 1 | 0.27842 | MHz | ff_cold | 0.10703 | 0.27842 | met, extracted core |
-| Peak-detector reading at the test pad against the tank amplitude, untrimmed | at most 10 | 1.764 | % | ss_hot | 0.303 | 1.764 | met, extracted core |
-| Peak-detector error in every mismatch sample, at the corners where the reading sits nearest its limit | at most 10 | 4.039 | % | ss_hot sample 6 | 0.575 | 4.039 | met, extracted core |
-| Verilog-A model frequency against Vctrl, worst point against the transistors | at most 0.5 | 0.3358 | % | ff_cold | 0.0977 | 0.3358 | met, model against extracted core |
+| Buffer output into 100 ohm and 0.3 pF differential, worse band edge | at least -6 | 0.26243 | dBm | ss_cold | 0.26243 | 1.2341 | met, extracted core |
+| Buffer output in every mismatch sample | at least -6 | 0.88128 | dBm | tt sample 7 | 0.88128 | 1.421 | met, extracted core |
+| Buffer against VCO frequency over 200 cycles, worse band edge | at most 100 | 51.343 | kHz | ss_hot | 16.652 | 51.343 | met, extracted core |
+| Lock time after buffer enable, worse band edge | at most 100 | 27.863 | ns | ss_hot | 21.93 | 27.863 | met, extracted core |
+| VCO frequency shift as the load steps from 100 to 50 ohm, worse band edge | at most 1 | 0.2904 | MHz | ff_cold | 0.10509 | 0.2904 | met, extracted core |
+| Peak-detector reading at the test pad against the tank amplitude, untrimmed | at most 10 | 1.872 | % | ss_hot | 0.394 | 1.872 | met, extracted core |
+| Peak-detector error in every mismatch sample, at the corners where the reading sits nearest its limit | at most 10 | 4.171 | % | ss_hot sample 10 | 0.58 | 4.171 | met, extracted core |
+| Verilog-A model frequency against Vctrl, worst point against the transistors | at most 0.5 | 0.3352 | % | ff_cold | 0.0948 | 0.3352 | met, extracted core |
 | Counter self-checking bench failures (Icarus) | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Counter outputs unknown after reset (Icarus) | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Counter worst setup slack, slow and fast corners with 5% derate | at least 0 | 13.61 | ns | tt | 13.61 | 13.61 | met |
 | Counter worst hold slack, slow and fast corners with 5% derate | at least 0 | 0.11 | ns | tt | 0.11 | 0.11 | met |
 | Counter routing and DRC violations after the stock flow | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Largest voltage across any two terminals of a core device | at most 1.98 | 1.9865 | V | ff_cold | 1.6227 | 1.9865 | missed, extracted core, out of reach |
+| Largest voltage across any two terminals of a device of any block, over codes, code step, enable and power-down | at most 1.98 | 2.5011 | V | ff_cold | 2.0366 | 2.5011 | missed, extracted core |
+| Supply current with lo_en low, after 5 us, tsel 11 and every code bit on | at most 2 | 0.04744 | uA | ss_hot | 0.01737 | 0.04744 | met, extracted core |
+| Wake from the last of supply, ibias and lo_en to the VCO within 5% and 1 MHz, worse case | at most 500 | 71.16 | ns | ss_hot | 61.07 | 71.16 | met, extracted core |
+| Buffer lock after its internal enable in the wake runs, worse case | at most 100 | 28.51 | ns | ss_cold | 20.97 | 28.51 | met, extracted core |
+| Buffer output before its internal enable, below its locked level, worse wake case | at least 20 | 49.98 | dB | ff_cold | 49.98 | 58.25 | met, extracted core |
 
-The last whole CI run (`.ci/run` on a clean clone, with an empty HOME) took 26 minutes (1548 s) on
-8 cores, nearly all of it in the `signoff run`s, against an aim of 30 minutes. `.ci/run` also prints
-the user and system CPU time of `make check` and all its children, the figure that CI's budget is
-counted in.
+That run of `.ci/run` took 2914 s (49 minutes) on 8 cores, and `make check` used 17,105 s of user
+and 188 s of system CPU time, over the aims of 30 minutes and 12,500 CPU-s: the power-down logic
+and the detector's units nearly doubled the cost of every oscillator step, and the wake and
+device-voltage runs were added (doc/notes.rst).
 
 ## Use
 
