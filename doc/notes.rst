@@ -398,6 +398,16 @@ Wake runs slowed by their noise source
    the spacing, so samples 20 ps apart over 150 ns doubled the run. They are now 50 ps apart (a
    10 GHz band). KLU was tried on the same run and saved 10%, and was not taken.
 
+CI over its CPU budget
+   The clean-clone CI run of c3a5112 took 2914 s on 8 cores and 17,293 CPU-s (user and system),
+   against 30 minutes and 12,500 CPU-s. A 20 ns tuning transient at tt takes 12.2 s, against 6.2 s
+   before this work, with the same number of time points and Newton iterations: the matrix load
+   time doubled with the transistor count of the benches' circuit (60 to 114), of which the
+   power-down and ready logic in lo_bias adds 27 and lo_core 9. The wake runs (about 440 s a
+   corner) and the whole-macro device-voltage runs (about 340 s) came on top, against lo_top's
+   saving (620 to 370 ns). Not yet tried: device bypass (.option bypass, 13% on one run) and a
+   detector and test-mux bench with shorter settling windows.
+
 Measurements
 ------------
 
