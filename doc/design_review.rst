@@ -414,8 +414,10 @@ found R40 to R46. R36, R37, R39 and R43 belong to the drawing of every block and
    * - R44
      - A 10,000 CPU-s cap is out of reach with the additions.
      - medium
-     - lo_top is 370 ns (the counter's gate and both synchronisers need the divider running first),
-       the wake runs use the oscillator without the divider, and .ci/run prints the CPU time.
+     - Open. lo_top is 370 ns (the counter's gate and both synchronisers need the divider running
+       first), the wake runs use the oscillator without the divider, and .ci/run prints the CPU
+       time, but the clean-clone run of c3a5112 took 17,293 CPU-s and 49 minutes: the power-down
+       logic and the detector nearly doubled the cost of every oscillator step (doc/notes.rst).
      - the CPU time printed by .ci/run
    * - R45
      - With tsel 11 in power-down the pad driver could feed the tester's 1 Mohm.
