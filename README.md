@@ -65,8 +65,10 @@ code step, the buffer enable and a power-down cycle, is missed at 2.50 V at ff_c
 detector's follower gates and stays on the pending list with three new recorded attempts
 (doc/attempts/, doc/notes.rst). In that run the faults check caught four of the five planted
 faults: the layout fault's tuning run at ss_cold lost its operating point to an error of the kit
-varactor's model, fixed after the run by starting the operating points with the ibias switch
-closed, and checked on the faulted layout at ss_cold with a single-bench run.
+varactor's model, fixed by starting the operating points with the ibias switch closed. A second
+clean-clone run of 3d7fb6a gave the same table and caught all five planted faults: two circuit
+faults (pd_error, code_overlap), the power-down fault (pd_current), the layout fault (band_high at
+ss_cold) and the logic fault (counter_bench).
 signoff/bodkin_lo_crossed.toml ends SIGNOFF PASS (band_low 2.326 GHz, band_high 2.535 GHz, overlap
 41.1 MHz, and 0.96 uA with lo_en low at ff, 1.98 V, 85 C with low passives). signoff/lo_core.toml
 passes LVS, extraction and core_pout (+0.45 dBm worst, at ss_cold) and ends SIGNOFF OPEN on
@@ -105,8 +107,9 @@ parameters and the counter's flow.
 | Buffer lock after its internal enable in the wake runs, worse case | at most 100 | 28.51 | ns | ss_cold | 20.97 | 28.51 | met, extracted core |
 | Buffer output before its internal enable, below its locked level, worse wake case | at least 20 | 49.98 | dB | ff_cold | 49.98 | 58.25 | met, extracted core |
 
-That run of `.ci/run` took 2914 s (49 minutes) on 8 cores, and `make check` used 17,105 s of user
-and 188 s of system CPU time, over the aims of 30 minutes and 12,500 CPU-s: the power-down logic
+The last whole CI run (`.ci/run` on a clean clone of 3d7fb6a, with an empty HOME) took 2759 s
+(46 minutes) on 8 cores, and `make check` used 16,293 s of user and 177 s of system CPU time, over
+the aims of 30 minutes and 12,500 CPU-s: the power-down logic
 and the detector's units nearly doubled the cost of every oscillator step, and the wake and
 device-voltage runs were added (doc/notes.rst).
 
