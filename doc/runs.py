@@ -179,10 +179,13 @@ def device_voltages(path):
         if abs(volts - printed) > 0.6e-4:
             raise RunError(f"{path}:{number}: {volts:.4f} V disagrees with {name} = {printed:g}")
 
-    worst_lines = [(number, line) for number, line in enumerate(lines, start=1) if line.startswith("worst:")]
-    if len(worst_lines) != 1:
-        raise RunError(f"{path}: {len(worst_lines)} worst: lines, one expected")
-    number, line = worst_lines[0]
+    def only_line(prefix, what):
+        found = [(number, line) for number, line in enumerate(lines, start=1) if line.startswith(prefix)]
+        if len(found) != 1:
+            raise RunError(f"{path}: {len(found)} {what}, one expected")
+        return found[0]
+
+    number, line = only_line("worst:", "worst: lines")
     found = WORST_LINE.match(line)
     if not found:
         raise RunError(f"{path}:{number}: garbled worst line: {line}")
@@ -195,10 +198,7 @@ def device_voltages(path):
         raise RunError(f"{path}: no device_v_<block> = ... lines")
     blocks = {}
     for block in names:
-        own = [(number, line) for number, line in enumerate(lines, start=1) if line.startswith(f"{block}: ")]
-        if len(own) != 1:
-            raise RunError(f"{path}: {len(own)} lines of block {block}, one expected")
-        number, line = own[0]
+        number, line = only_line(f"{block}: ", f"lines of block {block}")
         found = BLOCK_LINE.match(line)
         if not found:
             raise RunError(f"{path}:{number}: garbled device-voltage line: {line}")
