@@ -24,9 +24,9 @@ import tomllib
 
 import numpy
 
-from benches.macro import NODESET
 from benches import band_edges, ngspice
 from benches.crossed_corners import simulate, table, value
+from benches.macro import NODESET
 from benches.ngspice import SimulationError
 from benches.peak_detector_post import G_PD, read_pair
 from measure.detector import settle_points

@@ -1,19 +1,14 @@
 """The whole macro (lo_top), or its oscillator with the tank's loads, with bias source, controls and loads."""
+import pathlib
 
 # cells that the decks include themselves, above the listed leaf cells
 LEVELS = ("lo_rf", "lo_div64", "lo_top")
 LEAF_CELLS = ("lo_core", "lo_tank", "lo_bias", "lo_clkin", "lo_tspc2", "lo_pkdet", "lo_testmux")
 OSCILLATOR_CELLS = ("lo_core", "lo_tank", "lo_bias", "lo_clkin", "lo_pkdet")
 
-# Operating point from the bias and enable logic as it runs, for the decks that start from one
-# with lo_en high and ibias present. From zero, the ibias switch starts open, so the bias source
-# drives the pin to about 100 V through its 1 Mohm, and Newton walks through states where the kit
-# varactor's cosh overflows, which ngspice reports as errors. Nodes of xbias and xrf.
-NODESET = [
-    ".nodeset v(ready)=1.8 v(xbias.timer)=1.8 v(xbias.timer_b)=0 v(xbias.bypass)=0 v(xbias.bias_on)=1.8",
-    "+ v(xbias.bias_on_b)=0 v(xbias.sense)=0 v(lo_en_b)=0.05 v(xrf.xcore.enable_b)=0 v(xrf.xcore.enable)=1.8",
-    "+ v(xrf.xcore.buf_en_b)=0.05 v(xrf.enable_low)=0.05 v(ibias)=0.8 v(lo_en)=1.8 v(xbias.mirror)=0.75",
-]
+# the operating point from the logic's running state (benches/running_state.sp), for the decks
+# that start from one with lo_en high and ibias present
+NODESET = [f".include {pathlib.Path(__file__).resolve().parent / 'running_state.sp'}"]
 
 # bias, oscillator and buffer, and the loads on the tank
 OSCILLATOR = [

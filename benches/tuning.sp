@@ -6,12 +6,8 @@
 .param bit2 = 0
 .param top = 0
 
-* Operating point from the bias and enable logic as it runs: from zero the ibias switch starts
-* open, the pin runs far beyond the supply, and the kit varactor's cosh overflows in Newton's
-* iterations, which ngspice reports as errors.
-.nodeset v(ready)=1.8 v(xbias.timer)=1.8 v(xbias.timer_b)=0 v(xbias.bypass)=0 v(xbias.bias_on)=1.8
-+ v(xbias.bias_on_b)=0 v(xbias.sense)=0 v(lo_en_b)=0.05 v(xrf.xcore.enable_b)=0 v(xrf.xcore.enable)=1.8
-+ v(xrf.xcore.buf_en_b)=0.05 v(xrf.enable_low)=0.05 v(ibias)=0.8 v(lo_en)=1.8 v(xbias.mirror)=0.75
+* operating point from the logic's running state
+.include $ROOT/benches/running_state.sp
 
 * supply, bias current with its source's output resistance
 vsup vdd 0 {vdd}
