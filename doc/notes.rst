@@ -386,7 +386,7 @@ Operating point lost in the logic
    pulls the logic's nodes low, and a NOR bypass gate with low inputs turned the bypass on: the
    bypass is now a NAND and an inverter, off with its inputs low. Every deck that starts from a
    running operating point also gives a .nodeset of the bias and enable logic as it runs
-   (benches.macro.NODESET). The planted layout fault then still failed to solve at ss_cold, which
+   (benches/running_state.sp). The planted layout fault then still failed to solve at ss_cold, which
    voided its check: the cause was the ibias switch, which starts open in Newton's first iterate,
    so the benches' 100 uA source drove the pin to about 100 V through its 1 Mohm. With the pin,
    lo_en and the mirror in the nodeset, the faulted deck and the tuning deck at tt, ss_hot and
