@@ -23,8 +23,7 @@ DOWN_STEP = "2n"
 
 # Wake runs start from the operating point of the state before the arrival, which then comes at
 # ARRIVAL: lo_en rising with ibias present, or ibias arriving with lo_en already high. The second
-# stands for ibias arriving 2 us or more after the supply, since nothing in the macro is timed
-# from the supply ramp.
+# stands for ibias arriving 2 us or more after the supply.
 ARRIVAL = 10e-9
 EDGE = 200e-12
 IBIAS_RISE = 5e-9

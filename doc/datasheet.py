@@ -25,7 +25,7 @@ MAIN, CROSSED, CORE = "bodkin_lo", "bodkin_lo_crossed", "lo_core"
 RESULTS = (
     ("Whole circuit works (tt, all corners, 8 mismatch samples)", MAIN,
      ("function_typ", "function", "function_mismatch"), "{:g}", "{:g}"),
-    ("Start-up from the supply ramp", MAIN, ("startup",), "{:g}", "{:.1f}"),
+    ("Start-up from a 20 ns supply ramp", MAIN, ("startup",), "{:g}", "{:.1f}"),
     ("Supply power", MAIN, ("power",), "{:g}", "{:.1f}"),
     ("Lowest frequency of any code", MAIN, ("band_low",), "{:.3f}", "{:.3f}"),
     ("Highest frequency of any code", MAIN, ("band_high",), "{:.4f}", "{:.3f}"),
@@ -43,13 +43,14 @@ RESULTS = (
     ("Supply current with lo_en low (project row)", MAIN, ("pd_current",), "{:g}", "{:.4f}"),
     ("Supply current with lo_en low, leakiest corner (signoff/bodkin_lo_crossed.toml)", CROSSED, ("pd_current",),
      "{:g}", "{:.4f}"),
-    ("Wake from the last of supply, ibias and lo_en, worse case (project row)", MAIN, ("wake",), "{:g}", "{:.1f}"),
+    ("Wake from the later of ibias and lo_en, worse case (project row)", MAIN, ("wake",), "{:g}", "{:.1f}"),
     ("Buffer lock after its internal enable, wake runs (project row)", MAIN, ("wake_lock",), "{:g}", "{:.1f}"),
     ("Buffer output before its internal enable, below its locked level (project row)", MAIN, ("wake_quiet",),
      "{:g}", "{:.1f}"),
     ("Core alone into 100 ohm and 0.3 pF, code 3 (signoff/lo_core.toml)", CORE, ("core_pout",), "{:g}", "{:+.2f}"),
     ("Counter bench failures, unknown outputs after reset", MAIN, ("counter_bench", "counter_reset"), "{:g}", "{:g}"),
-    ("Model frequency against vctrl, worst point", MAIN, ("model_agreement",), "{:g}", "{:.2f}"),
+    ("Model frequency against vctrl at codes 0 and 7, five points 0.15 V apart around the steepest part, "
+     "worst point", MAIN, ("model_agreement",), "{:g}", "{:.2f}"),
     ("Counter worst setup slack, slow and fast corners", MAIN, ("counter_setup_slack",), "{:g}", "{:.3f}"),
     ("Counter worst hold slack, slow and fast corners", MAIN, ("counter_hold_slack",), "{:g}", "{:.3f}"),
     ("Counter routing and DRC violations", MAIN, ("counter_route",), "{:g}", "{:g}"),
@@ -501,13 +502,15 @@ def power_down(sheet):
     readies = [sheet.value("wake", corner, f"wake_{case}_ready_ns")
                for corner in CORNERS for case in ("lo_en", "ibias")]
     lines += paragraph(
-        "The supply, ibias and lo_en may arrive in any order. lo_bias senses a tenth of the ibias current and",
-        "forms bias_on from it and lo_en, so bias_on rises with the last of the three. bias_on closes the bypass",
-        "of pbias_vco's filter and starts the ready timer, and ready opens the bypass again. The buffer's",
-        "internal enable is buf_en and lo_en and ready, so the buffer turns on only once the VCO runs, whether",
-        "buf_en rose before or after. A power-down empties the timer, so every wake starts it from zero. In the",
-        f"wake runs ready rises {number('{:.0f}', min(readies))} to {number('{:.0f}', max(readies))} ns after",
-        "the arrival.")
+        "Once the supply is up, ibias and lo_en may arrive in any order. lo_bias senses a tenth of the ibias",
+        "current and forms bias_on from it and lo_en, so bias_on rises with the later of the two. bias_on closes",
+        "the bypass of pbias_vco's filter and starts the ready timer, and ready opens the bypass again. The",
+        "buffer's internal enable is buf_en and lo_en and ready, so the buffer turns on only once the VCO runs,",
+        "whether buf_en rose before or after. A power-down empties the timer, so every wake starts it from zero.",
+        f"In the wake runs ready rises {number('{:.0f}', min(readies))} to {number('{:.0f}', max(readies))} ns after",
+        "the arrival. A supply that arrives last and ramps more slowly than the ready timer fails the wake",
+        "figure. The sense then fires partway up the ramp, ready opens the bypass before the tail's bias has",
+        "settled, and the VCO reaches its amplitude only as the pbias_vco filter settles, microseconds later.")
 
     lines += paragraph(
         "The wake bench runs two cases with buf_en high, code 3 and vctrl at vdd/2: lo_en rising with ibias",
@@ -691,8 +694,10 @@ def model(sheet):
         "devices with a drain-current law. The vco_model bench takes every parameter from block runs at the",
         "run's corner: the inductor's AC impedance, the varactor's C-V, a DC sweep of the pair device, a sine",
         "drive of the core at each code's level and swing, and the level and amplitude of short transistor",
-        "transients. None is fitted to the frequency curve it is compared with. The tables give the main",
-        "parameters at each corner; each run's log has the rest.")
+        "transients. None is fitted to the frequency curve it is compared with. The model is compared with the",
+        "transistors at codes 0 and 7, at five vctrl points 0.15 V apart around the steepest part of each curve.",
+        "The rest of the curves is not compared. The tables give the main parameters at each corner; each run's",
+        "log has the rest.")
     missing = [name for name, _ in MODEL_SHARED if name not in table[CORNERS[0]]]
     missing += [form.format(code) for form, _ in MODEL_CODES for code in range(8)
                 if form.format(code) not in table[CORNERS[0]]]

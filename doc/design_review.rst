@@ -429,3 +429,9 @@ found R40 to R46. R36, R37, R39 and R43 belong to the drawing of every block and
      - low
      - pd_current also runs there in signoff/bodkin_lo_crossed.toml.
      - bodkin_lo_crossed pd_current
+   * - R47
+     - A supply ramping in last, slower than the ready timer, leaves the VCO settling for
+       microseconds, while the documents claimed any order.
+     - low
+     - The README and datasheet claim any order of ibias and lo_en once the supply is up.
+     - no bench

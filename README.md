@@ -6,8 +6,8 @@ from the kit's 1.8 V devices. An NMOS cross-coupled LC VCO with a PMOS tail, MOS
 buffer, whose own cross-coupled pair, tail and tank deliver at least -6 dBm into the 100 ohm
 differential input of the mixer and PA driver. A clock input and a TSPC divide-by-64, a peak
 detector, a test mux and a SystemVerilog frequency counter let a production tester check the
-oscillator through one pad. A power-down input, lo_en, turns every block off, and the macro
-starts whatever order the supply, ibias and lo_en arrive in.
+oscillator through one pad. A power-down input, lo_en, turns every block off, and once the supply
+is up the macro starts whatever order ibias and lo_en arrive in.
 
 ```
  ibias, lo_en ─► lo_bias ─ pbias_vco, pbias_buf, nbias, lo_en_b, ready     buf_en
@@ -43,11 +43,15 @@ lo_core is the one block drawn and extracted, and every bench simulates its extr
 With lo_en low a transmission gate opens the ibias pin, so the bias source's current stops, the
 tails' gates are held at vdd and nbias at vss, the bank dividers, the clock inputs and the divider
 lose their supply through headers with their nodes clamped low, and the test decoder is held at 00.
-lo_bias raises bias_on once lo_en is high and ibias has arrived, whichever comes last; bias_on
-starts the pbias_vco filter's bypass and an 80 ns timer whose end, ready, closes the bypass. The
-buffer's internal enable is buf_en and lo_en and ready, so the buffer never runs free while the VCO
-starts. The power_down and wake benches measure the current in power-down and the wake from lo_en
-or from a late ibias.
+Once the supply is up, ibias and lo_en may arrive in any order, and lo_bias raises bias_on with the
+later of the two. bias_on starts the pbias_vco filter's bypass and an 80 ns timer whose end, ready,
+ends the bypass. The buffer's internal enable is buf_en and lo_en and ready, so the buffer never
+runs free while the VCO starts. The power_down and wake benches measure the current in power-down
+and the wake from lo_en or from a late ibias.
+
+A supply that arrives last and ramps more slowly than the ready timer fails the wake figure. The
+sense then fires partway up the ramp, ready ends the bypass before the tail's bias has settled, and
+the VCO reaches its amplitude only as the pbias_vco filter settles, microseconds later.
 
 ## Results
 
@@ -56,8 +60,9 @@ made on a clean clone of revision c3a5112. lo_core is simulated from its extract
 parallel fingers merged, and the other blocks from their schematics. signoff's table says "met on
 the schematic" for such rows, since not every block is drawn; here the status column says
 "extracted core" instead. The phase noise is a Leeson estimate. The model row compares the
-Verilog-A tank model with the transistor VCO on the extracted core, and the counter's rows come
-from the stock OpenROAD flow at its slow and fast corners.
+Verilog-A tank model with the transistor VCO on the extracted core at codes 0 and 7, around the
+steepest part of each curve, and the counter's rows come from the stock OpenROAD flow at its slow
+and fast corners.
 
 Every row met before is met, and so are the power-down rows (pd_current, wake, wake_lock,
 wake_quiet). The device-voltage row, which now covers every device of every block over codes, a
